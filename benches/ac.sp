@@ -1,0 +1,37 @@
+fultune ac: cutoff and passband after the trim search
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/fultune.spice
+.include $ROOT/spice/ladder.spice
+.include $ROOT/spice/replica.spice
+.include $ROOT/benches/photodiode.spice
+
+* SUPPLIES
+vdda vdda vss {vdd}
+vddd vddd vss {vddd}
+vgnd vss 0 0
+vpd pdk vss 1.8
+ven ens vss {vddd}
+ren ens en 1k
+
+* PHOTODIODE AT HALF SCALE
+.param lev=25
+vlevel level vss dc {lev} ac 1
+xpd ipd pdk level photodiode
+
+* CHANNEL AND ITS LOAD
+xdut vdda vddd vss ipd outp outn en code0 code1 code2 code3 code4 code5
++ half rst_int strobe cmp fultune
+cloadp outp vss 0.5p
+cloadn outn vss 0.5p
+
+.include $ROOT/benches/trim.spice
+
+.control
+ac dec 40 100 200k
+let vod = db(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat vod
+.endc
+.end

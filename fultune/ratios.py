@@ -1,0 +1,315 @@
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+DESIGN_FILE = Path(__file__).with_name("design.toml")
+HALF_POWER = 1.0 / math.sqrt(2.0)
+
+
+class SearchError(Exception):
+    pass
+
+
+def load_design(path=DESIGN_FILE):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+# SINGLE RATIO
+#
+# As in section I.1 of C. F. T. Soares, "Methods to improve the design and layout of analog
+# filters in CMOS integrated circuits" (in Portuguese), D.Sc. thesis, COPPE,
+# Federal University of Rio de Janeiro, 2009.
+
+def best_ratio(ratio, tolerance, max_denominator=10000):
+    """First denominator, counting up, whose nearest numerator is within the relative tolerance."""
+    for denominator in range(1, max_denominator + 1):
+        numerator = round(ratio * denominator)
+        error = abs(numerator / denominator - ratio) / abs(ratio)
+        if error <= tolerance:
+            return numerator, denominator, error
+    raise SearchError(f"no ratio within {tolerance:g} of {ratio:g} up to {max_denominator}")
+
+
+# LADDER MODEL
+#
+# Doubly terminated third-order ladder with unit terminations, after section IV.1
+# of the same thesis with a Butterworth in place of its Chebyshev. Every resistor
+# and the inductor's gyrator are equal cells of transconductance G. The node
+# voltages v1, v2 and v3 are differential, the capacitances floating, and each
+# node carries two cell outputs, a conductance g = 2 G / A:
+#   s C1 v1 = i_in - G v1 - G v2 - g v1
+#   s C2 v2 = G v1 - G v3 - g v2
+#   s C3 v3 = G v2 - G v3 - g v3
+# With y1 = s C1 + G + g, y2 = s C2 + g and y3 = s C3 + G + g,
+#   v3 / i_in = G^2 / (y1 (y2 y3 + G^2) + G^2 y3)
+
+def transimpedance(frequency, capacitances, conductance, gain):
+    c1, c2, c3 = capacitances
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    loss = 2.0 * conductance / gain
+    y1 = s * c1 + conductance + loss
+    y2 = s * c2 + loss
+    y3 = s * c3 + conductance + loss
+    return conductance**2 / (y1 * (y2 * y3 + conductance**2) + conductance**2 * y3)
+
+
+def relative_magnitude(frequency, capacitances, conductance, gain):
+    dc = abs(transimpedance(0.0, capacitances, conductance, gain))
+    return np.abs(transimpedance(frequency, capacitances, conductance, gain)) / dc
+
+
+def cutoff_frequency(capacitances, conductance, gain, guess):
+    frequency = np.geomspace(guess / 100.0, guess * 100.0, 801)
+    below = np.nonzero(relative_magnitude(frequency, capacitances, conductance, gain) < HALF_POWER)[0]
+    if below.size == 0 or below[0] == 0:
+        raise SearchError(f"no -3 dB point within a factor of 100 of {guess:g} Hz")
+
+    low, high = math.log(frequency[below[0] - 1]), math.log(frequency[below[0]])
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if relative_magnitude(math.exp(middle), capacitances, conductance, gain) < HALF_POWER:
+            high = middle
+        else:
+            low = middle
+    return math.exp(0.5 * (low + high))
+
+
+def passband_deviation_db(capacitances, conductance, gain, cutoff):
+    frequency = np.geomspace(cutoff / 100.0, cutoff, 400)
+    response = 20.0 * np.log10(relative_magnitude(frequency, capacitances, conductance, gain))
+    butterworth = -10.0 * np.log10(1.0 + (frequency / cutoff) ** 6)
+    return float(np.max(np.abs(response - butterworth)))
+
+
+# REPLICA TRIM
+#
+# The replica cell charges Crep from Vref through its own output resistance A / G,
+#   v(T) = A Vref (1 - exp(-G T / (A Crep)))
+# and the trim stops where v(T) = (Vth / Vref) Vref, which gives
+#   G = -(A Crep / T) ln(1 - (Vth / Vref) / A)
+
+def calibrated_conductance(replica_capacitance, gain, integration_time, threshold_ratio):
+    if math.isinf(gain):
+        return threshold_ratio * replica_capacitance / integration_time
+    return -(gain * replica_capacitance / integration_time) * math.log1p(-threshold_ratio / gain)
+
+
+def replica_for_conductance(conductance, gain, integration_time, threshold_ratio):
+    return conductance / calibrated_conductance(1.0, gain, integration_time, threshold_ratio)
+
+
+# RESPONSE ERROR
+
+@dataclass
+class Response:
+    cutoff_hz: float
+    cutoff_error_pct: float
+    passband_error_db: float
+    passband_error_pct: float
+
+    @property
+    def error_pct(self):
+        return max(self.cutoff_error_pct, self.passband_error_pct)
+
+
+def response_error(capacitances, replica_capacitance, design):
+    """Cutoff and passband of the ladder after the trim, against a Butterworth at that cutoff."""
+    nominal = design["filter"]["cutoff_hz"]
+    gain = design["cell"]["gain"]
+    conductance = calibrated_conductance(replica_capacitance, gain, design["filter"]["integration_s"],
+                                         design["filter"]["threshold_ratio"])
+    cutoff = cutoff_frequency(capacitances, conductance, gain, nominal)
+    deviation = passband_deviation_db(capacitances, conductance, gain, cutoff)
+    return Response(cutoff_hz=cutoff,
+                    cutoff_error_pct=abs(cutoff / nominal - 1.0) * 100.0,
+                    passband_error_db=deviation,
+                    passband_error_pct=(10.0 ** (deviation / 20.0) - 1.0) * 100.0)
+
+
+# LADDER TARGETS
+#
+# The 1:2:1 prototype is exact only for A = inf. For a finite A the node losses
+# flatten the passband edge by about 0.11 dB at A = 60, more than the whole 1%
+# allowance, so the ratios C2/C1 and C3/C1 are refitted for the least passband
+# deviation at the design's A. Crep then follows from the trim equation.
+
+def _nelder_mead(function, start, step, iterations):
+    simplex = [np.asarray(start, dtype=float)]
+    for axis in range(len(start)):
+        point = simplex[0].copy()
+        point[axis] += step
+        simplex.append(point)
+    values = [function(point) for point in simplex]
+
+    for _ in range(iterations):
+        order = np.argsort(values)
+        simplex = [simplex[k] for k in order]
+        values = [values[k] for k in order]
+        centre = np.mean(simplex[:-1], axis=0)
+
+        reflected = centre + (centre - simplex[-1])
+        reflected_value = function(reflected)
+        if reflected_value < values[0]:
+            expanded = centre + 2.0 * (centre - simplex[-1])
+            expanded_value = function(expanded)
+            if expanded_value < reflected_value:
+                simplex[-1], values[-1] = expanded, expanded_value
+            else:
+                simplex[-1], values[-1] = reflected, reflected_value
+        elif reflected_value < values[-2]:
+            simplex[-1], values[-1] = reflected, reflected_value
+        else:
+            contracted = centre + 0.5 * (simplex[-1] - centre)
+            contracted_value = function(contracted)
+            if contracted_value < values[-1]:
+                simplex[-1], values[-1] = contracted, contracted_value
+            else:
+                simplex = [simplex[0] + 0.5 * (point - simplex[0]) for point in simplex]
+                values = [function(point) for point in simplex]
+
+    best = int(np.argmin(values))
+    return simplex[best], values[best]
+
+
+@dataclass
+class Targets:
+    c1: float
+    c2: float
+    c3: float
+    replica: float
+    deviation_db: float
+
+
+def ladder_targets(design):
+    conductance = design["filter"]["gd_s"]
+    nominal = design["filter"]["cutoff_hz"]
+    gain = design["cell"]["gain"]
+    c1 = conductance / (2.0 * math.pi * nominal)
+
+    def deviation(shape):
+        capacitances = (c1, c1 * shape[0], c1 * shape[1])
+        cutoff = cutoff_frequency(capacitances, conductance, gain, nominal)
+        return passband_deviation_db(capacitances, conductance, gain, cutoff)
+
+    shape, residual = _nelder_mead(deviation, (2.0, 1.0), 0.05, design["search"]["fit_iterations"])
+    capacitances = np.array((1.0, shape[0], shape[1])) * c1
+    capacitances *= cutoff_frequency(capacitances, conductance, gain, nominal) / nominal
+    replica = replica_for_conductance(conductance, gain, design["filter"]["integration_s"],
+                                      design["filter"]["threshold_ratio"])
+    return Targets(*(float(value) for value in capacitances), replica, float(residual))
+
+
+# COUNT SEARCH
+
+def unit_capacitance(side, design):
+    unit = design["unit"]
+    return unit["area_f_per_um2"] * side**2 + unit["perimeter_f_per_um"] * 4.0 * side
+
+
+def unit_side(capacitance, design):
+    area = design["unit"]["area_f_per_um2"]
+    perimeter = 4.0 * design["unit"]["perimeter_f_per_um"]
+    side = (-perimeter + math.sqrt(perimeter**2 + 4.0 * area * capacitance)) / (2.0 * area)
+    grid = design["unit"]["grid_um"]
+    return round(side / grid) * grid
+
+
+def nearest_even(value):
+    return max(2, 2 * round(value / 2.0))
+
+
+def fixed_node_capacitances(design):
+    """Differential capacitance of nodes 1 to 3 and the replica that the counts do not set."""
+    bus = design["array"]["bus_wire_f"] / 2.0
+    load = design["filter"]["load_pin_f"] / 2.0
+    node = design["cell"]["node_f"]
+    return (node[0] + bus, node[1] + bus, node[2] + bus + load, design["cell"]["replica_node_f"] + bus)
+
+
+@dataclass
+class CountSet:
+    counts: tuple
+    side_um: float
+    unit_f: float
+    response: Response
+    targets: Targets
+
+    @property
+    def units(self):
+        return sum(self.counts)
+
+
+def evaluate_counts(counts, unit, design):
+    # Each bottom plate adds its estimate to one side of its floating pair, a
+    # quarter of it across the node.
+    per_unit = unit + design["array"]["bottom_plate_f"] / 4.0
+    fixed = fixed_node_capacitances(design)
+    capacitances = [count * per_unit + extra for count, extra in zip(counts, fixed)]
+    return response_error(capacitances[:3], capacitances[3], design)
+
+
+def count_set(count1, targets, design):
+    """Unit from the C1 count, and the nearest even counts of C2, C3 and Crep for that unit."""
+    fixed = fixed_node_capacitances(design)
+    bottom = design["array"]["bottom_plate_f"] / 4.0
+    side = unit_side((targets.c1 - fixed[0]) / count1 - bottom, design)
+    unit = unit_capacitance(side, design)
+    counts = (count1,) + tuple(nearest_even((target - extra) / (unit + bottom))
+                               for target, extra in zip((targets.c2, targets.c3, targets.replica), fixed[1:]))
+    return counts, side, unit
+
+
+def search(design):
+    """Fewest units, counting C1 up by two, whose response error is within the tolerance."""
+    targets = ladder_targets(design)
+    tolerance = design["search"]["tolerance_pct"]
+    for count1 in range(2, design["search"]["max_count"] + 1, 2):
+        counts, side, unit = count_set(count1, targets, design)
+        response = evaluate_counts(counts, unit, design)
+        if response.error_pct <= tolerance:
+            return CountSet(counts, side, unit, response, targets)
+    raise SearchError(f"no count set within {tolerance}% up to C1 = {design['search']['max_count']}")
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m fultune.ratios",
+                                     description="Unit-capacitor counts of the ladder and the replica.")
+    parser.add_argument("--design", type=Path, default=DESIGN_FILE)
+    arguments = parser.parse_args(argv)
+    design = load_design(arguments.design)
+
+    try:
+        result = search(design)
+    except SearchError as error:
+        print(f"ratios: {error}", file=sys.stderr)
+        return 1
+
+    targets = (result.targets.c1, result.targets.c2, result.targets.c3, result.targets.replica)
+    print(f"gain = {design['cell']['gain']:g}")
+    for name, target in zip(("c1", "c2", "c3", "crep"), targets):
+        print(f"target_{name}_pf = {target * 1e12:.4f}")
+    for name, count in zip(("c1", "c2", "c3", "crep"), result.counts):
+        print(f"count_{name} = {count}")
+    print(f"units = {result.units}")
+    print(f"unit_side_um = {result.side_um:.2f}")
+    print(f"unit_ff = {result.unit_f * 1e15:.2f}")
+    print(f"cutoff_khz = {result.response.cutoff_hz / 1e3:.4f}")
+    print(f"cutoff_error_pct = {result.response.cutoff_error_pct:.3f}")
+    print(f"passband_error_db = {result.response.passband_error_db:.4f}")
+    print(f"passband_error_pct = {result.response.passband_error_pct:.3f}")
+    print(f"response_error_pct = {result.response.error_pct:.3f}")
+    if result.side_um < design["unit"]["min_side_um"]:
+        print(f"note: the unit side is below the {design['unit']['min_side_um']:g} um minimum")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

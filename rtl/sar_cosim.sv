@@ -1,0 +1,22 @@
+// SAR with one input and one output vector, for ngspice's d_cosim on Icarus.
+`timescale 1ns / 1ps
+
+module sar_cosim (
+    input  wire [4:0] inputs,   // {cmp, retain, en, rst_n, clk}
+    output wire [9:0] outputs   // {done, half, strobe, rst_int, code}
+);
+
+    sar core (
+        .clk    (inputs[0]),
+        .rst_n  (inputs[1]),
+        .en     (inputs[2]),
+        .retain (inputs[3]),
+        .cmp    (inputs[4]),
+        .done   (outputs[9]),
+        .half   (outputs[8]),
+        .strobe (outputs[7]),
+        .rst_int(outputs[6]),
+        .code   (outputs[5:0])
+    );
+
+endmodule

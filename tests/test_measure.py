@@ -1,0 +1,165 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fultune import measure
+
+CASES = Path(__file__).parent / "cases"
+SCRIPT = Path(measure.__file__)
+
+
+def write_wrdata(path, names, *columns):
+    lines = [" ".join(f"{name:<15}" for name in names)]
+    lines += [" ".join(f"{value: .8e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(*arguments, env=None):
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True, env=env)
+
+
+def figures(output):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in output.splitlines())}
+
+
+# AC
+
+def test_rc_cutoff(tmp_path):
+    frequency = np.geomspace(100.0, 1e6, 161)
+    gain_db = 6.0 - 10.0 * np.log10(1.0 + (frequency / 15e3) ** 2)
+    write_wrdata(tmp_path / "ac.dat", ["frequency", "vdb_out"], frequency, gain_db)
+
+    result = run("ac", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["cutoff_khz"] == pytest.approx(15.0, rel=2e-3)
+    assert values["cutoff_error_pct"] == pytest.approx(25.0, abs=0.1)
+    # A first-order roll-off is 1.2 dB below a third-order Butterworth near 0.7 fc
+    assert 1.1 < values["passband_error_db"] < 1.3
+
+
+def test_butterworth_cutoff():
+    frequency = np.geomspace(100.0, 1e6, 161)
+    gain_db = -20.0 - 10.0 * np.log10(1.0 + (frequency / 21e3) ** 6)
+    found = measure.cutoff(frequency, gain_db)
+    assert found == pytest.approx(21e3, rel=1e-3)
+    assert measure.passband_error_db(frequency, gain_db, found) < 0.01
+
+
+# THD
+
+def test_thd_of_one_percent_third_harmonic(tmp_path):
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate(([0.0, 5.3e-3], rng.uniform(0.0, 5.3e-3, 20000))))
+    phase = 2.0 * math.pi * 1e3 * time
+    value = 1.05 + 0.2 * np.sin(phase) + 0.002 * np.sin(3.0 * phase + 0.4)
+    write_wrdata(tmp_path / "thd.dat", ["time", "vout"], time, value)
+
+    result = run("thd", str(tmp_path), "--f0", "1000", "--periods", "5")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["thd_db"] == pytest.approx(-40.0, abs=0.05)
+    assert values["amplitude_mv"] == pytest.approx(200.0, rel=1e-3)
+
+
+# NOISE
+
+def test_noise_of_a_flat_spectrum(tmp_path):
+    frequency = np.geomspace(10.0, 1e6, 101)
+    density = np.full_like(frequency, 10e-9)
+    write_wrdata(tmp_path / "noise_half.dat", ["frequency", "onoise_spectrum"], frequency, density)
+    write_wrdata(tmp_path / "noise_full.dat", ["frequency", "onoise_spectrum"], frequency, 2.0 * density)
+
+    result = run("noise", "half", "full", env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode == 0, result.stderr
+    expected = 10e-9 * math.sqrt(100e3 - 100.0) * 1e6
+    lines = result.stdout.splitlines()
+    assert [line.split("=")[0].strip() for line in lines] == ["noise_uv", "noise_uv"]
+    assert float(lines[0].split("=")[1]) == pytest.approx(expected, rel=1e-4)
+    assert float(lines[1].split("=")[1]) == pytest.approx(2.0 * expected, rel=1e-4)
+
+
+# SETTLING
+
+def test_settle_of_an_exponential():
+    time = np.arange(0.0, 400e-6, 0.1e-6)
+    value = np.where(time < 20e-6, 0.5, 1.5 - np.exp(-(time - 20e-6) / 10e-6))
+    step = measure.settle_time(time, value, "step", start=0.5, origin=20e-6)
+    final = measure.settle_time(time, value, "final", origin=20e-6)
+    assert step == pytest.approx(10e-6 * math.log(100.0), abs=0.05e-6)
+    assert final == pytest.approx(10e-6 * math.log(1.0 / 0.015), abs=0.05e-6)
+
+
+def test_settle_of_a_falling_exponential(tmp_path):
+    time = np.arange(0.0, 300e-6, 0.1e-6)
+    value = -0.2 + 0.3 * np.exp(-time / 20e-6)
+    write_wrdata(tmp_path / "settle.dat", ["time", "v(outp,outn)"], time, value)
+    result = run("settle", str(tmp_path), "--band", "step", "--start", "0.1", "--column", "v(outp,outn)")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["settle_us"] == pytest.approx(20.0 * math.log(100.0), abs=0.05)
+
+
+# WORST CASE
+
+@pytest.mark.parametrize("values", [[1.5, 4.0], [4.0, 1.5]])
+def test_worst_in_both_orders(values):
+    assert measure.worst(values, "max") == 4.0
+    assert measure.worst(values, "min") == 1.5
+
+
+def test_worst_from_a_log(tmp_path):
+    (tmp_path / "run.log").write_text(
+        "pm_deg_cmfb = 62.5\n"
+        "pm_deg_tune          =  4.810000e+01 at=  1.2e+06\n"
+        "pm_deg = 10\n"
+        "cutoff_error_pct_loop1 = 0.8\n"
+        "cutoff_error_pct_loop2 = 2.4\n")
+    result = run("worst", str(tmp_path), "--min", "pm_deg")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "pm_deg = 48.1\n"
+    result = run("worst", str(tmp_path), "--max", "cutoff_error_pct")
+    assert result.stdout == "cutoff_error_pct = 2.4\n"
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("command, source, extra", [
+    ("ac", None, []),
+    ("ac", "empty", []),
+    ("ac", "ac_one_column.dat", []),
+    ("ac", "ac_garbled.dat", []),
+    ("noise", "noise_nan.dat", []),
+    ("thd", "ac_garbled.dat", []),
+    ("settle", "ac_one_column.dat", ["--band", "final"]),
+    ("worst", "empty", ["--max", "cutoff_error_pct"]),
+])
+def test_bad_input_fails(tmp_path, command, source, extra):
+    default = measure.COMMANDS[command][1]
+    if source == "empty":
+        (tmp_path / default).write_text("")
+    elif source is not None:
+        shutil.copy(CASES / source, tmp_path / default)
+
+    result = run(command, str(tmp_path), *extra)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "error" in result.stderr
+
+
+def test_missing_named_column(tmp_path):
+    write_wrdata(tmp_path / "ac.dat", ["frequency", "vdb_out"], [1e3, 1e4], [0.0, -1.0])
+    result = run("ac", str(tmp_path), "--column", "vdb_diff")
+    assert result.returncode != 0 and result.stdout == ""
+    assert "vdb_diff" in result.stderr
+
+
+def test_missing_folder(tmp_path):
+    result = run("ac", str(tmp_path / "nothing"))
+    assert result.returncode != 0 and result.stdout == ""
+    assert "no folder" in result.stderr
