@@ -2,7 +2,6 @@ Transconductor cell at the typical corner
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ota.spice
 .options num_threads=1
-.temp 27
 .param vdd=1.8
 .csparam vsupply={vdd}
 

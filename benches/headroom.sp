@@ -2,7 +2,6 @@ Transconductor saturation margins at the slow corner and full swing
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include ../spice/ota.spice
 .options num_threads=1
-.temp 0
 .param vdd=1.62
 .csparam vsupply={vdd}
 

@@ -32,8 +32,8 @@ vlevel level vss 25
 xpd ipd pdk level photodiode
 
 * BLOCKS
-xbias lo lo lo lo code4 code5 lo en vtune vtsense vbn vbc vcm refp refn thp thn vdda vss biasgen
-xmir ipd n1p n1n vbn vbc en vdda vss mirror
+xbias lo lo lo lo code4 code5 lo en vtune vtsense vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
+xmir ipd n1p n1n vbn vbp vbc en vdda vss mirror
 xlad n1p n1n n2p n2n outp outn s1p s1n s2p s2n s3p s3n vtune vbn vcm en vdda vss ladder
 xrep refp refn rp rn rst vtune vbn vcm en vdda vss replica
 xcmp rp rn thp thn lo rst cmp vdda vss comparator

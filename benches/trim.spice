@@ -2,6 +2,8 @@
 * Each trial starts from the operating point at the previous code, changes the
 * code at the start of the reset as the SAR does, resets for 2 us, integrates for
 * 8 us and strobes the comparator. Trial timing follows the SAR's clock edges.
+* The 2 ns step limit is needed: with 20 ns steps the comparator decided on
+* numerical error rather than on its inputs.
 
 .param p0=0 p1=0 p2=0 p3=0 p4=0 p5=1
 .param n0=0 n1=0 n2=0 n3=0 n4=0 n5=1
@@ -73,10 +75,11 @@ while weight ge 1
   alterparam n4 = $&nbit4
   alterparam n5 = $&nbit5
   reset
-  tran 20n 11u
+  tran 20n 11u 0 2n
   let last = length(time) - 1
   let passed = v(cmp)[last] gt 0.5*v(vddd)[last]
-  let ramp = v(xdut.rp)[last-1] - v(xdut.rn)[last-1]
+  let rampv = v(xdut.rp) - v(xdut.rn)
+  meas tran ramp find rampv at=10.09u
   set passedvalue = "$&passed"
   set rampvalue = "$&ramp"
   setplot const

@@ -282,7 +282,7 @@ def core_shape(counts, aspect=1.5):
     units = sum(counts)
     odd = any(count % 2 for count in counts)
     shapes = []
-    for rows in range(1, math.isqrt(units) + 1):
+    for rows in range(1, units + 1):
         for cols in range(rows, math.floor(aspect * rows) + 1):
             if rows * cols >= units and not (odd and (rows % 2 == 0 or cols % 2 == 0)):
                 shapes.append((rows * cols, cols - rows, rows, cols))

@@ -78,7 +78,7 @@ xm d g s vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends core_device
 
 .subckt biasgen code0 code1 code2 code3 code4 code5 half en
-+ vtune vtsense vbn vbc vcm refp refn thp thn vdda vss
++ vtune vtsense vbn vbp vbc vcm refp refn thp thn vdda vss
 
 * ENABLE
 xie  enb en vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -109,9 +109,13 @@ xr3 r2 r3  vss sky130_fd_pr__res_high_po_0p35 l=100
 xr4 r3 vss vss sky130_fd_pr__res_high_po_0p35 l=100
 
 * VBN
-* One PMOS unit into a diode-connected copy of the cells' stacked unit.
-xpv vbn vbp vdda pmos_unit
-xna vbn vbn vss vdda vss nmos_unit
+* Eight PMOS units into eight diode-connected copies of the cells' stacked unit. One
+* would set the same vbn, but vbn carries about 14 pF of unit gates, and 250 nA took
+* 30 us to charge it; 2 uA brings the bias up within the 20 us start-up budget.
+xpv1 vbn vbp vdda pmos_unit4
+xpv2 vbn vbp vdda pmos_unit4
+xna1 vbn vbn vss vdda vss nmos_unit4
+xna2 vbn vbn vss vdda vss nmos_unit4
 cwb vbn vss 20f  $ wire load estimate, vbn runs to every cell
 
 * START-UP
@@ -141,6 +145,14 @@ xrl1 thn  rl1  vss sky130_fd_pr__res_high_po_0p35 l=157
 xrl2 rl1  nd   vss sky130_fd_pr__res_high_po_0p35 l=157
 xnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwc vcm vss 20f  $ wire load estimate, vcm runs to every cell
+* The threshold taps sit behind hundreds of kOhm of string, so a floating 1 pF holds
+* their difference against the strobe's kickback, as Crep does on the replica side.
+xcth thp thn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Equal grounded caps on the taps and on the replica outputs make the kickback's
+* common-mode step the same on both input pairs.
+xcgp thp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcgn thn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
 
 * DAC
 * 64 units on the vbd diode carry the reference current; the output is a fixed

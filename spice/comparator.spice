@@ -2,10 +2,14 @@
 .subckt comparator rp rn thp thn strobe rst cmp vdda vss
 
 * TAIL
-xmt tail strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A weak tail keeps the pairs in saturation while xl and xr fall. With a strong tail
+* the pairs entered triode before the decision and the latch regenerated the wrong way.
+xmt tail strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INPUT PAIRS
-* Each pair is 6/1 so its offset stays near 2 mV, 1% of the 200 mV threshold.
+* Each pair is 6/1 for about 2 mV of random offset. The pairs work near weak inversion,
+* so a common-mode difference between the replica and the string taps shifts the trip
+* point by about 1.5 mV for each mV.
 * The left side carries rp and thn, so it wins when v(rp,rn) exceeds v(thp,thn).
 xm1 xl rp  tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm2 xr rn  tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -17,8 +17,8 @@ xbe en      vss vss vddd vddd ena sky130_fd_sc_hd__buf_2
 xbc cmpa    vss vss vddd vddd cmp sky130_fd_sc_hd__buf_2
 
 * ANALOG
-xbias c0 c1 c2 c3 c4 c5 h ena vtune vtune vbn vbc vcm refp refn thp thn vdda vss biasgen
-xmir ipd n1p n1n vbn vbc ena vdda vss mirror
+xbias c0 c1 c2 c3 c4 c5 h ena vtune vtune vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
+xmir ipd n1p n1n vbn vbp vbc ena vdda vss mirror
 xlad n1p n1n n2p n2n outp outn n1p n1n n2p n2n outp outn vtune vbn vcm ena vdda vss ladder
 xrep refp refn rp rn rs vtune vbn vcm ena vdda vss replica
 xcmp rp rn thp thn st rs cmpa vdda vss comparator

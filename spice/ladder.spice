@@ -17,6 +17,15 @@ x4 outn outp n2p n2n s2p s2n vtune vbn vcm en vdda vss ota
 x5 n2p n2n outp outn s3p s3n vtune vbn vcm en vdda vss ota
 x6 outn outp outp outn s3p s3n vtune vbn vcm en vdda vss ota
 
+* COMMON-MODE COMPENSATION
+* Nodes 1 and 2 carry 0.3 pF from each side to vss, because with only their wiring the
+* two cells' common-mode loops on node 2 had 17 degrees of margin. Node 3 has the load.
+* The ratio search counts half of each as differential node capacitance.
+xcc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcc2p n2p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcc2n n2n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
 cw1p n1p vss 8f   $ wire load estimate
 cw1n n1n vss 8f   $ wire load estimate
 cw2p n2p vss 8f   $ wire load estimate

@@ -23,7 +23,7 @@ x4 ipd vbc vss mirror_unit5
 x5 ipd vbc vss mirror_unit5
 .ends mirror_unit25
 
-.subckt mirror ipd n1p n1n vbn vbc en vdda vss
+.subckt mirror ipd n1p n1n vbn vbp vbc en vdda vss
 
 * INPUT SIDE, 100 UNITS
 xin1 ipd vbc vss mirror_unit25
@@ -46,6 +46,12 @@ xmr2 r2  vdda r3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.5
 xmr3 r3  vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmcr n1p vbc nr  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwr nr vss 2f  $ wire load estimate
+
+* COMMON-MODE FEED
+* One PMOS unit into each side supplies the half-scale sink current, so the node 1
+* cells' common-mode feedback only handles the swing of +-125 nA a side.
+xfp n1p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfn n1n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * IPD CLAMP
 * Sinks the full 50 uA until both en and the cascode bias are up, because without

@@ -60,6 +60,7 @@ def test_ideal_ladder_is_butterworth_at_gd_over_c1(design):
 
 def test_finite_gain_needs_the_refit(design):
     # 1:2:1 at A = 60 misses the 1% allowance on its passband alone
+    design = with_gain(design, 60.0)
     c1 = 225e-9 / (2.0 * math.pi * 20e3)
     response = ratios.response_error((c1, 2.0 * c1, c1), 0.5026548 * c1, design)
     assert 0.09 < response.passband_error_db < 0.13

@@ -1,0 +1,70 @@
+# Fultune
+
+Fultune is the average-power monitor channel of a laser driver on SKY130. It turns the monitor photodiode's current into a differential voltage through a third-order Butterworth Gm-C low-pass at 20 kHz, and it trims its own cutoff at every enable, so it can sleep between diagnostic reads and give a calibrated reading within 200 us of waking. Every circuit is hand-written SPICE on the kit's 1.8 V devices, MIM capacitors and poly resistors, and the trim logic is SystemVerilog.
+
+```
+ photodiode ─► mirror 1:100 ─► n1p ┐                           ┌─► outp
+ (testbench)   reference leg ─► n1n ┤ ladder: six transconductors ├─► outn   (0.5 pF each to vss)
+                                    │ C1, C2, C3 from cap_array   │
+ biasgen ─ vtune, biases, Vref, Vth ┴──────────────┬──────────────┘
+   ▲ code[5:0], half                               │ vtune
+ sar ◄─ cmp ─ comparator ◄─ replica (transconductor + Crep, reset)
+```
+
+The mirror sinks a hundredth of the photocurrent (0 to 50 uA) from n1n against a 250 nA reference leg on n1p, and two PMOS units feed both sides with the half-scale current. The doubly terminated ladder then gives (Ipd/100 − 250 nA)/(4 Gd), which is 11.1 kOhm from photocurrent to output at Gd = 225 nS. At enable the SAR waits 28 clock periods, then for each bit resets the replica for two periods, lets it integrate Vref = 100 mV for eight periods of the 1 MHz clock, and has the StrongARM comparator decide whether the ramp passed Vth = 200 mV. Once done, a half-step DAC cell rounds the result.
+
+The technique is the capacitor array. `make ratios` searches the unit counts of C1, C2, C3 and Crep exhaustively for the fewest units within 1% response error, with the measured node capacitance and cell gain taken out. `make array` places the anti-parallel half-groups by constrained simulated annealing, minimising the moment of inertia about the centre with each unit weighted by the inverse of its group's count, so every group shares the centroid. The method follows C. F. T. Soares, "Methods to improve the design and layout of analog filters in CMOS integrated circuits" (D.Sc. thesis, COPPE, Federal University of Rio de Janeiro, 2009, in Portuguese), sections I.1, II.2 and III.2.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda | supply | analog supply, 1.62 to 1.98 V |
+| vddd | supply | supply of the interface cells and the SAR |
+| vss | ground | common ground and substrate |
+| ipd | input | photodiode anode, sinks 0 to 50 uA, clamped to vss until en and the bias are up |
+| outp, outn | output | differential output, common mode 1.05 V, for 0.5 pF from each pin to vss |
+| en | input | high enables the analog blocks, low powers them down and resets the sequencer |
+| clk | input | 1 MHz clock of the SAR |
+| rst_n | input | asynchronous reset of the SAR, clears the held code |
+| retain | input | at enable, skip the search if a finished code is held |
+| done | output | high once the code is final |
+
+## Results
+
+All figures come from the schematic, with the capacitor array as placed (not drawn), in the CI run `signoff run signoff/fultune.toml` of this commit unless the row says otherwise.
+
+RESULTS_TABLE
+
+## Files
+
+| Path | Contents |
+|---|---|
+| spice/ | one block a file: ota, mirror, biasgen, comparator, replica, ladder, fultune, and cap_array (written by `make array`) |
+| rtl/ | sar.sv and its d_cosim wrapper sar_cosim.sv |
+| benches/ | ngspice testbenches, one for each bench of signoff/fultune.toml, and the photodiode model |
+| fultune/ | the ratio search, the placement, the measurements the benches use, and design.toml |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | failures.md and design_review.rst |
+
+## Use
+
+The project needs the `signoff` command, ngspice 45 with XSPICE and Icarus Verilog support, Icarus Verilog, Python 3.11 with numpy, and the sky130A kit under PDK_ROOT. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on signoff/pending.
+
+On a fresh machine, the main job and the tests each take one command:
+
+```
+make startup CORNER=tt        # whole chain, enable to settled, with the SAR in Icarus
+bash .ci/run                  # installs pytest, runs make check: the tests, then signoff run, whole
+```
+
+`make check` is the test command: `pytest` on tests/, then `signoff run signoff/fultune.toml`. `make ratios` and `make array` print and place the counts. `make lvs`, `make pex` and `make model` fail with a message, because the array is not drawn and the model is not written yet.
+
+## Departures from the plan
+
+- The array units are 5.3 um on a side, not at least 8 um. The exhaustive search for the fewest units within 1% response error finds no set with larger units once the node capacitance and the replica's grounded caps are taken out, and the specification's 1% governs.
+- The ratio search fits the ladder ratios for the measured cell gain instead of keeping the ideal 1:2:1, because at A = 79 the plain ratios leave 0.08 dB of passband error, most of the 1% allowance.
+- The replica outputs and the threshold taps carry equal grounded capacitors, and the taps a floating one, to balance the comparator's kickback. Half of the replica's grounded capacitance is counted into Crep.
+- Two PMOS units feed node 1 with the half-scale current, and nodes 1 and 2 carry 0.3 pF to vss on each side for the common-mode loops' margin.
+- The bench photodiode's junction is a plain 5 pF, because the kit junction diode stops the transient.
+- The tuning loop settles to a tenth of a step in 5.8 us, not 2 us.
