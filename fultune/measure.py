@@ -219,6 +219,42 @@ def phase_margin(frequency, magnitude, degrees):
     return margin, crossover
 
 
+def butterworth_step(x):
+    """Unit step response of the third-order Butterworth low-pass at x = wc t."""
+    x = np.maximum(x, 0.0)
+    return 1.0 - np.exp(-x) - 2.0 / math.sqrt(3.0) * np.exp(-x / 2.0) * np.sin(math.sqrt(3.0) / 2.0 * x)
+
+
+def step_cutoff(time, value, start, before, after, span):
+    """Cutoff in Hz of the Butterworth whose step response fits value over span after start.
+
+    before and after are the settled levels, so the fit has the cutoff alone to find.
+    """
+    inside = (time >= start) & (time <= start + span)
+    if np.count_nonzero(inside) < 20:
+        raise MeasureError("too few points after the step to fit a cutoff")
+    if before == after:
+        raise MeasureError("the step has zero height")
+    x, y = time[inside] - start, (value[inside] - before) / (after - before)
+
+    def misfit(frequency):
+        return float(np.sum((butterworth_step(2.0 * math.pi * frequency * x) - y) ** 2))
+
+    # Golden-section search over a factor of four either side of the nominal cutoff
+    low, high = math.log(nominal_cutoff() / 4.0), math.log(nominal_cutoff() * 4.0)
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(80):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if misfit(math.exp(left)) < misfit(math.exp(right)):
+            high = right
+        else:
+            low = left
+    found = math.exp(0.5 * (low + high))
+    if abs(math.log(found / nominal_cutoff())) > math.log(4.0) - 0.01:
+        raise MeasureError(f"the step response fits no cutoff within a factor of four of nominal")
+    return found
+
+
 def window(time, value, start, end):
     inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 2:
@@ -303,8 +339,7 @@ def measure_startup(path, arguments):
     high = final_value(*window(time, output, step - 10e-6, step))
     low = final_value(*window(time, output, end - 10e-6, end))
     transimpedance = (high - low) / arguments.current_step
-    frequency, gain_db = read_columns(folder / "startup_ac.dat", "frequency", "kvod")
-    found = cutoff(frequency, gain_db)
+    found = step_cutoff(time, output, step, high, low, 150e-6)
     return [("settle_us", max(done_at - enable, settled) * 1e6),
             ("done_us", (done_at - enable) * 1e6),
             ("transimpedance_kohm", transimpedance / 1e3),

@@ -48,10 +48,22 @@ xmcr n1p vbc nr  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 cwr nr vss 2f  $ wire load estimate
 
 * COMMON-MODE FEED
-* One PMOS unit into each side supplies the half-scale sink current, so the node 1
-* cells' common-mode feedback only handles the swing of +-125 nA a side.
-xfp n1p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfn n1n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Node 1 is fed with half of what the two legs sink, on each side, so the input is
+* purely differential and the node 1 cells' common-mode feedback carries nothing at any
+* light level. A second output unit copies Ipd/100 into a two-unit PMOS diode, whose
+* one-unit copies give Ipd/200 to each side, and two PMOS units in series add 125 nA.
+xmo2  no2 ipd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmco2 pd2 vbc no2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1 pd2 pd2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd2 pd2 pd2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpsp n1p pd2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpsn n1n pd2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp1 n1p vbp fp   vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp2 fp  vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfn1 n1n vbp fn   vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfn2 fn  vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpoff pd2 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cwp pd2 vss 3f  $ wire load estimate
 
 * IPD CLAMP
 * Sinks the full 50 uA until both en and the cascode bias are up, because without

@@ -163,3 +163,22 @@ def test_missing_folder(tmp_path):
     result = run("ac", str(tmp_path / "nothing"))
     assert result.returncode != 0 and result.stdout == ""
     assert "no folder" in result.stderr
+
+
+def test_step_cutoff_of_a_known_butterworth():
+    cutoff = 18.0e3
+    time = np.linspace(0.0, 400e-6, 40001)
+    step_at = 250e-6
+    response = measure.butterworth_step(2.0 * np.pi * cutoff * (time - step_at))
+    falling = 0.3 - 0.5 * np.where(time >= step_at, response, 0.0)
+    found = measure.step_cutoff(time, falling, step_at, 0.3, -0.2, 150e-6)
+    assert abs(found / cutoff - 1.0) < 1e-3
+    # A response twice as fast must give twice the cutoff
+    fast = 0.3 - 0.5 * np.where(time >= step_at, measure.butterworth_step(2.0 * np.pi * 2 * cutoff * (time - step_at)), 0.0)
+    assert abs(measure.step_cutoff(time, fast, step_at, 0.3, -0.2, 150e-6) / (2 * cutoff) - 1.0) < 1e-3
+
+
+def test_step_cutoff_refuses_a_flat_record():
+    time = np.linspace(0.0, 400e-6, 4001)
+    with pytest.raises(measure.MeasureError):
+        measure.step_cutoff(time, np.zeros_like(time), 250e-6, 0.1, 0.1, 150e-6)
