@@ -34,7 +34,7 @@ set wr_vecnames
 * INPUT FOR 200 MV PEAK
 ac lin 1 1k 1k
 let gain = abs(v(outp) - v(outn))
-let level_peak = 0.2 / gain[0]
+let level_peak = 0.2 / gain
 set peakvalue = "$&level_peak"
 setplot const
 let level_peak = $peakvalue
@@ -42,7 +42,7 @@ alterparam amp = $&level_peak
 reset
 echo "input_peak_ua = $&level_peak"
 
-tran 2u 5m 3m
+tran 2u 5m 2.9m
 let vod = v(outp) - v(outn)
 wrdata thd.dat vod
 .endc
