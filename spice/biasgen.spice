@@ -128,10 +128,11 @@ xs1 vbp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 xs4 su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CASCODE BIAS
-* A weak 0.42/20 diode at 250 nA puts vbc about 0.2 V above a mirror unit's gate,
-* which holds the mirror's bottom devices in saturation.
+* A weak 0.5/20 diode at 250 nA puts vbc about 0.2 V above a mirror unit's gate, which
+* holds the mirror's bottom devices in saturation. The width is 0.5 um because the
+* 0.42 um bin of a 20 um device fails its operating point at ss and 0 C.
 xpc vbc vbp vdda pmos_unit
-xnc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * STRING
 * 1 uA from four PMOS units. The bottom diode and rlow put vcm at 1.05 V, and the

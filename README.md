@@ -34,7 +34,24 @@ The technique is the capacitor array. `make ratios` searches the unit counts of 
 
 All figures come from the schematic, with the capacitor array as placed (not drawn), in the CI run `signoff run signoff/fultune.toml` of this commit unless the row says otherwise.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Cutoff error after the scripted trim (ac) | 6% | 2.7% | 16.9% | 0.9% | missed at ss, pending |
+| Cutoff error with the SAR's code (startup) | 6% | 4.2% | 7.9% | 7.5% | missed at ss and ff, pending |
+| Passband deviation | 0.3 dB | 0.046 | 0.039 | 0.047 | met |
+| Passband deviation, 20 mismatch samples at tt | 0.3 dB | 0.078 worst | | | met |
+| THD at 1 kHz, 200 mV peak | −34 dB | −50.4 | −39.0 | −46.1 | met |
+| Output noise, half / full scale | 300 uV | 273 / 611 | | | missed at full scale, pending |
+| Active supply current | 65 uA | 16.5 | | | met |
+| Power-down current, photodiode at 50 uA | 200 nA | | | 39.9 | met |
+| Enable to calibrated and settled | 200 us | 103 | 115 | 125 | met |
+| Wake with the retained code (stretch) | 120 us | 59 | | 65 | met at tt and ff |
+| Transimpedance error against 11.1 kOhm | 25% | 9.8% | 24.1% | 8.1% | met |
+| Common-mode and tuning loop phase margin | 45 deg | 78 least | 82 least | 74 least | met |
+| Reference start-up | 20 us | 7.1 | 8.0 | 6.7 | met |
+| Cell saturation margin, ±0.15 V, top code | 0 mV | | 101 | | met |
+
+The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate. The SAR found code 29 at tt, 47 at ss and 12 at ff, where the scripted search of the ac bench found 25, 51 and 13. The tuning loop settles to a tenth of a code step in 5.8 us at tt (stability bench). The model, the logic bench, the reset test and the flow are not built yet, so their rows are pending. The ss figures of the startup bench and the reference start-up come from `signoff sim signoff/fultune.toml BENCH --corner ss` runs made after the vbc diode was widened to 0.5 um, because the CI run before it failed its ss operating point.
 
 ## Files
 
