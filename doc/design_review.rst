@@ -31,7 +31,7 @@ The first plan was read against the requirements before any circuit was drawn, a
      - A lit photodiode has no path while the bias is down, so ipd charges towards breakdown.
      - Start-up, overstress
      - NMOS clamp from ipd to vss, held on until both en and the cascode bias vbc are up.
-     - ``powerdown`` and ``wake`` benches print ``ipd_max_v`` at 50 uA (powerdown at ff: 27 mV).
+     - ``powerdown`` and ``wake`` benches print ``ipd_max_v`` at 50 uA: 27 mV at ff with en held low, and at most 0.73 V (ss) in the wake bench, which is the working level of ipd at the moment en falls.
    * - R5
      - The calibrated transimpedance spreads with the MIM corners, so 200 mV output may clip the mirror.
      - THD and function at risk
@@ -45,7 +45,7 @@ The first plan was read against the requirements before any circuit was drawn, a
    * - R7
      - The tuning loop had one period to settle after each code change.
      - Cutoff at risk
-     - Two reset periods for each bit and a 28-period wait; trials in the trim search start from the previous code's operating point. The loop's settling to a tenth of a step after the 16-step change of bit 4 is 5.8 us at tt, not the 2 us planned, so it stays open.
+     - Two reset periods for each bit and a 28-period wait; trials in the trim search start from the previous code's operating point. The loop's settling to a tenth of a step after the 16-step change of bit 4 is 5.7 us at tt, not the 2 us planned, so it stays open.
      - ``stability`` bench prints ``loop_settle_us``; ``startup`` prints the SAR's code beside the ``ac`` search code.
    * - R8
      - Planted faults rerun their rows at every corner, about 40 minutes for a whole-chain row.

@@ -36,22 +36,22 @@ All figures come from the schematic, with the capacitor array as placed (not dra
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Cutoff error after the scripted trim (ac) | 6% | 2.7% | 16.9% | 0.9% | missed at ss, pending |
-| Cutoff error with the SAR's code (startup) | 6% | 4.2% | 7.9% | 7.5% | missed at ss and ff, pending |
-| Passband deviation | 0.3 dB | 0.046 | 0.039 | 0.047 | met |
-| Passband deviation, 20 mismatch samples at tt | 0.3 dB | 0.078 worst | | | met |
-| THD at 1 kHz, 200 mV peak | −34 dB | −50.4 | −39.0 | −46.1 | met |
-| Output noise, half / full scale | 300 uV | 273 / 611 | | | missed at full scale, pending |
+| Cutoff error after the scripted trim (ac) | 6% | 2.8% | 16.6% | 0.1% | missed at ss, pending |
+| Cutoff error with the SAR's code (startup) | 6% | 0.5% | 7.9% | 8.9% | missed at ss and ff, pending |
+| Passband deviation | 0.3 dB | 0.040 | 0.034 | 0.044 | met |
+| Passband deviation, 20 mismatch samples at tt | 0.3 dB | 0.065 worst | | | met |
+| THD at 1 kHz, 200 mV peak | −34 dB | −49.0 | −39.2 | −46.6 | met |
+| Output noise, half / full scale | 300 uV | 270 / 648 | | | missed at full scale, pending |
 | Active supply current | 65 uA | 16.5 | | | met |
 | Power-down current, photodiode at 50 uA | 200 nA | | | 39.9 | met |
-| Enable to calibrated and settled | 200 us | 103 | 115 | 125 | met |
-| Wake with the retained code (stretch) | 120 us | 59 | | 65 | met at tt and ff |
-| Transimpedance error against 11.1 kOhm | 25% | 9.8% | 24.1% | 8.1% | met |
+| Enable to calibrated and settled | 200 us | 113 | 115 | 119 | met |
+| Wake with the retained code (stretch) | 120 us | 38 | 56 | 71 | met |
+| Transimpedance error against 11.1 kOhm | 25% | 10.0% | 24.1% | 5.8% | met |
 | Common-mode and tuning loop phase margin | 45 deg | 78 least | 82 least | 74 least | met |
 | Reference start-up | 20 us | 7.1 | 8.0 | 6.7 | met |
 | Cell saturation margin, ±0.15 V, top code | 0 mV | | 101 | | met |
 
-The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate. The SAR found code 29 at tt, 47 at ss and 12 at ff, where the scripted search of the ac bench found 25, 51 and 13. The tuning loop settles to a tenth of a code step in 5.8 us at tt (stability bench). The model, the logic bench, the reset test and the flow are not built yet, so their rows are pending. The ss figures of the startup bench and the reference start-up come from `signoff sim signoff/fultune.toml BENCH --corner ss` runs made after the vbc diode was widened to 0.5 um, because the CI run before it failed its ss operating point.
+The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate. The SAR found code 29 at tt, 47 at ss and 13 at ff, where the scripted search of the ac bench found 25, 51 and 13. The tuning loop settles to a tenth of a code step in 5.7 us at tt (stability bench). The model, the logic bench, the reset test and the flow are not built yet, so their rows are pending.
 
 ## Files
 
@@ -84,4 +84,4 @@ bash .ci/run                  # installs pytest, runs make check: the tests, the
 - The replica outputs and the threshold taps carry equal grounded capacitors, and the taps a floating one, to balance the comparator's kickback. Half of the replica's grounded capacitance is counted into Crep.
 - Two PMOS units feed node 1 with the half-scale current, and nodes 1 and 2 carry 0.3 pF to vss on each side for the common-mode loops' margin.
 - The bench photodiode's junction is a plain 5 pF, because the kit junction diode stops the transient.
-- The tuning loop settles to a tenth of a step in 5.8 us, not 2 us.
+- The tuning loop settles to a tenth of a step in 5.7 us at tt, not 2 us.
