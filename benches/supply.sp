@@ -26,7 +26,6 @@ cloadn outn vss 0.5p
 
 .control
 tran 50n 100u
-wrdata dbg.dat v(ipd) v(xdut.vbc) v(xdut.vbn) v(xdut.vcm) v(xdut.vtune) v(outp) v(outn) v(xdut.xmir.clamp)
 meas tran idda avg i(vdda) from=80u to=100u
 meas tran iddd avg i(vddd) from=80u to=100u
 let idda_ua = -idda*1e6

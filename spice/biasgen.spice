@@ -71,8 +71,8 @@ xm3 m2 vtune b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 p
 .ends tune_master
 
 * REFERENCE DEVICE
-* Delta-Vgs of a 1:8 pair of plain long devices across rref sets 250 nA. The
-* cells' stacked unit is not used here, because its triode stack would swamp rref.
+* A plain long device, because the cells' stacked unit would swamp rref with its
+* triode stack.
 .subckt core_device d g s vss
 xm d g s vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends core_device
@@ -189,7 +189,7 @@ xpt2 vtune vbp vdda pmos_unit
 * testbench can break the loop there.
 * The followers hold the master's ends at thp and thn less one lvt Vgs, where the
 * cells' sources sit, so the master sees the cells' bias and conducts the DAC current
-* at 200 mV. vtune integrates the difference on the cells' gate capacitance.
+* at about 125 mV. vtune integrates the difference on the cells' gate capacitance.
 xfh vtune thp sh vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfl vdda  thn sl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xth1 sh vbn vss vdda vss nmos_unit

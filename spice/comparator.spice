@@ -9,7 +9,7 @@ xmt tail strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 * INPUT PAIRS
 * Each pair is 6/1 for about 2 mV of random offset. The pairs work near weak inversion,
 * so a common-mode difference between the replica and the string taps shifts the trip
-* point by about 1.5 mV for each mV.
+* point by more than its own size.
 * The left side carries rp and thn, so it wins when v(rp,rn) exceeds v(thp,thn).
 xm1 xl rp  tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm2 xr rn  tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

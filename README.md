@@ -11,7 +11,7 @@ Fultune is the average-power monitor channel of a laser driver on SKY130. It tur
  sar ◄─ cmp ─ comparator ◄─ replica (transconductor + Crep, reset)
 ```
 
-The mirror sinks a hundredth of the photocurrent (0 to 50 uA) from n1n against a 250 nA reference leg on n1p, and two PMOS units feed both sides with the half-scale current. The doubly terminated ladder then gives (Ipd/100 − 250 nA)/(4 Gd), which is 11.1 kOhm from photocurrent to output at Gd = 225 nS. At enable the SAR waits 28 clock periods, then for each bit resets the replica for two periods, lets it integrate Vref = 100 mV for eight periods of the 1 MHz clock, and has the StrongARM comparator decide whether the ramp passed Vth = 200 mV. Once done, a half-step DAC cell rounds the result.
+The mirror sinks a hundredth of the photocurrent (0 to 50 uA) from n1n against a 250 nA reference leg on n1p. A PMOS copy feeds each side with half of what the two legs sink, so the input current is purely differential. The doubly terminated ladder then gives (Ipd/100 − 250 nA)/(4 Gd), which is 11.1 kOhm from photocurrent to output at Gd = 225 nS. At enable the SAR waits 28 clock periods, then for each bit resets the replica for two periods, lets it integrate Vref = 100 mV for eight periods of the 1 MHz clock, and has the StrongARM comparator decide whether the ramp passed Vth = 200 mV. Once done, a half-step DAC cell rounds the result.
 
 The technique is the capacitor array. `make ratios` searches the unit counts of C1, C2, C3 and Crep exhaustively for the fewest units within 1% response error, with the measured node capacitance and cell gain taken out. `make array` places the anti-parallel half-groups by constrained simulated annealing, minimising the moment of inertia about the centre with each unit weighted by the inverse of its group's count, so every group shares the centroid. The method follows C. F. T. Soares, "Methods to improve the design and layout of analog filters in CMOS integrated circuits" (D.Sc. thesis, COPPE, Federal University of Rio de Janeiro, 2009, in Portuguese), sections I.1, II.2 and III.2.
 
@@ -82,6 +82,6 @@ bash .ci/run                  # installs pytest, runs make check: the tests, the
 - The array units are 5.3 um on a side, not at least 8 um. The exhaustive search for the fewest units within 1% response error finds no set with larger units once the node capacitance and the replica's grounded caps are taken out, and the specification's 1% governs.
 - The ratio search fits the ladder ratios for the measured cell gain instead of keeping the ideal 1:2:1, because at A = 79 the plain ratios leave 0.08 dB of passband error, most of the 1% allowance.
 - The replica outputs and the threshold taps carry equal grounded capacitors, and the taps a floating one, to balance the comparator's kickback. Half of the replica's grounded capacitance is counted into Crep.
-- Two PMOS units feed node 1 with the half-scale current, and nodes 1 and 2 carry 0.3 pF to vss on each side for the common-mode loops' margin.
+- Node 1 is fed on each side with Ipd/200 plus 125 nA from PMOS copies, and nodes 1 and 2 carry 0.3 pF to vss on each side for the common-mode loops' margin.
 - The bench photodiode's junction is a plain 5 pF, because the kit junction diode stops the transient.
 - The tuning loop settles to a tenth of a step in 5.7 us at tt, not 2 us.

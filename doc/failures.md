@@ -3,7 +3,7 @@
 Each entry is a failure met while bringing up the first cut at the typical corner, with its cause and the fix.
 
 ## Node 1 common mode collapsed to 0.59 V
-The mirror and the reference leg sink 250 nA from each side of node 1 at half scale. The only source for it was the two node 1 cells through their common-mode feedback, whose range is a fraction of a unit current, so the node fell out of the pair's headroom and the ladder's DC gains split 3:1 between node 1 and node 3. We added one PMOS unit into each side of node 1 in the mirror block, so the feedback only carries the swing of ±125 nA a side.
+The mirror and the reference leg sink 250 nA from each side of node 1 at half scale. The only source for it was the two node 1 cells through their common-mode feedback, whose range is a fraction of a unit current, so the node fell out of the pair's headroom and the ladder's DC gains split 3:1 between node 1 and node 3. A fixed PMOS unit into each side of node 1 cured the half-scale case, but the common mode still moved from 0.91 V at full scale to 1.32 V in the dark, and the output at a tenth of full scale was half its design value. The mirror now feeds each side with half of what the two legs sink (Ipd/200 from a PMOS copy of the photocurrent, plus 125 nA), so the input is purely differential at every light level.
 
 ## Beta-multiplier built from the cells' stacked unit
 The cells' current-source unit has a triode stack under its saturated device. Used in the 1:8 delta-Vgs reference, the stack swamped the reference resistor and the reference ran at twice its current with vbn at 1.37 V. The core now uses plain long devices, and vbn comes from a separate PMOS unit into a diode-connected copy of the stacked unit.
