@@ -27,10 +27,12 @@ cwclk clk vss 10f  $ wire load estimate
 cwen  en  vss 10f  $ wire load estimate
 
 * PHOTODIODE
-* Full scale through the calibration, a tenth of full scale from 250 us. The step
-* gives the transimpedance, and its response the cutoff with the SAR's code, because
-* any new analysis after the transient would restart the logic in Icarus.
-vlevel level vss pwl(0 50 250u 50 250.1u 5)
+* Full scale through the calibration, then half scale, a step of a tenth of full
+* scale at 340 us, and a tenth of full scale from 470 us. The small step gives the
+* cutoff with the SAR's code, because a large one compresses Gd, and any new analysis
+* after the transient would restart the logic in Icarus. The full-scale and tenth
+* levels give the transimpedance.
+vlevel level vss pwl(0 50 220u 50 220.1u 25 340u 25 340.1u 20 470u 20 470.1u 5)
 xpd ipd pdk level photodiode
 
 * CHANNEL UNDER TEST
@@ -44,7 +46,7 @@ cwdone done vss 20f  $ load on the done line
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(done) v(vddd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half) v(ipd)
-tran 50n 400u
+tran 50n 600u
 let last = length(time) - 1
 let threshold = v(vddd)[last] / 2
 let found = 32*(v(code5)[last] gt threshold) + 16*(v(code4)[last] gt threshold)
@@ -55,6 +57,8 @@ let vod = v(outp) - v(outn)
 wrdata startup.dat vod v(done)
 echo "code = $&found"
 echo "half_on = $&halfon"
+meas tran ipdmax max v(ipd) from=0 to=600u
+echo "ipd_max_v = $&ipdmax"
 let margin = found
 if 63 - found lt margin
   let margin = 63 - found

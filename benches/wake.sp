@@ -44,7 +44,7 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(done) v(ipd)
 tran 50n 350u
-meas tran ipdmax max v(ipd) from=150u to=200u
+meas tran ipdmax max v(ipd) from=0 to=350u
 echo "ipd_max_v = $&ipdmax"
 let vod = v(outp) - v(outn)
 wrdata wake.dat vod v(done)

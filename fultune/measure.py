@@ -332,14 +332,21 @@ def measure_startup(path, arguments):
     folder = Path(path).parent
     time, output = read_columns(folder / "startup.dat", "time", "vod")
     _, done = read_columns(folder / "startup.dat", "time", "v(done)")
-    enable, step, end = arguments.enable, arguments.step_at, time[-1]
+    enable, settle_end = arguments.enable, arguments.full_end
+    step, step_end, end = arguments.step_at, arguments.step_end, time[-1]
     done_at = rising_edge(time, done, 0.5 * float(np.max(done)), enable)
-    calibrated_time, calibrated = window(time, output, 0.0, step)
+    calibrated_time, calibrated = window(time, output, 0.0, settle_end)
     settled = settle_time(calibrated_time, calibrated, "final", None, 1.0, enable)
-    high = final_value(*window(time, output, step - 10e-6, step))
-    low = final_value(*window(time, output, end - 10e-6, end))
-    transimpedance = (high - low) / arguments.current_step
-    found = step_cutoff(time, output, step, high, low, 150e-6)
+
+    # Transimpedance from the settled levels at full scale and at a tenth of it
+    full = final_value(*window(time, output, settle_end - 10e-6, settle_end))
+    tenth = final_value(*window(time, output, end - 10e-6, end))
+    transimpedance = (full - tenth) / arguments.current_step
+
+    # Cutoff from the small step about half scale
+    before = final_value(*window(time, output, step - 10e-6, step))
+    after = final_value(*window(time, output, step_end - 10e-6, step_end))
+    found = step_cutoff(time, output, step, before, after, step_end - step)
     return [("settle_us", max(done_at - enable, settled) * 1e6),
             ("done_us", (done_at - enable) * 1e6),
             ("transimpedance_kohm", transimpedance / 1e3),
@@ -427,8 +434,12 @@ def parser():
 
     startup = commands.add_parser("startup", parents=[common], help="whole-chain start-up and gain")
     startup.add_argument("--enable", type=float, default=2e-6, help="time en rises in s")
-    startup.add_argument("--step-at", type=float, default=250e-6, help="time of the photocurrent step in s")
-    startup.add_argument("--current-step", type=float, default=45e-6, help="photocurrent step in A")
+    startup.add_argument("--full-end", type=float, default=220e-6,
+                         help="end of the full-scale level, where the start-up record ends, in s")
+    startup.add_argument("--step-at", type=float, default=340e-6, help="time of the small step in s")
+    startup.add_argument("--step-end", type=float, default=470e-6, help="end of the small step's record in s")
+    startup.add_argument("--current-step", type=float, default=45e-6,
+                         help="full scale less a tenth of it, in A")
     startup.add_argument("--transimpedance", type=float, default=11.1e3, help="design value in Ohm")
 
     wake = commands.add_parser("wake", parents=[common], help="settling after a wake")

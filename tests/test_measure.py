@@ -182,3 +182,25 @@ def test_step_cutoff_refuses_a_flat_record():
     time = np.linspace(0.0, 400e-6, 4001)
     with pytest.raises(measure.MeasureError):
         measure.step_cutoff(time, np.zeros_like(time), 250e-6, 0.1, 0.1, 150e-6)
+
+
+def test_startup_record_of_known_gain_and_cutoff(tmp_path):
+    # 10 kOhm and 18 kHz, done at 96 us after en at 2 us, levels as the startup deck drives them
+    gain, cutoff = 10.0e3, 18.0e3
+    time = np.linspace(0.0, 600e-6, 120001)
+    levels = ((0.0, 50e-6), (220e-6, 25e-6), (340e-6, 20e-6), (470e-6, 5e-6))
+    output = np.full_like(time, (50e-6 - 25e-6) * gain)
+    for (start, level), (_, previous) in zip(levels[1:], levels[:-1]):
+        response = measure.butterworth_step(2.0 * np.pi * cutoff * (time - start))
+        output += np.where(time >= start, (level - previous) * gain * response, 0.0)
+    done = np.where(time >= 98e-6, 1.8, 0.0)
+    write_wrdata(tmp_path / "startup.dat", ["time", "vod", "v(done)"], time, output, done)
+
+    result = run("startup", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["transimpedance_kohm"]) == pytest.approx(10.0, rel=1e-3)
+    assert float(figures["gain_error_pct"]) == pytest.approx(abs(10.0 / 11.1 - 1.0) * 100.0, rel=1e-2)
+    # The half-scale step still rings by about 0.1% of its height when the small one starts
+    assert float(figures["cutoff_khz"]) == pytest.approx(18.0, rel=5e-3)
+    assert float(figures["done_us"]) == pytest.approx(96.0, abs=0.1)
