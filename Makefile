@@ -3,7 +3,10 @@ TEMP ?=
 PYTHON ?= python3
 CONFIG = signoff/fultune.toml
 
-.PHONY: all sar ratios array startup test signoff check lvs pex model clean
+# The drawing needs klayout.db, which the EDA Python has
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: all sar ratios array gds startup test signoff check lvs pex model clean
 
 all: sar
 
@@ -17,7 +20,10 @@ ratios:
 	$(PYTHON) -m fultune.ratios
 
 array:
-	$(PYTHON) -m fultune.array
+	$(LAYOUT_PYTHON) -m fultune.array
+
+gds:
+	$(LAYOUT_PYTHON) -m fultune.layout
 
 # TEMP overrides the corner's own temperature
 startup: sar
@@ -26,14 +32,16 @@ startup: sar
 test: sar
 	$(PYTHON) -m pytest -q tests
 
-signoff: sar
+signoff: sar gds
 	signoff run $(CONFIG)
 
 check: test signoff
 
-lvs pex:
-	@echo "make $@: the capacitor array is placed but not drawn yet, so there is nothing to check or extract" >&2
-	@exit 1
+lvs: gds
+	signoff run signoff/cap_array.toml --only drc,lvs
+
+pex: gds
+	signoff extract signoff/cap_array.toml cap_array
 
 model:
 	@echo "make model: the Python model of trim quantisation, ratio error and noise is not built yet" >&2

@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -225,11 +226,19 @@ def nearest_even(value):
 
 
 def fixed_node_capacitances(design):
-    """Differential capacitance of nodes 1 to 3 and the replica that the counts do not set."""
-    bus = design["array"]["bus_wire_f"] / 2.0
+    """Differential capacitance of nodes 1 to 3 and the replica outside the array."""
     load = design["filter"]["load_pin_f"] / 2.0
     node = design["cell"]["node_f"]
-    return (node[0] + bus, node[1] + bus, node[2] + bus + load, design["cell"]["replica_node_f"] + bus)
+    return (node[0], node[1], node[2] + load, design["cell"]["replica_node_f"])
+
+
+# The array's own wiring, buses included, is counted per unit of each group,
+# because the buses grow with the array and so with the counts.
+
+def unit_wiring(design):
+    """Wiring across the pair per unit of C1, C2, C3 and Crep, one value for all or one each."""
+    wiring = design["array"].get("wiring_f", 0.0)
+    return list(wiring) if isinstance(wiring, list) else [wiring] * 4
 
 
 @dataclass
@@ -246,22 +255,21 @@ class CountSet:
 
 
 def evaluate_counts(counts, unit, design):
-    # Each bottom plate adds its estimate to one side of its floating pair, a
-    # quarter of it across the node.
-    per_unit = unit + design["array"]["bottom_plate_f"] / 4.0
     fixed = fixed_node_capacitances(design)
-    capacitances = [count * per_unit + extra for count, extra in zip(counts, fixed)]
+    capacitances = [count * (unit + wiring) + extra
+                    for count, wiring, extra in zip(counts, unit_wiring(design), fixed)]
     return response_error(capacitances[:3], capacitances[3], design)
 
 
 def count_set(count1, targets, design):
     """Unit from the C1 count, and the nearest even counts of C2, C3 and Crep for that unit."""
     fixed = fixed_node_capacitances(design)
-    bottom = design["array"]["bottom_plate_f"] / 4.0
-    side = unit_side((targets.c1 - fixed[0]) / count1 - bottom, design)
+    wiring = unit_wiring(design)
+    side = unit_side((targets.c1 - fixed[0]) / count1 - wiring[0], design)
     unit = unit_capacitance(side, design)
-    counts = (count1,) + tuple(nearest_even((target - extra) / (unit + bottom))
-                               for target, extra in zip((targets.c2, targets.c3, targets.replica), fixed[1:]))
+    counts = (count1,) + tuple(nearest_even((target - extra) / (unit + per_unit))
+                               for target, extra, per_unit
+                               in zip((targets.c2, targets.c3, targets.replica), fixed[1:], wiring[1:]))
     return counts, side, unit
 
 
@@ -277,14 +285,69 @@ def search(design):
     raise SearchError(f"no count set within {tolerance}% up to C1 = {design['search']['max_count']}")
 
 
+# DRAWN ARRAY
+#
+# The array bench writes each group's differential capacitance as the ladder
+# sees it, wiring included, so only the nodes' own capacitance is added here.
+
+GROUPS = ("c1", "c2", "c3", "crep")
+
+
+def read_measured(path):
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise SearchError(f"{path} holds no data line")
+    header, values = lines[0], lines[1]
+    if len(values) != len(header):
+        raise SearchError(f"{path}: {len(values)} fields under {len(header)} names")
+    missing = [name for name in GROUPS if name not in header]
+    if missing:
+        raise SearchError(f"{path}: missing column {' '.join(missing)}")
+    try:
+        measured = [float(values[header.index(name)]) for name in GROUPS]
+    except ValueError:
+        raise SearchError(f"{path}: not a number in '{' '.join(values)}'") from None
+    if not all(math.isfinite(value) and value > 0.0 for value in measured):
+        raise SearchError(f"{path}: capacitances must be positive, got {measured}")
+    return measured
+
+
+def measured_response(measured, design):
+    capacitances = [value + extra for value, extra in zip(measured, fixed_node_capacitances(design))]
+    return response_error(capacitances[:3], capacitances[3], design)
+
+
+def report_measured(path, design):
+    if not Path(path).is_absolute() and os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / path
+    measured = read_measured(path)
+    response = measured_response(measured, design)
+    for name, value in zip(GROUPS, measured):
+        print(f"{name}_ff = {value * 1e15:.2f}")
+    print(f"cutoff_error_pct = {response.cutoff_error_pct:.3f}")
+    print(f"passband_error_db = {response.passband_error_db:.4f}")
+    print(f"response_error_pct = {response.error_pct:.3f}")
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fultune.ratios",
                                      description="Unit-capacitor counts of the ladder and the replica.")
     parser.add_argument("--design", type=Path, default=DESIGN_FILE)
+    parser.add_argument("--measured", type=Path, metavar="FILE",
+                        help="response of the drawn array from the array bench's data, "
+                             "relative to $SIGNOFF_DIR if set")
     arguments = parser.parse_args(argv)
     design = load_design(arguments.design)
+
+    if arguments.measured:
+        try:
+            report_measured(arguments.measured, design)
+        except (OSError, SearchError) as error:
+            print(f"ratios: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     try:
         result = search(design)

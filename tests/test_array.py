@@ -1,10 +1,12 @@
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 import pytest
 
 from fultune import array
+from fultune import layout as drawing
 
 CASES = Path(__file__).parent / "cases"
 
@@ -81,11 +83,10 @@ def test_odd_counts_get_an_odd_core():
 # NETLIST
 
 def test_netlist_has_one_instance_per_unit(tmp_path):
-    design = {"array": {"bottom_plate_f": 0.1e-15, "bus_wire_f": 2e-15}}
     core = np.array([[1, 2, 7], [3, 5, 4], [8, 6, 2]])
     matrix = array.add_ring(core)
     path = tmp_path / "cap_array.spice"
-    array.write_netlist(path, matrix, 8.0, design)
+    array.write_netlist(path, matrix, 8.0)
     text = path.read_text()
     instances = [line.split() for line in text.splitlines() if line.startswith("x")]
 
@@ -96,9 +97,68 @@ def test_netlist_has_one_instance_per_unit(tmp_path):
     assert ["xc1b_0", "c1n", "c1p", array.DEVICE, "w=8.00", "l=8.00"] in instances
     assert sum(line[0].startswith("xdummy") and line[1:3] == ["vss", "vss"] for line in instances) == 16
 
-    loads = {line.split()[1]: line for line in text.splitlines() if line.startswith("cw_")}
-    assert sorted(loads) == sorted(array.PINS[:-1])
-    assert all("wire load estimate" in line for line in loads.values())
-    # c1n carries the bottom plate of the one C1a unit, c1p those of the two C1b units
-    assert loads["c1n"].split()[3] == "2.10f"
-    assert loads["c1p"].split()[3] == "2.20f"
+    # LVS refuses ideal elements, so the netlist holds the units alone
+    assert not [line for line in text.splitlines() if line[:1].lower() in ("c", "r")]
+
+
+# DRAWING
+
+def unit_nets(gds, matrix, side):
+    """Top-plate and bottom-plate net of every unit, by the port labels that reach it."""
+    source = db.Layout()
+    source.read(str(gds))
+    top_cell = source.top_cell()
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(source, top_cell, []))
+    met3 = extractor.make_layer(source.layer(*drawing.MET3), "met3")
+    via3 = extractor.make_layer(source.layer(*drawing.VIA3), "via3")
+    met4 = extractor.make_layer(source.layer(*drawing.MET4), "met4")
+    capm = extractor.make_layer(source.layer(*drawing.CAPM), "capm")
+    labels = extractor.make_text_layer(source.layer(*drawing.MET4_LABEL), "labels")
+
+    # A via on capm reaches the top plate, not the met3 under it
+    contact = via3 & capm
+    via = via3 - capm
+    extractor.register(contact, "contact")
+    extractor.register(via, "via")
+    for layer in (met3, met4, capm):
+        extractor.connect(layer)
+    extractor.connect(via, met3)
+    extractor.connect(via, met4)
+    extractor.connect(contact, capm)
+    extractor.connect(contact, met4)
+    extractor.connect(met4, labels)
+    extractor.extract_netlist()
+
+    bottoms, _, _ = drawing.row_positions(len(matrix), side)
+    nets = {}
+    for row in range(len(matrix)):
+        for col in range(len(matrix[0])):
+            centre = db.DPoint(col * (side + drawing.GAP) + side / 2, bottoms[row] + side / 2)
+            top = extractor.probe_net(capm, centre)
+            bottom = extractor.probe_net(met3, centre)
+            nets[row, col] = (top.expanded_name(), bottom.expanded_name())
+    return nets
+
+
+def test_drawing_matches_the_placement(tmp_path):
+    core = np.array([[1, 2, 7, 3], [3, 5, 4, 8], [8, 6, 2, 1], [4, 5, 6, 7]])
+    matrix = array.add_ring(core)
+    side = 5.5
+    gds = tmp_path / "cap_array.gds"
+    drawing.write(drawing.draw(matrix, side, array.HALVES), gds)
+
+    source = db.Layout()
+    source.read(str(gds))
+    cell = source.top_cell()
+    assert cell.name == "cap_array"
+    units = list(cell.shapes(source.layer(*drawing.CAPM)).each())
+    assert len(units) == matrix.size
+    assert all(abs(unit.dbox.width() - side) < 1e-6 and abs(unit.dbox.height() - side) < 1e-6 for unit in units)
+    ports = [text.text_string for text in cell.shapes(source.layer(*drawing.MET4_LABEL)).each()]
+    assert sorted(ports) == sorted(array.PINS)
+
+    nets = unit_nets(gds, matrix, side)
+    for (row, col), (top, bottom) in nets.items():
+        group = matrix[row, col]
+        expected = ("vss", "vss") if group == 0 else tuple(array.HALVES[group - 1][1:3])
+        assert (top, bottom) == expected, f"unit at row {row}, column {col}"
