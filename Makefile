@@ -6,7 +6,7 @@ CONFIG = signoff/fultune.toml
 # The drawing needs klayout.db, which the EDA Python has
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all sar ratios array gds startup test signoff check lvs pex model clean
+.PHONY: all sar ratios array gds startup crossings test signoff check lvs pex model clean
 
 all: sar
 
@@ -26,14 +26,26 @@ gds:
 	$(LAYOUT_PYTHON) -m fultune.layout
 
 # TEMP overrides the corner's own temperature
-startup: sar
+startup: sar gds
 	signoff sim $(CONFIG) startup --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
+
+# Each block's shortest bench at the crossings of the supply, temperature and
+# passive ranges, outside CI
+CROSSINGS = slow_cold,fast_hot_low,ss_passives_low,ff_passives_high
+CROSSING_BENCHES = headroom biasstart stability comparator powerdown ac
+
+crossings: sar gds
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
 test: sar
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run whole, and the worse verdict stands
 signoff: sar gds
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run signoff/cap_array.toml || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
+	exit $$status
 
 check: test signoff
 
