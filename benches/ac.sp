@@ -33,5 +33,31 @@ let vod = db(v(outp) - v(outn))
 set wr_singlescale
 set wr_vecnames
 wrdata ac.dat vod
+
+* NODE COMMON MODES
+* Each node's and the replica's common mode against vcm, dark, half and full scale
+foreach level 0 25 50
+  alterparam lev=$level
+  reset
+  op
+  let reference = v(xdut.vcm)
+  let cm_n1 = ((v(xdut.n1p) + v(xdut.n1n))/2 - reference)*1000
+  let cm_n2 = ((v(xdut.n2p) + v(xdut.n2n))/2 - reference)*1000
+  let cm_n3 = ((v(outp) + v(outn))/2 - reference)*1000
+  let cm_rep = ((v(xdut.rp) + v(xdut.rn))/2 - reference)*1000
+  if $level eq 0
+    set suffix = dark_mv
+  end
+  if $level eq 25
+    set suffix = half_mv
+  end
+  if $level eq 50
+    set suffix = full_mv
+  end
+  echo "cm_n1_$suffix = $&cm_n1"
+  echo "cm_n2_$suffix = $&cm_n2"
+  echo "cm_n3_$suffix = $&cm_n3"
+  echo "cm_rep_$suffix = $&cm_rep"
+end
 .endc
 .end

@@ -77,16 +77,23 @@ let margin_sense_p_mv = (abs(@m.xdut.xsense_p.msky130_fd_pr__nfet_01v8_lvt[vds])
 let margin_ref_p_mv = (abs(@m.xdut.xref_p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xref_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
 let margin_sense_n_mv = (abs(@m.xdut.xsense_n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xsense_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
 let margin_ref_n_mv = (abs(@m.xdut.xref_n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xref_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
-let margin_cm_tail_p_mv = (abs(@m.xdut.xcm_tail_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm_tail_p.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-let margin_cm_tail_n_mv = (abs(@m.xdut.xcm_tail_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm_tail_n.msky130_fd_pr__nfet_01v8[vdsat]))*1000
+let margin_cm_tail_sp_mv = (abs(@m.xdut.xcm_tail_sp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm_tail_sp.msky130_fd_pr__nfet_01v8[vdsat]))*1000
+let margin_cm_tail_rp_mv = (abs(@m.xdut.xcm_tail_rp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm_tail_rp.msky130_fd_pr__nfet_01v8[vdsat]))*1000
+let margin_cm_tail_sn_mv = (abs(@m.xdut.xcm_tail_sn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm_tail_sn.msky130_fd_pr__nfet_01v8[vdsat]))*1000
+let margin_cm_tail_rn_mv = (abs(@m.xdut.xcm_tail_rn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcm_tail_rn.msky130_fd_pr__nfet_01v8[vdsat]))*1000
+let margin_cm_copy_mv = (abs(@m.xdut.xcm_copy.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcm_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
 let margin_diode1_mv = (abs(@m.xdut.xdiode1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xdiode1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
 let margin_diode2_mv = (abs(@m.xdut.xdiode2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xdiode2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
 let margin_diode3_mv = (abs(@m.xdut.xdiode3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xdiode3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+let margin_sink1_c_mv = (abs(@m.xdut.xsink1_c.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xsink1_c.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
+let margin_sink2_c_mv = (abs(@m.xdut.xsink2_c.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xsink2_c.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
+let margin_sink3_c_mv = (abs(@m.xdut.xsink3_c.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xsink3_c.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
 let margin_sink1_mv = (abs(@m.xdut.xsink1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsink1.msky130_fd_pr__nfet_01v8[vdsat]))*1000
 let margin_sink2_mv = (abs(@m.xdut.xsink2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsink2.msky130_fd_pr__nfet_01v8[vdsat]))*1000
+let margin_sink3_mv = (abs(@m.xdut.xsink3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsink3.msky130_fd_pr__nfet_01v8[vdsat]))*1000
 
 let margin_min_mv = 1000
-foreach name in_p in_n tail_p tail_n load_p load_n sense_p ref_p sense_n ref_n cm_tail_p cm_tail_n diode1 diode2 diode3 sink1 sink2
+foreach name in_p in_n tail_p tail_n load_p load_n sense_p ref_p sense_n ref_n cm_tail_sp cm_tail_rp cm_tail_sn cm_tail_rn cm_copy diode1 diode2 diode3 sink1_c sink2_c sink3_c sink1 sink2 sink3
   let candidate = margin_{$name}_mv
   if candidate < margin_min_mv
     let margin_min_mv = candidate
@@ -107,13 +114,20 @@ echo "margin_sense_p_mv = $&margin_sense_p_mv"
 echo "margin_ref_p_mv = $&margin_ref_p_mv"
 echo "margin_sense_n_mv = $&margin_sense_n_mv"
 echo "margin_ref_n_mv = $&margin_ref_n_mv"
-echo "margin_cm_tail_p_mv = $&margin_cm_tail_p_mv"
-echo "margin_cm_tail_n_mv = $&margin_cm_tail_n_mv"
+echo "margin_cm_tail_sp_mv = $&margin_cm_tail_sp_mv"
+echo "margin_cm_tail_rp_mv = $&margin_cm_tail_rp_mv"
+echo "margin_cm_tail_sn_mv = $&margin_cm_tail_sn_mv"
+echo "margin_cm_tail_rn_mv = $&margin_cm_tail_rn_mv"
+echo "margin_cm_copy_mv = $&margin_cm_copy_mv"
 echo "margin_diode1_mv = $&margin_diode1_mv"
 echo "margin_diode2_mv = $&margin_diode2_mv"
 echo "margin_diode3_mv = $&margin_diode3_mv"
+echo "margin_sink1_c_mv = $&margin_sink1_c_mv"
+echo "margin_sink2_c_mv = $&margin_sink2_c_mv"
+echo "margin_sink3_c_mv = $&margin_sink3_c_mv"
 echo "margin_sink1_mv = $&margin_sink1_mv"
 echo "margin_sink2_mv = $&margin_sink2_mv"
+echo "margin_sink3_mv = $&margin_sink3_mv"
 echo "margin_min_mv = $&margin_min_mv"
 .endc
 .end

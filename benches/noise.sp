@@ -35,8 +35,13 @@ setplot noise1
 wrdata noise_half.dat onoise_spectrum
 alterparam lev=50
 reset
-noise v(outp,outn) vlevel dec 20 100 100k
+noise v(outp,outn) vlevel dec 20 100 100k 1
 setplot noise3
 wrdata noise_full.dat onoise_spectrum
+
+* SHARES AT FULL SCALE
+* The summary plot holds each device's integrated output noise.
+setplot noise4
+print all > noise_devices.txt
 .endc
 .end

@@ -202,6 +202,60 @@ def read_figures(path, prefix):
     return values
 
 
+def noise_shares(path, groups):
+    """Percent of the integrated output noise power from each group of instance path prefixes.
+
+    The file is ngspice's noise summary printed as NAME = VALUE lines. Each device has one
+    total, onoise_total.m.PATH.MODEL for a MOS or onoise_total_r.PATH for a resistor, and
+    its components carry a further suffix, which are skipped. A device goes to the group
+    with the longest matching prefix.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            raise MeasureError(f"{path}:{number}: not a NAME = VALUE line: '{line.strip()}'")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not math.isfinite(value) or value < 0.0:
+            raise MeasureError(f"{path}:{number}: not a noise voltage in '{line.strip()}'")
+        if match.group(1).startswith("onoise_total"):
+            values[match.group(1)] = value
+    total = values.pop("onoise_total", None)
+    if not total:
+        raise MeasureError(f"{path}: no onoise_total")
+
+    def is_component(name):
+        return any(name.startswith(other) and name[len(other)] in "._"
+                   for other in values if len(other) < len(name))
+
+    power = {name: 0.0 for name in groups}
+    found = {name: 0 for name in groups}
+    for name, value in values.items():
+        if is_component(name):
+            continue
+        instance = name[len("onoise_total") + 1:]
+        instance = instance.split(".", 1)[1] if "." in instance else instance
+        best, length = None, -1
+        for group, prefixes in groups.items():
+            for prefix in prefixes:
+                if instance.startswith(prefix) and len(prefix) > length:
+                    best, length = group, len(prefix)
+        if best is not None:
+            power[best] += value**2
+            found[best] += 1
+    for group, count in found.items():
+        if count == 0:
+            raise MeasureError(f"{path}: no device under {' '.join(groups[group])}")
+    return [(group, 100.0 * share / total**2) for group, share in power.items()]
+
+
 def phase_margin(frequency, magnitude, degrees):
     """Phase margin in degrees and crossover in Hz of a loop gain, at its first unity crossing."""
     if magnitude[0] <= 1.0:
@@ -301,6 +355,17 @@ def measure_noise(path, arguments):
     return [("noise_uv", rms * 1e6)]
 
 
+def measure_noise_share(path, arguments):
+    groups = {}
+    for item in arguments.group or []:
+        name, _, prefixes = item.partition("=")
+        if not LABEL.match(name) or not prefixes:
+            raise MeasureError(f"bad group '{item}', expected NAME=PREFIX[,PREFIX]")
+        groups[name] = prefixes.split(",")
+    if not groups:
+        raise MeasureError("give at least one --group")
+    return [(f"share_{name}_pct", share) for name, share in noise_shares(path, groups)]
+
 def measure_settle(path, arguments):
     time, value = read_columns(path, "time", arguments.column)
     seconds = settle_time(time, value, arguments.band, arguments.start, arguments.percent, arguments.origin)
@@ -371,6 +436,7 @@ COMMANDS = {
     "ac": (measure_ac, "ac.dat"),
     "thd": (measure_thd, "thd.dat"),
     "noise": (measure_noise, "noise.dat"),
+    "noiseshare": (measure_noise_share, "noise_devices.txt"),
     "settle": (measure_settle, "settle.dat"),
     "worst": (measure_worst, "run.log"),
     "loop": (measure_loop, "loop.dat"),
@@ -406,6 +472,10 @@ def parser():
     noise.add_argument("--column", help="density in V/sqrt(Hz), the second column by default")
     noise.add_argument("--low", type=float, default=100.0, help="band start in Hz")
     noise.add_argument("--high", type=float, default=100.0e3, help="band end in Hz")
+
+    share = commands.add_parser("noiseshare", parents=[common], help="shares of the output noise power")
+    share.add_argument("--group", action="append", metavar="NAME=PREFIX[,PREFIX]",
+                       help="instance path prefixes of one group, repeated for each group")
 
     settle = commands.add_parser("settle", parents=[common], help="settling time of a transient")
     settle.add_argument("--column", help="signal, the second column by default")

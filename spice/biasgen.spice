@@ -130,9 +130,11 @@ xs4 su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * CASCODE BIAS
 * A weak 0.5/20 diode at 250 nA puts vbc about 0.2 V above a mirror unit's gate, which
 * holds the mirror's bottom devices in saturation. The width is 0.5 um because the
-* 0.42 um bin of a 20 um device fails its operating point at ss and 0 C.
+* 0.42 um bin of a 20 um device fails its operating point at ss and 0 C. 1.2 MOhm of
+* the mirror's poly under it adds the 0.3 V that the units' degeneration drops.
 xpc vbc vbp vdda pmos_unit
-xnc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnc vbc vbc nc vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrc nc vss vss sky130_fd_pr__res_high_po_0p35 l=1200
 
 * STRING
 * 1 uA from four PMOS units. The bottom diode and rlow put vcm at 1.05 V, and the

@@ -2,9 +2,12 @@
 
 * INPUT UNIT
 * Unit is w/l = 1/4 at 0.5 uA at full scale (moderate inversion), matched to the output unit.
+* 0.43 MOhm of poly under each unit drops 0.2 V at full scale and swamps the devices'
+* flicker noise and mismatch; the cascode bias is raised to match.
 .subckt mirror_unit ipd vbc vss
-xm  c   ipd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm  c   ipd s   vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc ipd vbc c   vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr  s   vss vss sky130_fd_pr__res_high_po_0p35 l=430
 .ends mirror_unit
 
 .subckt mirror_unit5 ipd vbc vss
@@ -23,6 +26,32 @@ x4 ipd vbc vss mirror_unit5
 x5 ipd vbc vss mirror_unit5
 .ends mirror_unit25
 
+* OUTPUT UNIT
+* The same degenerated cascode unit, with its cascode drain brought out.
+.subckt mirror_out ipd vbc d vss
+xm  c   ipd s   vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc d   vbc c   vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr  s   vss vss sky130_fd_pr__res_high_po_0p35 l=430
+cw  c   vss 2f  $ wire load estimate
+.ends mirror_out
+
+* REFERENCE LEG
+* One current-source unit on vbn under a cascode on vbc.
+.subckt mirror_ref d vbc vbn vdda vss
+xm  m   vbn m1  vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1 m1  vdda m2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm2 m2  vdda m3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm3 m3  vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmc d   vbc m   vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw  m   vss 2f  $ wire load estimate
+.ends mirror_ref
+
+* FEED UNIT
+.subckt mirror_pmos d g s vdda
+xm d g s vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr vdda s vdda sky130_fd_pr__res_high_po_0p35 l=430
+.ends mirror_pmos
+
 .subckt mirror ipd n1p n1n vbn vbp vbc en vdda vss
 
 * INPUT SIDE, 100 UNITS
@@ -34,44 +63,46 @@ cwi ipd vss 30f  $ wire load estimate, gate line over 100 units
 
 * OUTPUT UNIT TO NODE 1N
 * Light pulls n1n down against the reference leg, so v(n1p,n1n) rises with the photocurrent.
-xmo  no  ipd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmco n1n vbc no  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwo no vss 2f  $ wire load estimate
+xout ipd vbc n1n vss mirror_out
 
 * REFERENCE LEG TO NODE 1P
 * One copy of the transconductor's current-source unit on vbn sinks 250 nA, half of full scale.
-xmr  nr  vbn r1  vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmr1 r1  vdda r2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr2 r2  vdda r3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmr3 r3  vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmcr n1p vbc nr  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwr nr vss 2f  $ wire load estimate
+xref n1p vbc vbn vdda vss mirror_ref
 
 * COMMON-MODE FEED
 * Node 1 is fed with half of what the two legs sink, on each side, so the input is
 * purely differential and the node 1 cells' common-mode feedback carries nothing at any
-* light level. A second output unit copies Ipd/100 into a two-unit PMOS diode, whose
-* one-unit copies give Ipd/200 to each side, and two PMOS units in series add 125 nA.
-xmo2  no2 ipd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmco2 pd2 vbc no2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd1 pd2 pd2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd2 pd2 pd2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpsp n1p pd2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpsn n1n pd2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp1 n1p vbp fp   vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfp2 fp  vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfn1 n1n vbp fn   vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfn2 fn  vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* light level. Copies of the output unit and of the reference leg sink Ipd/100 + 250 nA
+* from a two-unit PMOS diode, whose one-unit copies give half of it to each side.
+* The PMOS units are degenerated like the NMOS ones. Without it the copies, whose
+* drains swing with node 1, lost 2% against the diode at ss and full scale, and node 1
+* sat 3 mV low.
+xfeed_out ipd vbc pd2 vss mirror_out
+xfeed_ref pd2 vbc vbn vdda vss mirror_ref
+xpd1 pd2 pd2 spd1 vdda mirror_pmos
+xpd2 pd2 pd2 spd2 vdda mirror_pmos
+xpsp n1p pd2 spsp vdda mirror_pmos
+xpsn n1n pd2 spsn vdda mirror_pmos
 xpoff pd2 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwp pd2 vss 3f  $ wire load estimate
 
 * IPD CLAMP
-* Sinks the full 50 uA until both en and the cascode bias are up, because without
-* the bias the input cascodes are off and the photodiode would charge ipd towards
-* its junction breakdown. The gate is a NAND of en and vbc with a weak vbc pull-up.
-xcn1 clamp en  cx   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcn2 cx    vbc vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcp1 clamp en  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcp2 clamp vbc vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Sinks the full 50 uA until en is high and the mirror can carry full scale, because
+* without the cascode bias the input units are off and the photodiode would charge ipd
+* towards its junction breakdown. A replica of a degenerated unit, with its gate at
+* vdda, pulls ready down once it sinks more than about 0.6 uA from a poly pull-up at
+* the present vbc. The poly pull-up keeps the threshold independent of the bias, which
+* is still rising when vbc first turns the replica on.
+xrc ready vbc rc vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb rc vdda rs vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrr rs vss vss sky130_fd_pr__res_high_po_0p35 l=430
+xrpu vdda ready vss sky130_fd_pr__res_high_po_0p35 l=1500  ; 1.5 MOhm, trips near 0.6 uA
+xri readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrip readyb ready vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcn1 clamp en     cx   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcn2 cx    readyb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcp1 clamp en     vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcp2 clamp readyb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmcl ipd clamp vss vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwr ready vss 2f  $ wire load estimate
 .ends mirror

@@ -27,37 +27,68 @@ xtail_n_r3 tail_n3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0
 xload_p outp pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; lvt keeps pg above the NMOS drains at ss
 xload_n outn pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; gm/I near 6 for noise
 
-* COMMON-MODE SENSE
-xsense_p vdda senp cm_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; weak inversion, low vgs leaves room for the unit below
-xref_p pg vcm cm_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_n vdda senn cm_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_n pg vcm cm_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* COMMON-MODE DETECTOR
+* Two pairs compare each output with vcm. Poly between the sources of each pair keeps
+* it linear over the node's whole swing, so the summed currents follow the common mode
+* alone and common-mode noise stays common mode at full scale.
+xsense_p cm_load senp cs_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref_p pg vcm cr_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcm_res_p cs_p cr_p vss sky130_fd_pr__res_high_po_0p35 l=400  ; 0.4 MOhm, steers fully at about 0.3 V
+xsense_n cm_load senn cs_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref_n pg vcm cr_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcm_res_n cs_n cr_n vss sky130_fd_pr__res_high_po_0p35 l=400
 
-xcm_tail_p cm_p vbn cm_p1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcm_tail_p_r1 cm_p1 vdda cm_p2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcm_tail_p_r2 cm_p2 vdda cm_p3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcm_tail_p_r3 cm_p3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcm_tail_n cm_n vbn cm_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcm_tail_n_r1 cm_n1 vdda cm_n2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcm_tail_n_r2 cm_n2 vdda cm_n3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcm_tail_n_r3 cm_n3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* DETECTOR TAILS
+* Three times the current-source unit, drawn as one wide stack. Only the four tails
+* must match one another, so they need not be built from the 250 nA unit.
+xcm_tail_sp cs_p vbn cm_sp1 vss sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcm_tail_sp_r1 cm_sp1 vdda cm_sp2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcm_tail_sp_r2 cm_sp2 vdda cm_sp3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcm_tail_sp_r3 cm_sp3 vdda vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcm_tail_rp cr_p vbn cm_rp1 vss sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcm_tail_rp_r1 cm_rp1 vdda cm_rp2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcm_tail_rp_r2 cm_rp2 vdda cm_rp3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcm_tail_rp_r3 cm_rp3 vdda vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcm_tail_sn cs_n vbn cm_sn1 vss sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcm_tail_sn_r1 cm_sn1 vdda cm_sn2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcm_tail_sn_r2 cm_sn2 vdda cm_sn3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcm_tail_sn_r3 cm_sn3 vdda vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcm_tail_rn cr_n vbn cm_rn1 vss sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcm_tail_rn_r1 cm_rn1 vdda cm_rn2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcm_tail_rn_r2 cm_rn2 vdda cm_rn3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcm_tail_rn_r3 cm_rn3 vdda vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* SENSE CURRENT INTO PG
+* The sense side's current is mirrored into pg against the reference side's, so the
+* detector's standing current cancels at pg and both halves of each pair drive the loop.
+* Both devices run at the load diode's current density, so the copy sees the diode's vds.
+xcm_diode cm_load cm_load vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcm_copy pg cm_load vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * LOAD GATE
-* The diode is three load copies, and two fixed sinks supply two thirds of its current.
-* This divides the common-mode loop gain by three and moves the pg pole up, which keeps
-* the loop's phase margin near 60 degrees on a lightly loaded node.
+* The diode is three load copies on three fixed sinks, which divides the common-mode
+* loop gain by three and keeps the pg pole well above the node's crossover. Each sink
+* sits under a copy of an input device on vcm, so it works at the pair tails' vds and
+* the sinks match the loads' current to a few tenths of a nA.
 xdiode1 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode2 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode3 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xsink1 pg vbn sink1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink1_c pg vcm sinkc1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink1 sinkc1 vbn sink1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink1_r1 sink1_1 vdda sink1_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsink1_r2 sink1_2 vdda sink1_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsink1_r3 sink1_3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsink2 pg vbn sink2_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink2_c pg vcm sinkc2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink2 sinkc2 vbn sink2_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink2_r1 sink2_1 vdda sink2_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsink2_r2 sink2_2 vdda sink2_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsink2_r3 sink2_3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink3_c pg vcm sinkc3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink3 sinkc3 vbn sink3_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink3_r1 sink3_1 vdda sink3_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink3_r2 sink3_2 vdda sink3_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink3_r3 sink3_3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * POWER-DOWN
 xsleep pg en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; holds the loads off while en is low
@@ -66,5 +97,6 @@ xsleep pg en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 cw_pg pg vss 4f  ; wire load estimate, pg runs to both loads and the diode
 cw_src_p src_p vss 2f  ; wire load estimate
 cw_src_n src_n vss 2f  ; wire load estimate
+cw_cm_load cm_load vss 3f  ; wire load estimate
 
 .ends ota

@@ -87,6 +87,56 @@ def test_noise_of_a_flat_spectrum(tmp_path):
 
 # SETTLING
 
+NOISE_SUMMARY = """inoise_total = 1.0e-12
+onoise_total = 5.0e-06
+onoise_total.m.xdut.xmir.xout.xm.msky130_fd_pr__nfet_01v8 = {mirror}
+onoise_total.m.xdut.xmir.xout.xm.msky130_fd_pr__nfet_01v8.1overf = 2.0e-06
+onoise_total.m.xdut.xmir.xout.xm.msky130_fd_pr__nfet_01v8.id = 1.0e-06
+onoise_total_r.xdut.xlad.x1.xcm_res_p.x0.rbody = {cells}
+onoise_total_r.xdut.xlad.x1.xcm_res_p.x0.rbody_thermal = 4.0e-06
+"""
+
+
+@pytest.mark.parametrize("mirror, cells, expected", [("3.0e-06", "4.0e-06", (36.0, 64.0)),
+                                                     ("4.0e-06", "3.0e-06", (64.0, 36.0))])
+def test_noise_shares(tmp_path, mirror, cells, expected):
+    (tmp_path / "noise_devices.txt").write_text(NOISE_SUMMARY.format(mirror=mirror, cells=cells))
+    result = run("noiseshare", str(tmp_path), "--group", "mirror=xdut.xmir", "--group", "cells=xdut.xlad")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["share_mirror_pct"] == pytest.approx(expected[0])
+    assert values["share_cells_pct"] == pytest.approx(expected[1])
+
+
+def test_noise_share_longest_prefix_wins(tmp_path):
+    summary = NOISE_SUMMARY.format(mirror="3.0e-06", cells="4.0e-06")
+    summary += "onoise_total.m.xdut.xmir.xref.xm.msky130_fd_pr__nfet_01v8 = 1.0e-06\n"
+    (tmp_path / "noise_devices.txt").write_text(summary)
+    result = run("noiseshare", str(tmp_path), "--group", "mirror=xdut.xmir",
+                 "--group", "output=xdut.xmir.xout", "--group", "cells=xdut.xlad")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["share_output_pct"] == pytest.approx(36.0)
+    assert values["share_mirror_pct"] == pytest.approx(4.0)
+
+
+def test_noise_share_empty_group_fails(tmp_path):
+    (tmp_path / "noise_devices.txt").write_text(NOISE_SUMMARY.format(mirror="3.0e-06", cells="4.0e-06"))
+    result = run("noiseshare", str(tmp_path), "--group", "cells=xdut.xlad", "--group", "tune=xdut.xbias")
+    assert result.returncode != 0
+    assert "xdut.xbias" in result.stderr
+
+
+@pytest.mark.parametrize("text", ["onoise_total = 5.0e-06\nonoise_total_r.xdut.xlad.x1 = 4e-6 volts\n",
+                                  "onoise_total.m.xdut.xlad.x1 = 3e-6\n",
+                                  "garbled\n"])
+def test_noise_share_bad_summary_fails(tmp_path, text):
+    (tmp_path / "noise_devices.txt").write_text(text)
+    result = run("noiseshare", str(tmp_path), "--group", "cells=xdut.xlad")
+    assert result.returncode != 0
+    assert "error" in result.stderr
+
+
 def test_settle_of_an_exponential():
     time = np.arange(0.0, 400e-6, 0.1e-6)
     value = np.where(time < 20e-6, 0.5, 1.5 - np.exp(-(time - 20e-6) / 10e-6))
