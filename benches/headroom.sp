@@ -91,9 +91,12 @@ let margin_sink3_c_mv = (abs(@m.xdut.xsink3_c.msky130_fd_pr__nfet_01v8_lvt[vds])
 let margin_sink1_mv = (abs(@m.xdut.xsink1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsink1.msky130_fd_pr__nfet_01v8[vdsat]))*1000
 let margin_sink2_mv = (abs(@m.xdut.xsink2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsink2.msky130_fd_pr__nfet_01v8[vdsat]))*1000
 let margin_sink3_mv = (abs(@m.xdut.xsink3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsink3.msky130_fd_pr__nfet_01v8[vdsat]))*1000
+let margin_diode4_mv = (abs(@m.xdut.xdiode4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xdiode4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+let margin_sink4_c_mv = (abs(@m.xdut.xsink4_c.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xsink4_c.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1000
+let margin_sink4_mv = (abs(@m.xdut.xsink4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsink4.msky130_fd_pr__nfet_01v8[vdsat]))*1000
 
 let margin_min_mv = 1000
-foreach name in_p in_n tail_p tail_n load_p load_n sense_p ref_p sense_n ref_n cm_tail_sp cm_tail_rp cm_tail_sn cm_tail_rn cm_copy diode1 diode2 diode3 sink1_c sink2_c sink3_c sink1 sink2 sink3
+foreach name in_p in_n tail_p tail_n load_p load_n sense_p ref_p sense_n ref_n cm_tail_sp cm_tail_rp cm_tail_sn cm_tail_rn cm_copy diode1 diode2 diode3 diode4 sink1_c sink2_c sink3_c sink4_c sink1 sink2 sink3 sink4
   let candidate = margin_{$name}_mv
   if candidate < margin_min_mv
     let margin_min_mv = candidate
@@ -128,6 +131,9 @@ echo "margin_sink3_c_mv = $&margin_sink3_c_mv"
 echo "margin_sink1_mv = $&margin_sink1_mv"
 echo "margin_sink2_mv = $&margin_sink2_mv"
 echo "margin_sink3_mv = $&margin_sink3_mv"
+echo "margin_diode4_mv = $&margin_diode4_mv"
+echo "margin_sink4_c_mv = $&margin_sink4_c_mv"
+echo "margin_sink4_mv = $&margin_sink4_mv"
 echo "margin_min_mv = $&margin_min_mv"
 .endc
 .end

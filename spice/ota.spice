@@ -66,13 +66,15 @@ xcm_diode cm_load cm_load vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=5 ad=0.87 
 xcm_copy pg cm_load vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * LOAD GATE
-* The diode is three load copies on three fixed sinks, which divides the common-mode
-* loop gain by three and keeps the pg pole well above the node's crossover. Each sink
-* sits under a copy of an input device on vcm, so it works at the pair tails' vds and
-* the sinks match the loads' current to a few tenths of a nA.
+* The diode is four load copies on four fixed sinks, which divides the common-mode
+* loop gain by four and keeps the pg pole well above the node's crossover; with three,
+* node 2 kept only 46 degrees of margin at ff. Each sink sits under a copy of an input
+* device on vcm, so it works at the pair tails' vds and the sinks match the loads'
+* current to a few tenths of a nA.
 xdiode1 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode2 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode3 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode4 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xsink1_c pg vcm sinkc1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink1 sinkc1 vbn sink1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -89,6 +91,11 @@ xsink3 sinkc3 vbn sink3_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 p
 xsink3_r1 sink3_1 vdda sink3_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsink3_r2 sink3_2 vdda sink3_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsink3_r3 sink3_3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_c pg vcm sinkc4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink4 sinkc4 vbn sink4_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink4_r1 sink4_1 vdda sink4_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_r2 sink4_2 vdda sink4_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_r3 sink4_3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * POWER-DOWN
 xsleep pg en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; holds the loads off while en is low
