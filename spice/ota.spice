@@ -31,7 +31,7 @@ xload_n outn pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 p
 * Two pairs compare each output with vcm. Poly between the sources of each pair keeps
 * it linear over the node's whole swing, so the summed currents follow the common mode
 * alone and common-mode noise stays common mode at full scale.
-xsense_p cm_load senp cs_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsense_p cm_load senp cs_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; w=4 leaves the tail below in saturation at ss and -0.15 V
 xref_p pg vcm cr_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcm_res_p cs_p cr_p vss sky130_fd_pr__res_high_po_0p35 l=400  ; 0.4 MOhm, steers fully at about 0.3 V
 xsense_n cm_load senn cs_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
