@@ -49,7 +49,7 @@ cw  m   vss 2f  $ wire load estimate
 * FEED UNIT
 .subckt mirror_pmos d g s vdda
 xm d g s vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr vdda s vdda sky130_fd_pr__res_high_po_0p35 l=430
+xr vdda s vdda sky130_fd_pr__res_high_po_0p35 l=200  ; 0.2 MOhm keeps pd2 above the feed cascodes at ss
 .ends mirror_pmos
 
 .subckt mirror ipd n1p n1n vbn vbp vbc en vdda vss
@@ -74,9 +74,8 @@ xref n1p vbc vbn vdda vss mirror_ref
 * purely differential and the node 1 cells' common-mode feedback carries nothing at any
 * light level. Copies of the output unit and of the reference leg sink Ipd/100 + 250 nA
 * from a two-unit PMOS diode, whose one-unit copies give half of it to each side.
-* The PMOS units are degenerated like the NMOS ones. Without it the copies, whose
-* drains swing with node 1, lost 2% against the diode at ss and full scale, and node 1
-* sat 3 mV low.
+* The PMOS units are degenerated too. Without it the copies, whose drains swing with
+* node 1, lost 2% against the diode at ss and full scale, and node 1 sat 3 mV low.
 xfeed_out ipd vbc pd2 vss mirror_out
 xfeed_ref pd2 vbc vbn vdda vss mirror_ref
 xpd1 pd2 pd2 spd1 vdda mirror_pmos
