@@ -137,6 +137,7 @@ xnc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58
 * STRING
 * 1 uA from four PMOS units. The bottom diode and rlow put vcm at 1.05 V, and the
 * taps give Vref = 100 mV and Vth = 200 mV, so only a resistor ratio reaches the cutoff.
+* The replica's refp, refn and the comparator's thp, thn come from this one string.
 xps thp vbp vdda pmos_unit4
 xrs1 thp  refp vss sky130_fd_pr__res_high_po_0p35 l=50
 xrs2 refp vcm  vss sky130_fd_pr__res_high_po_0p35 l=50
@@ -146,13 +147,27 @@ xrl1 thn  rl1  vss sky130_fd_pr__res_high_po_0p35 l=157
 xrl2 rl1  nd   vss sky130_fd_pr__res_high_po_0p35 l=157
 xnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwc vcm vss 20f  $ wire load estimate, vcm runs to every cell
-* The threshold taps sit behind hundreds of kOhm of string, so a floating 1 pF holds
-* their difference against the strobe's kickback, as Crep does on the replica side.
+* The comparator's series capacitors take charge from the threshold taps at the start
+* of each reset; a floating 1 pF holds the taps' difference, and the charge has the
+* two reset periods to settle through the string.
 xcth thp thn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* Equal grounded caps on the taps and on the replica outputs make the kickback's
-* common-mode step the same on both input pairs.
-xcgp thp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcgn thn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* MASTER STRING
+* A second, identical string from the same PMOS bias gives the tuning master's
+* followers their gates, so the comparator's sampling never reaches the master.
+xpsm mthp vbp vdda pmos_unit4
+xrsm1 mthp mrp  vss sky130_fd_pr__res_high_po_0p35 l=50
+xrsm2 mrp  mcm  vss sky130_fd_pr__res_high_po_0p35 l=50
+xrsm3 mcm  mrn  vss sky130_fd_pr__res_high_po_0p35 l=50
+xrsm4 mrn  mthn vss sky130_fd_pr__res_high_po_0p35 l=50
+xrlm1 mthn mrl1 vss sky130_fd_pr__res_high_po_0p35 l=157
+xrlm2 mrl1 mnd  vss sky130_fd_pr__res_high_po_0p35 l=157
+xndm mnd mnd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The caps that filtered the followers' gates on the main string's taps move here with
+* them, so the string's noise on vtune stays as it was.
+xcthm mthp mthn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcgmp mthp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcgmn mthn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 
 * DAC
@@ -187,11 +202,11 @@ xpt2 vtune vbp vdda pmos_unit
 * TUNING LOOP
 * The masters' gates come back in on vtsense, which the channel ties to vtune, so a
 * testbench can break the loop there.
-* The followers hold the master's ends at thp and thn less one lvt Vgs, where the
-* cells' sources sit, so the master sees the cells' bias and conducts the DAC current
+* The followers hold the master's ends at the master string's Vth taps (mthp, mthn)
+* less one lvt Vgs, where the cells' sources sit, so the master sees the cells' bias and conducts the DAC current
 * at about 125 mV. vtune integrates the difference on the cells' gate capacitance.
-xfh vtune thp sh vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfl vdda  thn sl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfh vtune mthp sh vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfl vdda  mthn sl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xth1 sh vbn vss vdda vss nmos_unit
 xth2 sh vbn vss vdda vss nmos_unit
 xtl1 sl vbn vss vdda vss nmos_unit

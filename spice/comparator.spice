@@ -1,20 +1,73 @@
-* StrongARM comparator with a replica pair and a threshold pair, SR latch
-.subckt comparator rp rn thp thn strobe rst cmp vdda vss
+* Calibration comparator: series capacitors subtract the threshold, one StrongARM pair decides
+.subckt comparator rp rn thp thn vcm strobe rst rrep cmp vdda vss
+
+* THRESHOLD SUBTRACTION
+* While rst is high each series capacitor holds its tap (thp, thn) on its outer plate
+* and vcm on its inner plate, the comparator's gate. When rst falls, the inner switch
+* opens first (bottom-plate sampling), then the outer plate leaves the tap, then it
+* moves to rp (rn), and only then is the replica's reset (rrep) released. The gates
+* then carry vcm + a*(v(rp) - v(thp)) and vcm + a*(v(rn) - v(thn)), so the single pair
+* sees a*(v(rp,rn) - v(thp,thn)) at one common mode, whatever the replica's common-mode
+* offset from the string. The attenuation a = Cs/(Cs + Cgate) sets only the gain.
+* The taps see the capacitors only while rst is high and are never in the decision.
+xcsp op ip sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcsn on in sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* inner plates to vcm while s1 is high
+xs1pn ip s1  vcm vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1pp ip s1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1nn in s1  vcm vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1np in s1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* outer plates to the taps while s2 is high
+xs2pn op s2  thp vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2pp op s2b thp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2nn on s2  thn vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2np on s2b thn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* outer plates to the replica while s3 is high
+xs3pn op s3  rp vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs3pp op s3b rp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs3nn on s3  rn vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs3np on s3b rn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cwop op vss 3f  $ wire load estimate
+cwon on vss 3f  $ wire load estimate
+cwip ip vss 1f  $ wire load estimate
+cwin in vss 1f  $ wire load estimate
+
+* PHASES
+* A chain of four delays, about 2 ns each, behind rst: a1 to a4. s1 = a1, s2 = a2,
+* s3 = nor(rst, a3), rrep = or(rst, a4). When rst falls, s1 falls, then s2, then s3
+* rises, then rrep falls; when rst rises, s3 and rrep follow at once and s2 comes
+* back two delays later, so the tap and the replica are never joined.
+xbi1 rstb0 rst   vdda vss cmp_inv
+xbi2 a0    rstb0 vdda vss cmp_inv
+xd1 a0 a1 vdda vss cmp_delay
+xd2 a1 a2 vdda vss cmp_delay
+xd3 a2 a3 vdda vss cmp_delay
+xd4 a3 a4 vdda vss cmp_delay
+* s1, s2 and their complements
+xg1a s1b a1  vdda vss cmp_inv
+xg1b s1  s1b vdda vss cmp_inv
+xg2a s2b a2  vdda vss cmp_inv
+xg2b s2  s2b vdda vss cmp_inv
+* s3 = nor(a0, a3)
+xg3 s3 a0 a3 vdda vss cmp_nor2
+xg3b s3b s3 vdda vss cmp_inv
+* rrep = or(a0, a4)
+xg4 rrepb a0 a4 vdda vss cmp_nor2
+xg4b rrep rrepb vdda vss cmp_inv
 
 * TAIL
-* A weak tail keeps the pairs in saturation while xl and xr fall. With a strong tail
-* the pairs entered triode before the decision and the latch regenerated the wrong way.
-xmt tail strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A weak tail keeps the pair in saturation while xl and xr fall. With a strong tail
+* the pair entered triode before the decision and the latch regenerated the wrong way.
+* The 0.42/8 tail and the 50 fF on xl, xr, outl and outr stretch the decision over
+* tens of ns, so a 2 ns time step resolves it: with a 0.42/1 tail and 3 fF the
+* decision at a few mV followed the time step.
+xmt tail strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* INPUT PAIRS
-* Each pair is 6/1 for about 2 mV of random offset. The pairs work near weak inversion,
-* so a common-mode difference between the replica and the string taps shifts the trip
-* point by more than its own size.
-* The left side carries rp and thn, so it wins when v(rp,rn) exceeds v(thp,thn).
-xm1 xl rp  tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2 xr rn  tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm3 xl thn tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm4 xr thp tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* INPUT PAIR
+* 6/1 for about 2 mV of random offset. The left side carries ip, so it wins when
+* v(rp,rn) exceeds v(thp,thn).
+xm1 xl ip tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2 xr in tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * REGENERATION
 xm5 outl outr xl   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,18 +82,31 @@ xm11 xl   strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 
 xm12 xr   strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 cwl outl vss 3f  $ wire load estimate
 cwr outr vss 3f  $ wire load estimate
+xcxl xl   vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcxr xr   vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcol outl vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcor outr vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* OUTPUT BUFFERS
+* Two equal inverters on each side, so outl and outr carry the same load whatever the
+* latch holds; the latch's own gates loaded them unequally by its state, which offset
+* the decision.
+xbl1 outlb outl  vdda vss cmp_inv
+xbl2 sl    outlb vdda vss cmp_inv
+xbr1 outrb outr  vdda vss cmp_inv
+xbr2 sr    outrb vdda vss cmp_inv
 
 * SR LATCH
 * cmp is asserted when the left side wins, so a ramp above the threshold gives 1.
 * rst clears it while the replica is in reset, so it never starts metastable.
 xnr q  rst  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1a q  outl vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xn1a q  sl   vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xn1b q  qb   vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xn1c q  outl n1   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xn1c q  sl   n1   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xn1d n1 qb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xn2a qb outr vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xn2a qb sr   vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xn2b qb q    vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xn2c qb outr n2   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xn2c qb sr   n2   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xn2d n2 q    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * OUTPUT INVERTER PAIR
@@ -49,3 +115,27 @@ xi1n cmpb q    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd
 xi2p cmp  cmpb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2n cmp  cmpb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends comparator
+
+* PHASE GATES
+.subckt cmp_inv y a vdda vss
+xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn y a vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends cmp_inv
+.subckt cmp_nor2 y a b vdda vss
+xpa m a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y b m    vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna y a vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb y b vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends cmp_nor2
+* About 2 ns: a long-channel inverter into a gate load, then a plain inverter to square it.
+.subckt cmp_delay a y vdda vss
+xp1 m a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn1 m a vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc m vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi y m vdda vss cmp_inv_inv
+.ends cmp_delay
+.subckt cmp_inv_inv y a vdda vss
+xi1 b a vdda vss cmp_inv
+xi2 yb b vdda vss cmp_inv
+xi3 y yb vdda vss cmp_inv
+.ends cmp_inv_inv

@@ -20,8 +20,10 @@ xbc cmpa    vss vss vddd vddd cmp sky130_fd_sc_hd__buf_2
 xbias c0 c1 c2 c3 c4 c5 h ena vtune vtune vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
 xmir ipd n1p n1n vbn vbp vbc ena vdda vss mirror
 xlad n1p n1n n2p n2n outp outn n1p n1n n2p n2n outp outn vtune vbn vcm ena vdda vss ladder
-xrep refp refn rp rn rs vtune vbn vcm ena vdda vss replica
-xcmp rp rn thp thn st rs cmpa vdda vss comparator
+* The comparator releases the replica's reset (rrep) after its series capacitors
+* have moved from the threshold taps to rp and rn.
+xrep refp refn rp rn rrep vtune vbn vcm ena vdda vss replica
+xcmp rp rn thp thn vcm st rs rrep cmpa vdda vss comparator
 xcap n1p n1n n2p n2n outp outn rp rn vss cap_array
 
 * WIRE LOADS
