@@ -88,6 +88,17 @@ rcrep_crn crep_crn_s crep_crn 100
 vcrep_vss crep_vss_s 0 dc 0 ac 0
 rcrep_vss crep_vss_s crep_vss 100
 
+* MIM REFERENCE
+* One 12 um kit MIM cap, the size of the grounded caps on nodes 1 and 2 and on the
+* replica, at the same corner. Its value against the typical model scales those caps,
+* which move with the cap corner as the array does.
+.param mim_side=12
+.csparam mim_side_value={mim_side}
+xmref mref_p mref_n sky130_fd_pr__cap_mim_m3_1 w={mim_side} l={mim_side}
+vmref mref_s 0 dc {vdd/2} ac 1
+rmref mref_s mref_p 100
+vmrefn mref_n 0 dc 0 ac 0
+
 .control
 set num_threads=1
 ac lin 2 100k 200k
@@ -100,6 +111,8 @@ let c3 = imag(((v(c3_c3p_s) - v(c3_c3p)) - (v(c3_c3n_s) - v(c3_c3n))) / 200 / (v
 let crep = imag(((v(crep_crp_s) - v(crep_crp)) - (v(crep_crn_s) - v(crep_crn))) / 200 / (v(crep_crp) - v(crep_crn))) / omega
 set wr_singlescale
 set wr_vecnames
-wrdata array.dat c1 c2 c3 crep
+let mim_ref = imag((v(mref_s) - v(mref_p)) / 100 / v(mref_p)) / omega
+let mim_ref_side = mim_ref * 0 + mim_side_value
+wrdata array.dat c1 c2 c3 crep mim_ref mim_ref_side
 .endc
 .end

@@ -225,11 +225,21 @@ def nearest_even(value):
     return max(2, 2 * round(value / 2.0))
 
 
-def fixed_node_capacitances(design):
-    """Differential capacitance of nodes 1 to 3 and the replica outside the array."""
+def fixed_node_capacitances(design, mim_scale=1.0):
+    """Differential capacitance of nodes 1 to 3 and the replica outside the array.
+
+    The grounded MIM caps outside the array (node 1 and 2 compensation, the replica's)
+    follow the kit's cap corner with the array, so they are scaled by mim_scale, the
+    ratio of a MIM cap's value at the corner to its typical value. Each grounded cap
+    on both sides of a node adds half its value across the node.
+    """
+    cell = design["cell"]
     load = design["filter"]["load_pin_f"] / 2.0
-    node = design["cell"]["node_f"]
-    return (node[0], node[1], node[2] + load, design["cell"]["replica_node_f"])
+    sides = list(cell["node_mim_side_um"]) + [cell["replica_mim_side_um"]]
+    mim = [mim_scale * unit_capacitance(side, design) / 2.0 if side > 0.0 else 0.0 for side in sides]
+    devices = list(cell["node_f"]) + [cell["replica_node_f"]]
+    devices[2] += load
+    return tuple(device + grounded for device, grounded in zip(devices, mim))
 
 
 # The array's own wiring, buses included, is counted per unit of each group,
@@ -277,7 +287,7 @@ def search(design):
     """Fewest units, counting C1 up by two, whose response error is within the tolerance."""
     targets = ladder_targets(design)
     tolerance = design["search"]["tolerance_pct"]
-    for count1 in range(2, design["search"]["max_count"] + 1, 2):
+    for count1 in range(design["search"].get("min_count", 2), design["search"]["max_count"] + 1, 2):
         counts, side, unit = count_set(count1, targets, design)
         response = evaluate_counts(counts, unit, design)
         if response.error_pct <= tolerance:
@@ -294,36 +304,41 @@ GROUPS = ("c1", "c2", "c3", "crep")
 
 
 def read_measured(path):
+    """Group capacitances and the MIM reference's value and side from the array bench."""
     lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     if len(lines) < 2:
         raise SearchError(f"{path} holds no data line")
     header, values = lines[0], lines[1]
     if len(values) != len(header):
         raise SearchError(f"{path}: {len(values)} fields under {len(header)} names")
-    missing = [name for name in GROUPS if name not in header]
+    names = GROUPS + ("mim_ref", "mim_ref_side")
+    missing = [name for name in names if name not in header]
     if missing:
         raise SearchError(f"{path}: missing column {' '.join(missing)}")
     try:
-        measured = [float(values[header.index(name)]) for name in GROUPS]
+        measured = [float(values[header.index(name)]) for name in names]
     except ValueError:
         raise SearchError(f"{path}: not a number in '{' '.join(values)}'") from None
     if not all(math.isfinite(value) and value > 0.0 for value in measured):
         raise SearchError(f"{path}: capacitances must be positive, got {measured}")
-    return measured
+    return measured[:4], measured[4], measured[5]
 
 
-def measured_response(measured, design):
-    capacitances = [value + extra for value, extra in zip(measured, fixed_node_capacitances(design))]
+def measured_response(measured, design, mim_scale=1.0):
+    capacitances = [value + extra for value, extra in zip(measured, fixed_node_capacitances(design, mim_scale))]
     return response_error(capacitances[:3], capacitances[3], design)
 
 
 def report_measured(path, design):
     if not Path(path).is_absolute() and os.environ.get("SIGNOFF_DIR"):
         path = Path(os.environ["SIGNOFF_DIR"]) / path
-    measured = read_measured(path)
-    response = measured_response(measured, design)
+    measured, reference, reference_side = read_measured(path)
+    # The MIM caps outside the array move with the kit's cap corner as the array does
+    mim_scale = reference / unit_capacitance(reference_side, design)
+    response = measured_response(measured, design, mim_scale)
     for name, value in zip(GROUPS, measured):
         print(f"{name}_ff = {value * 1e15:.2f}")
+    print(f"mim_scale = {mim_scale:.4f}")
     print(f"cutoff_error_pct = {response.cutoff_error_pct:.3f}")
     print(f"passband_error_db = {response.passband_error_db:.4f}")
     print(f"response_error_pct = {response.error_pct:.3f}")

@@ -12,13 +12,11 @@ xmi  rstb rst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xmip rstb rst vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn rp rst  rn vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp rp rstb rn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Grounded caps, 0.52 pF a side. They were added to match the threshold taps' caps
-* against the comparator's kickback; the comparator now reaches rp and rn only through
-* its series capacitors and the taps carry no grounded caps, but these stay until the
-* replica's common-mode loop has been checked without them. They add half their value
-* to Crep, which the ratio search counts (replica_node_f, from the comparator bench).
-xcgp rp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcgn rn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* Grounded caps, 0.30 pF a side, the size of the ladder's node 1 and 2 common-mode caps,
+* so the replica's common-mode loop sees a node like theirs. They add half their value
+* to Crep, which the ratio search counts.
+xcgp rp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcgn rn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 cwp rp vss 5f  $ wire load estimate, to the comparator
 cwn rn vss 5f  $ wire load estimate, to the comparator
 .ends replica
