@@ -94,6 +94,24 @@ def test_search_takes_the_first_set_within_tolerance(design):
     assert all(count % 2 == 0 for count in result.counts)
     assert result.response.error_pct <= design["search"]["tolerance_pct"]
 
-    for count1 in range(2, result.counts[0], 2):
+    assert result.counts[0] >= design["search"].get("min_count", 2)
+    for count1 in range(design["search"].get("min_count", 2), result.counts[0], 2):
         counts, _, unit = ratios.count_set(count1, result.targets, design)
         assert ratios.evaluate_counts(counts, unit, design).error_pct > design["search"]["tolerance_pct"]
+
+
+def test_measured_array_needs_its_mim_reference(tmp_path):
+    data = tmp_path / "array.dat"
+    data.write_text("c1 c2 c3 crep\n1.7e-12 3.3e-12 1.6e-12 7.3e-13\n")
+    with pytest.raises(ratios.SearchError, match="mim_ref"):
+        ratios.read_measured(data)
+
+
+def test_mim_scale_moves_only_the_caps_outside_the_array(design):
+    plain = ratios.fixed_node_capacitances(design)
+    scaled = ratios.fixed_node_capacitances(design, 1.1)
+    # node 3 has no MIM cap outside the array, the replica and nodes 1 and 2 do
+    assert scaled[2] == pytest.approx(plain[2])
+    for index in (0, 1, 3):
+        mim = ratios.unit_capacitance(12.0, design) / 2.0
+        assert scaled[index] - plain[index] == pytest.approx(0.1 * mim)
