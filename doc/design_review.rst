@@ -65,7 +65,7 @@ The first plan was read against the requirements before any circuit was drawn, a
    * - S3
      - The cutoff row judged only the scripted search, so a SAR that integrated for 7.5 us would pass every row.
      - Cutoff
-     - The startup deck takes the code and half step that the SAR found into a second channel and measures its cutoff by ``.ac``.
+     - The startup deck keeps the code and half step that the SAR found, steps the photocurrent from 25 to 20 uA after done, and fits a third-order Butterworth step response to the output, which gives the cutoff with the SAR's own code. A second analysis after the transient is not used, because it would restart the logic in Icarus.
      - Own row ``sar_cutoff`` (``startup.cutoff_error_pct`` at most 6%) at every corner.
    * - S4
      - Breaking one of the two common-mode loops on a node reports about twice the real margin.

@@ -111,7 +111,9 @@ def test_mim_scale_moves_only_the_caps_outside_the_array(design):
     plain = ratios.fixed_node_capacitances(design)
     scaled = ratios.fixed_node_capacitances(design, 1.1)
     # node 3 has no MIM cap outside the array, the replica and nodes 1 and 2 do
-    assert scaled[2] == pytest.approx(plain[2])
+    assert scaled[2] == pytest.approx(plain[2], rel=1e-12)
+    sides = list(design["cell"]["node_mim_side_um"]) + [design["cell"]["replica_mim_side_um"]]
     for index in (0, 1, 3):
-        mim = ratios.unit_capacitance(12.0, design) / 2.0
-        assert scaled[index] - plain[index] == pytest.approx(0.1 * mim)
+        mim = ratios.unit_capacitance(sides[index], design) / 2.0
+        assert mim > 100e-15
+        assert scaled[index] - plain[index] == pytest.approx(0.1 * mim, rel=1e-9)
