@@ -2,8 +2,10 @@
 * Each trial starts from the operating point at the previous code, changes the
 * code at the start of the reset as the SAR does, resets for 2 us, integrates for
 * 8 us and strobes the comparator. Trial timing follows the SAR's clock edges.
-* The 2 ns step limit is needed: with 20 ns steps the comparator decided on
-* numerical error rather than on its inputs.
+* The trials run at a 20 ns step limit. The comparator's decision is stretched over
+* tens of ns, and its bench finds the trip point within 0.5 mV of the 2 ns one; the
+* same search at 2 ns made the same decisions at tt, ss and ff and took five times
+* as long.
 
 .param p0=0 p1=0 p2=0 p3=0 p4=0 p5=1
 .param n0=0 n1=0 n2=0 n3=0 n4=0 n5=1
@@ -75,7 +77,7 @@ while weight ge 1
   alterparam n4 = $&nbit4
   alterparam n5 = $&nbit5
   reset
-  tran 20n 11u 0 2n
+  tran 20n 11u 0 20n
   let last = length(time) - 1
   let passed = v(cmp)[last] gt 0.5*v(vddd)[last]
   let rampv = v(xdut.rp) - v(xdut.rn)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was read against the requirements before any circuit was drawn, and a second reading followed once the first cut existed. Each case below was worked through by hand or by the shortest simulation that shows it. The table gives the failing case, how serious it is, what was done, and the run that covers it. Figures name their run and come from the schematic.
+The first plan was read against the requirements before any circuit was drawn, a second reading followed once the first cut existed (F1 to F7), and a third took the changed plan (G1 to G5). Each case below was worked through by hand or by the shortest simulation that shows it. The table gives the failing case, how serious it is, what was done, and the run that covers it. Figures name their run and come from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The first plan was read against the requirements before any circuit was drawn, a
    * - R4
      - A lit photodiode has no path while the bias is down, so ipd charges towards breakdown.
      - Start-up, overstress
-     - NMOS clamp from ipd to vss, held on until both en and the cascode bias vbc are up.
+     - NMOS clamp from ipd to vss, held on until en is high and a degenerated replica of a mirror unit carries more than about 0.6 uA (G5).
      - ``powerdown`` and ``wake`` benches print ``ipd_max_v`` at 50 uA: 27 mV at ff with en held low, and at most 0.73 V (ss) in the wake bench, which is the working level of ipd at the moment en falls.
    * - R5
      - The calibrated transimpedance spreads with the MIM corners, so 200 mV output may clip the mirror.
@@ -77,3 +77,63 @@ The first plan was read against the requirements before any circuit was drawn, a
      - Cutoff, passband
      - The load is defined as 0.5 pF from each output to vss (0.25 pF differential), in the port table, the ratio search and every bench.
      - ``ac`` bench and the ratio search.
+   * - F1
+     - The comparator compared v(rp,rn) with v(thp,thn) on two pairs near weak inversion, and the 7 mV common-mode difference between the replica and the taps moved its trip point 6% above Vth at tt and 9% at ss, so the cutoff read 16.6% high at ss.
+     - Cutoff, binding
+     - Series capacitors subtract the threshold at the comparator's input: they sample thp and thn during reset with their inner plates on vcm, then move to rp and rn, so one pair decides at one common mode. Crep is not precharged (G1, G3).
+     - Own row ``comparator_trip`` (``comparator.trip_error_pct`` at most 1%) at tt, ss and ff, and the ``cutoff`` rows.
+   * - F2
+     - The StrongARM resolved within a nanosecond, and about 6 of 15 trial decisions at ss followed the 2 ns step limit rather than the inputs.
+     - Cutoff, binding
+     - A 0.42/8 tail and 50 fF on the internal nodes stretch the decision over tens of ns, and equal inverters load both outputs alike.
+     - The ``comparator`` bench finds the trip point at 20 ns and 2 ns step limits and prints both. The trim search's decisions at both limits are compared in doc/failures.md.
+   * - F3
+     - The nodes' common modes disagreed by 8 mV at ss, and Gd moves 1% per 1.8 mV at tt (2.6 mV at ss), so the ladder's cells sat 1.5% from the replica.
+     - Cutoff and passband
+     - Degenerated common-mode detectors with matched sinks, a balanced node 1 feed, and the replica and every node referred to the same vcm.
+     - The ``ac`` bench prints each node's and the replica's common mode against vcm at dark, half and full scale (``cm_*_mv``).
+   * - F4
+     - The startup deck fitted the cutoff to a 50 to 5 uA step, which compresses Gd and read the cutoff 8.9% low at ff.
+     - Cutoff (own row)
+     - The cutoff is fitted to a 25 to 20 uA step after done, and the transimpedance taken from the settled levels at full scale and at a tenth of it.
+     - Own row ``sar_cutoff`` at every corner.
+   * - F5
+     - The common-mode detectors were fully steered at full scale, node 1's common mode rose to 1.17 V, and common-mode noise appeared at the output: 648 uV at full scale.
+     - Noise, binding
+     - Each detector pair carries 0.4 MOhm of poly between its sources and its own 0.83 uA tail, linear over the node's whole swing.
+     - The ``noise`` row at half and full scale; the bench prints the noise shares of the mirror, the node 1 feed, the cells and the tuning line.
+   * - F6
+     - The mirror's output unit gave 34% of the output noise power at full scale, and the feed's copy 16%.
+     - Noise, binding
+     - 0.43 MOhm of res_high_po under every mirror unit, vbc raised to suit, and the clamp rechecked (G5).
+     - The ``noise`` row and its ``share_mirror_pct``.
+   * - F7
+     - The S3 row of this table described an .ac in a second channel that the startup deck does not run.
+     - Documentation
+     - S3 now says what the deck does.
+     - This table.
+   * - G1
+     - Precharging Crep to -Vth from the taps shares charge with the string at every reset, which is still 1.4 to 3.2 mV short after 2 us at ss.
+     - Cutoff, binding
+     - Crep is not precharged. The taps only charge the comparator's small series capacitors, which have the two reset periods to settle.
+     - The ``comparator`` bench, which runs the real string and replica with the reset timing of the search.
+   * - G2
+     - The taps that the comparator switches also set the tuning master's voltage, so each reset dipped the master current by about half.
+     - Cutoff, binding
+     - The master's followers take their gates from a second, identical string on the same PMOS bias. The replica's Vref and the comparator's Vth stay on one string. Once done, the SAR holds the replica in reset, with rp shorted to rn.
+     - The ``stability`` bench (tuning loop margin and settling) and the ``cutoff`` rows.
+   * - G3
+     - A ramp from -Vth to zero flips the sign of the replica's finite-gain error and gives -2.1% at A = 79.
+     - Cutoff, binding
+     - The ramp runs from zero to Vth, and the count search and the array bench use the exact lossy-integrator crossing with the measured A.
+     - ``make ratios`` and the ``array`` bench.
+   * - G4
+     - A degenerated detector on a 250 nA tail costs over 1 mV of common mode for each nA of imbalance.
+     - Cutoff, binding
+     - Detector tails of 0.83 uA each and sinks matched to the tails' drain voltage. Active current rose from 16.5 uA to about 41 uA.
+     - The ``ac`` bench's ``cm_*_mv`` figures and the ``supply`` row.
+   * - G5
+     - A clamp that releases on vbc lets go before a degenerated mirror can carry full scale.
+     - Overstress, start-up
+     - The clamp releases only when a degenerated replica unit carries more than about 0.6 uA.
+     - The ``startup`` and ``wake`` benches print the highest ipd over the whole run (``ipd_max_v``).

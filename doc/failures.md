@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while bringing up the first cut at the typical corner, with its cause and the fix.
+Each entry is a failure met while bringing up the channel, with its cause and the fix. The first group comes from the first cut at the typical corner, the second from closing the corners and drawing the array.
 
 ## Node 1 common mode collapsed to 0.59 V
 The mirror and the reference leg sink 250 nA from each side of node 1 at half scale. The only source for it was the two node 1 cells through their common-mode feedback, whose range is a fraction of a unit current, so the node fell out of the pair's headroom and the ladder's DC gains split 3:1 between node 1 and node 3. A fixed PMOS unit into each side of node 1 cured the half-scale case, but the common mode still moved from 0.91 V at full scale to 1.32 V in the dark, and the output at a tenth of full scale was half its design value. The mirror now feeds each side with half of what the two legs sink (Ipd/200 from a PMOS copy of the photocurrent, plus 125 nA), so the input is purely differential at every light level.
@@ -25,3 +25,45 @@ The bench photodiode's 5 pF pw2nd junction made ngspice stop with a time step to
 
 ## Capacitor array core shape
 The array script looked for core shapes only up to the square root of the unit count in rows, which left no odd-by-odd core for counts of 9, 17, 8 and 3 half-units. It now searches every row count.
+
+## Calibration comparator tripped 6 to 9% above Vth
+The first cut compared v(rp,rn) with v(thp,thn) on two input pairs near weak inversion. The replica's common-mode loop held rp and rn about 7 mV below the taps, and the two pairs turned that difference into a threshold error of +6% at tt and +9% at ss, the largest term of the cutoff error (16.6% at ss). The comparator now subtracts the threshold with series capacitors: during reset they sample thp and thn on their outer plates with their inner plates on vcm, and at the end of reset the inner switches open first and the outer plates move to rp and rn, so a single pair decides at one common mode.
+
+## Comparator decisions followed the time step
+With a 0.42/1 tail and only wiring on its internal nodes, the StrongARM resolved a few millivolts within a nanosecond, and its decision at a 2 ns step limit differed from that at 0.2 ns. A 0.42/8 tail and 50 fF MIM caps on xl, xr, outl and outr stretch the decision over tens of nanoseconds, and two equal inverters on each side load outl and outr alike whatever the latch holds.
+
+## Common-mode detector saturated at full scale
+The cells' common-mode detectors were plain pairs near weak inversion with a few tens of millivolts of linear range. At full scale node 1 swings 0.52 V differential, the pairs were fully steered, node 1's common mode rose to 1.17 V, and common-mode noise appeared at the output (648 uV at full scale against 270 uV at half scale). Each detector pair now has 0.4 MOhm of poly between its sources and its own 0.83 uA tail, so it stays linear over the whole swing.
+
+## Detector offset from the pg sinks
+The fixed sinks under the load diode had their drains at pg, about 1.02 V, while the pair tails sat near 0.44 V. Their 0.8% higher current put every node 0.5 to 1 mV above vcm, which is most of the 1 mV allowance. Each sink now sits under an lvt device gated by vcm, like an input device, so it works at the tails' drain voltage.
+
+## Common-mode phase margin at ff
+With the degenerated detector's higher gain, node 2's common-mode loop kept only 46 degrees at ff with a three-copy load diode. Four copies on four sinks bring it to 58 degrees.
+
+## Detector tail headroom at ss
+With 2 um wide sense devices the tail under the low-side device had 4 mV less than saturation at ss, 1.62 V, 0 C and -0.15 V per side. The sense and reference devices are now 4 um wide.
+
+## Mirror output unit dominated the noise
+The 1 by 4 um output unit at 0.5 uA gave 34% of the output noise power at full scale, mostly flicker, and the feed's copy another 16%. Every mirror unit now has 0.43 MOhm of res_high_po under its source, with vbc raised by 0.36 V through 1.2 MOhm under the cascode bias diode.
+
+## Node 1 feed imbalance
+The 125 nA feed from two PMOS units in series did not match the NMOS reference leg, so node 1 sat 3 to 4 mV off vcm at tt. The PMOS diode is now fed from copies of both the output unit and the reference leg, so Ipd/100 + 250 nA splits exactly in half. With standard PMOS units and full degeneration the feed node fell to 0.35 V and the feed cascode left saturation, so the feed units are lvt with 0.2 MOhm.
+
+## ipd clamp released before the mirror could carry full scale
+The clamp let go when vbc reached about 0.5 V, but a degenerated unit needs about 1.1 V on vbc to carry 0.5 uA at ss. The clamp now releases only when a degenerated replica unit pulls more than about 0.6 uA from a 1.5 MOhm poly pull-up, which does not depend on the bias that is still rising.
+
+## Cross-group coupling on the array's buses
+Adjacent bus tracks of different groups coupled up to 55 fF (c1n to c2p), which no count can correct. Grounded shield tracks between groups bring it to about 12 fF, and shield tracks on both channel edges, with every track the same length, take out the coupling of the plates to the outer tracks that depended on the placement.
+
+## Array DRC and shorts when the unit side changed
+At 5.51 um the top-plate strip no longer enclosed the first via3, and at 4.31 um the fixed stub offsets overlapped and shorted every port. The strip now starts from the first via, vias sit on a 5 nm grid, and the stub positions scale with the side.
+
+## MIM model terms in the count search
+The first cut's 0.19 fF/um perimeter term gave 60.65 fF for a unit where the kit's model gives 59.84 fF. The search now takes the kit model's own terms: 2.0 fF/um2 over the side plus 0.15 um, and 0.152 fF/um.
+
+## Count search against the drawn array
+With the array's wiring measured per unit on one drawing, the search and the drawing did not agree: a smaller array carries more wiring per unit, up to 40% more on Crep's bus, so the sets from 14 and 20 C1 units, which passed the search, missed 1% once drawn and extracted with their own wiring (1.3% and 4.5%). The search now starts at 24 C1 units, whose drawing gives back the wiring it was searched with, and the replica's grounded caps (11.5 um) take up the rest of Crep that its even count leaves.
+
+## Array row missed at ss and ff
+The array bench first held every capacitance outside the array at its typical value, but the grounded MIM caps on nodes 1 and 2 and on the replica follow the cap corner as the array does. The response error read 3.9% at ss and 3.5% at ff. The bench now measures a 12 um MIM cap at the same corner and scales those caps by its value against the typical model.
