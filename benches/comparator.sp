@@ -8,8 +8,10 @@ fultune comparator: trip point against Vth at two time-step limits, and the repl
 * buffers as in the channel. A differential current into rp and rn, ideal and zero
 * during the reset, moves the ramp at the strobe about Vth, so the trip point is found
 * from the ramp that the replica itself carries, at the replica's own common mode.
-* Each trial: reset 2.1 us, integrate 8 us, strobe at 10.1 us, decision read at 11 us,
-* the next clock edge, as in benches/trim.spice and the SAR.
+* Each trial: reset 2.1 us, integrate 8 us, strobe at 10.1 us, decision read from the
+* latch at 10.6 us, half a clock period later (the SAR reads it at 11 us). At ff the
+* time step collapsed about 580 ns after the strobe, long after the decision, so the
+* trial stops before that.
 *
 * Two time-step limits, a factor of ten apart: 20 ns, then 2 ns (the trim search's).
 * A 2 ns pass against a 0.2 ns limit inside the sampling and decision windows
@@ -84,8 +86,9 @@ save v(rp) v(rn) v(thp) v(thn) v(cmp) v(vddd) v(vcm) v(xcmp.ip) v(xcmp.in)
 * TRIALS
 * Two passes, at time-step limits of 20 ns and 2 ns (the trim search's). The first
 * trial of the first pass, with no shift, gives the ramp at this code and the
-* comparator's input; the next aims at zero input. Then steps of 0.2 mV (1 mV after
-* five trials) beyond the outermost trial until the decision flips, then steps of
+* comparator's input; the next aims at zero input, and so does any trial whose input
+* exceeds 2 mV. Otherwise steps of 0.2 mV (1 mV after five trials) beyond the
+* outermost trial until the decision flips, then steps of
 * 0.2 mV up from the highest low decision until the gap to the lowest high one is
 * 0.2 mV. Each step is aimed by the secant of the two latest trials. The trip point
 * is the middle of that gap. The second pass starts on the first pass's two ends.
@@ -120,7 +123,7 @@ while pass lt 2
   while stage lt 2
     alter iinjp dc = $&ishift
     alter iinjn dc = $&ishift
-    tran 20n 11u 0 $tmval
+    tran 20n 10.6u 0 $tmval
     let rampv = v(rp) - v(rn)
     let vthv = v(thp) - v(thn)
     let cmv = (v(rp) + v(rn) - v(thp) - v(thn))/2
@@ -182,6 +185,9 @@ while pass lt 2
         let target = firsthi - step
       else
         let target = lastlo + step
+      end
+      if abs(dinm) gt 2e-3
+        let target = rampm - dinm/0.95
       end
       if count eq 1
         if pass eq 0

@@ -23,10 +23,13 @@ xs2pp op s2b thp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 
 xs2nn on s2  thn vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2np on s2b thn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * outer plates to the replica while s3 is high
-xs3pn op s3  rp vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs3pp op s3b rp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs3nn on s3  rn vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs3np on s3b rn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 4 um wide: the strobe's kick reaches rp and rn through these, and at 0.42 um their
+* resistance, which differs between rp and rn by the ramp, turned the common-mode kick
+* into a differential one: the trip point sat 2.4 mV low at ss, 1.62 V.
+xs3pn op s3  rp vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs3pp op s3b rp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs3nn on s3  rn vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs3np on s3b rn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwop op vss 3f  $ wire load estimate
 cwon on vss 3f  $ wire load estimate
 cwip ip vss 1f  $ wire load estimate
