@@ -88,10 +88,11 @@ save v(rp) v(rn) v(thp) v(thn) v(cmp) v(vddd) v(vcm) v(xcmp.ip) v(xcmp.in)
 * trial of the first pass, with no shift, gives the ramp at this code and the
 * comparator's input; the next aims at zero input, and so does any trial whose input
 * exceeds 2 mV. Otherwise steps of 0.2 mV (1 mV after five trials) beyond the
-* outermost trial until the decision flips, then steps of
-* 0.2 mV up from the highest low decision until the gap to the lowest high one is
-* 0.2 mV. Each step is aimed by the secant of the two latest trials. The trip point
-* is the middle of that gap. The second pass starts on the first pass's two ends.
+* outermost trial until the decision flips. While the gap between the highest low
+* and the lowest high decision exceeds 1 mV, the next trial halves it (or aims at
+* zero input if the last input exceeded 2 mV); then steps of 0.2 mV up from the
+* highest low decision until the gap is 0.2 mV. Each step is aimed by the secant of
+* the two latest trials. The trip point is the middle of that gap. The second pass starts on the first pass's two ends.
 let tmaxes = vector(2)
 let tmaxes[0] = 20e-9
 let tmaxes[1] = 2e-9
@@ -202,6 +203,17 @@ while pass lt 2
         let stage = 2
       else
         let target = lastlo + 0.2e-3
+        if firsthi - lastlo gt 1e-3
+          let target = (lastlo + firsthi) / 2
+          if abs(dinm) gt 2e-3
+            let aim = rampm - dinm/0.95
+            if aim gt lastlo
+              if aim lt firsthi
+                let target = aim
+              end
+            end
+          end
+        end
       end
     end
     if count gt 20
