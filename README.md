@@ -11,7 +11,7 @@ Fultune is the average-power monitor channel of a laser driver on SKY130. It tur
  sar ◄─ cmp ─ comparator ◄─ replica (transconductor + Crep, reset)
 ```
 
-The mirror sinks a hundredth of the photocurrent (0 to 50 uA) from n1n against a 250 nA reference leg on n1p. A PMOS copy feeds each side with half of what the two legs sink, so the input current is purely differential. The doubly terminated ladder then gives (Ipd/100 − 250 nA)/(4 Gd), which is 11.1 kOhm from photocurrent to output at Gd = 225 nS. At enable the SAR waits 28 clock periods, then for each bit resets the replica for two periods, lets it integrate Vref = 100 mV for eight periods of the 1 MHz clock, and has the StrongARM comparator decide whether the ramp passed Vth = 200 mV. Once done, a half-step DAC cell rounds the result.
+The mirror sinks a hundredth of the photocurrent (0 to 50 uA) from n1n against a 250 nA reference leg on n1p. A PMOS copy feeds each side with half of what the two legs sink, so the input current is purely differential. The doubly terminated ladder then gives (Ipd/100 − 250 nA)/(4 Gd), which is 11.1 kOhm from photocurrent to output at Gd = 225 nS. At enable the SAR waits 28 clock periods, then for each bit resets the replica for two periods, lets it integrate Vref = 100 mV for eight periods of the 1 MHz clock, and has the StrongARM comparator decide whether the ramp passed Vth = 200 mV. Series capacitors subtract Vth at the comparator's input, so a single pair decides at one common mode whatever the replica's common-mode offset from the string. Once done, a half-step DAC cell rounds the result and the replica stays in reset.
 
 The technique is the capacitor array. `make ratios` searches the unit counts of C1, C2, C3 and Crep exhaustively for the fewest units within 1% response error, with the measured node capacitance and cell gain taken out. `make array` places the anti-parallel half-groups by constrained simulated annealing, minimising the moment of inertia about the centre with each unit weighted by the inverse of its group's count, so every group shares the centroid. The method follows C. F. T. Soares, "Methods to improve the design and layout of analog filters in CMOS integrated circuits" (D.Sc. thesis, COPPE, Federal University of Rio de Janeiro, 2009, in Portuguese), sections I.1, II.2 and III.2.
 
@@ -59,29 +59,32 @@ The noise figures come from `.noise` with the code held after the trim search an
 |---|---|
 | spice/ | one block a file: ota, mirror, biasgen, comparator, replica, ladder, fultune, and cap_array (written by `make array`) |
 | rtl/ | sar.sv and its d_cosim wrapper sar_cosim.sv |
-| benches/ | ngspice testbenches, one for each bench of signoff/fultune.toml, and the photodiode model |
-| fultune/ | the ratio search, the placement, the measurements the benches use, and design.toml |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | failures.md and design_review.rst |
+| benches/ | ngspice testbenches, one for each bench of the two configurations, the photodiode model, and the crossing corners (crossings.toml) |
+| fultune/ | the ratio search, the placement, the array drawing (layout.py), the measurements the benches use, and design.toml |
+| signoff/ | the two sign-off configurations (fultune.toml for the channel, cap_array.toml for the drawn array), their locked limits and the pending list |
+| tests/ | tests of the measurements, the search, the placement and the drawing, their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | failures.md, design_review.rst, crossings.md, and cap_array.png (drawn by `python3 -m fultune.layout --png doc/cap_array.png`) |
 
 ## Use
 
-The project needs the `signoff` command, ngspice 45 with XSPICE and Icarus Verilog support, Icarus Verilog, Python 3.11 with numpy, and the sky130A kit under PDK_ROOT. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on signoff/pending.
+The project needs the `signoff` command, ngspice 45 with XSPICE and Icarus Verilog support, Icarus Verilog, Python 3.11 with numpy, KLayout's Python module (klayout.db), and the sky130A kit under PDK_ROOT. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on signoff/pending.
 
 On a fresh machine, the main job and the tests each take one command:
 
 ```
 make startup CORNER=tt        # whole chain, enable to settled, with the SAR in Icarus
-bash .ci/run                  # installs pytest, runs make check: the tests, then signoff run, whole
+bash .ci/run                  # installs pytest, runs make check: the tests, then signoff run on both configurations
 ```
 
-`make check` is the test command: `pytest` on tests/, then `signoff run signoff/fultune.toml`. `make ratios` and `make array` print and place the counts. `make lvs`, `make pex` and `make model` fail with a message, because the array is not drawn and the model is not written yet.
+`make check` is the test command: `pytest` on tests/, then `signoff run` whole on signoff/cap_array.toml and signoff/fultune.toml. `make ratios` prints the counts, `make array` anneals the placement, writes spice/cap_array.spice and draws build/gds/cap_array.gds, `make lvs` checks the drawing (DRC and LVS) and `make pex` extracts it. `make crossings` runs each block's shortest bench at the crossing corners of benches/crossings.toml, outside CI. `make model` fails with a message, because the model is not written yet.
 
 ## Departures from the plan
 
-- The array units are 5.3 um on a side, not at least 8 um. The exhaustive search for the fewest units within 1% response error finds no set with larger units once the node capacitance and the replica's grounded caps are taken out, and the specification's 1% governs.
+- The array units are 5.46 um on a side, not at least 8 um. The exhaustive search for the fewest units within 1% response error, with the drawn array's own wiring, finds no set with larger units.
+- The count search starts at 24 C1 units, because smaller sets that passed it missed 1% once drawn and extracted (doc/failures.md), and the replica's grounded caps (11.5 um, 0.28 pF a side) are sized with Crep's count.
 - The ratio search fits the ladder ratios for the measured cell gain instead of keeping the ideal 1:2:1, because at A = 79 the plain ratios leave 0.08 dB of passband error, most of the 1% allowance.
-- The replica outputs and the threshold taps carry equal grounded capacitors, and the taps a floating one, to balance the comparator's kickback. Half of the replica's grounded capacitance is counted into Crep.
-- Node 1 is fed on each side with Ipd/200 plus 125 nA from PMOS copies, and nodes 1 and 2 carry 0.3 pF to vss on each side for the common-mode loops' margin.
+- The tuning master's followers take their gates from a second string on the same bias, so the comparator's sampling never reaches the master. The replica's Vref and the comparator's Vth share the first string.
+- Node 1 is fed on each side with half of what the output unit and the reference leg sink, and nodes 1 and 2 carry 0.3 pF to vss on each side for the common-mode loops' margin.
+- The trim search of the ac, thd and noise benches runs its trials at a 20 ns step limit, not 2 ns, which takes a fifth of the time.
 - The bench photodiode's junction is a plain 5 pF, because the kit junction diode stops the transient.
 - The tuning loop settles to a tenth of a step in 5.7 us at tt, not 2 us.
