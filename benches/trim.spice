@@ -3,8 +3,8 @@
 * code at the start of the reset as the SAR does, resets for 2 us, integrates for
 * 8 us and strobes the comparator. Trial timing follows the SAR's clock edges.
 * The trials run at a 20 ns step limit. The comparator's decision is stretched over
-* tens of ns, and its bench finds the trip point within 0.5 mV of the 2 ns one; the
-* same search at 2 ns made the same decisions at tt, ss and ff and took five times
+* tens of ns, and its bench finds the trip point within about 1% of Vth of the 2 ns
+* one. The same search at 2 ns made the same six decisions at tt and took five times
 * as long.
 
 .param p0=0 p1=0 p2=0 p3=0 p4=0 p5=1

@@ -86,7 +86,7 @@ The first plan was read against the requirements before any circuit was drawn, a
      - The StrongARM resolved within a nanosecond, and about 6 of 15 trial decisions at ss followed the 2 ns step limit rather than the inputs.
      - Cutoff, binding
      - A 0.42/8 tail and 50 fF on the internal nodes stretch the decision over tens of ns, and equal inverters load both outputs alike.
-     - The ``comparator`` bench finds the trip point at 20 ns and 2 ns step limits and prints both. The trim search's decisions at both limits are compared in doc/failures.md.
+     - The ``comparator`` bench finds the trip point at 20 ns and 2 ns step limits and prints both. The ac bench's trim search at tt made the same six decisions at 20 ns and at 2 ns, on ramps 1.2 mV apart at most, and ended on code 27 both times; the SAR in the startup deck found code 27 too. The startup deck at a 10 ns limit did not finish within 20 minutes, so its own two-limit comparison was not made.
    * - F3
      - The nodes' common modes disagreed by 8 mV at ss, and Gd moves 1% per 1.8 mV at tt (2.6 mV at ss), so the ladder's cells sat 1.5% from the replica.
      - Cutoff and passband
