@@ -16,7 +16,7 @@ The first plan was read against the requirements before any circuit was drawn, a
      - A PMOS-input cell needs about 2.0 V at ss, 1.62 V, 0 C, so it cannot swing 200 mV peak there.
      - Blocks rows
      - NMOS lvt input pair, NMOS sources under each source, lvt triode degeneration, long lvt PMOS loads, node common mode 1.05 V, NMOS-input StrongARM.
-     - ``headroom`` bench at ss, 1.62 V, 0 C with ±0.15 V per side at 1.52 times nominal Gd: least margin 101 mV (tail_n), row ``headroom`` met (``signoff sim ... headroom --corner ss``, schematic). The thd row at ss.
+     - ``headroom`` bench at ss, 1.62 V, 0 C with ±0.15 V per side at 1.52 times nominal Gd: least margin 35.6 mV (the common-mode detector tail under the low-side sense device), row ``headroom`` met (``signoff sim ... headroom --corner ss``, schematic). The thd row at ss.
    * - R2
      - A truncating SAR leaves up to a whole step of error, 2.2% at code 6.
      - Cutoff at risk
@@ -31,7 +31,7 @@ The first plan was read against the requirements before any circuit was drawn, a
      - A lit photodiode has no path while the bias is down, so ipd charges towards breakdown.
      - Start-up, overstress
      - NMOS clamp from ipd to vss, held on until en is high and a degenerated replica of a mirror unit carries more than about 0.6 uA (G5).
-     - ``powerdown`` and ``wake`` benches print ``ipd_max_v`` at 50 uA: 27 mV at ff with en held low, and at most 0.73 V (ss) in the wake bench, which is the working level of ipd at the moment en falls.
+     - ``powerdown``, ``startup`` and ``wake`` benches print ``ipd_max_v`` at 50 uA: 27 mV at ff with en held low, and at most 1.01 V (ss) over the whole start-up and wake runs, which is the working level of ipd at full scale (``signoff sim`` runs of the three benches at tt, ss and ff).
    * - R5
      - The calibrated transimpedance spreads with the MIM corners, so 200 mV output may clip the mirror.
      - THD and function at risk
@@ -40,12 +40,12 @@ The first plan was read against the requirements before any circuit was drawn, a
    * - R6
      - A single master copy at 50 to 100 mV gives a DAC current of 14 to 28 nA, whose noise modulates Gd.
      - Noise at risk
-     - Eight master copies at the Vth taps, so the DAC carries about 250 nA at the nominal code.
+     - Eight master copies at the Vth taps of their own string, so the DAC carries about 250 nA at the nominal code.
      - ``noise`` row at half and full scale.
    * - R7
      - The tuning loop had one period to settle after each code change.
      - Cutoff at risk
-     - Two reset periods for each bit and a 28-period wait; trials in the trim search start from the previous code's operating point. The loop's settling to a tenth of a step after the 16-step change of bit 4 is 5.7 us at tt, not the 2 us planned, so it stays open.
+     - Two reset periods for each bit and a 28-period wait; trials in the trim search start from the previous code's operating point. The loop's settling to a tenth of a step after the 16-step change of bit 4 is 5.5 us at tt, not the 2 us planned, so it stays open.
      - ``stability`` bench prints ``loop_settle_us``; ``startup`` prints the SAR's code beside the ``ac`` search code.
    * - R8
      - Planted faults rerun their rows at every corner, about 40 minutes for a whole-chain row.
@@ -71,7 +71,7 @@ The first plan was read against the requirements before any circuit was drawn, a
      - Breaking one of the two common-mode loops on a node reports about twice the real margin.
      - Stability
      - The cells sense the node through separate ports, so the stability bench breaks both loops of a node together at the sensed signal.
-     - ``stability`` bench: 83, 78 and 85 degrees on nodes 1 to 3 at tt.
+     - ``stability`` bench: 75, 71 and 79 degrees on nodes 1 to 3 at tt (``signoff sim`` at tt, ss and ff).
    * - S5
      - A 0.5 pF load can be read across the outputs or from each output to vss, which moves the cutoff by 2.2%.
      - Cutoff, passband

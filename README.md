@@ -37,12 +37,12 @@ Every block is simulated as its schematic, and the capacitor array as drawn and 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | Cutoff error after the scripted trim (ac), extracted array | 6% | 1.98% | 2.96% | 0.02% | met (stretch 3% met) |
-| Cutoff error after the scripted trim (ac), array schematic | 6% | SCH_TT | SCH_SS | SCH_FF | for comparison |
+| Cutoff error after the scripted trim (ac), array schematic | 6% | 5.96% | 4.72% | 3.70% | for comparison |
 | Cutoff error, 20 mismatch samples at tt | 6% (own row) | 23.6% worst, 7.4% median | | | missed, pending |
 | Cutoff error with the SAR's code (startup) | 6% (own row) | 0.97% | 1.12% | 1.67% | met |
 | Passband deviation, extracted array | 0.3 dB | 0.063 | 0.068 | 0.062 | met |
 | Passband deviation, 20 mismatch samples at tt | 0.3 dB | 0.099 worst | | | met |
-| Comparator trip point against Vth, 20 ns / 2 ns steps | 1% (own row) | CMP_TT | CMP_SS | CMP_FF | CMP_STATUS |
+| Comparator trip point against Vth, 20 ns / 2 ns steps | 1% (own row) | 0.06 / 0.34 | 0.03 / 0.53 | 0.03 / 0.18 | met |
 | THD at 1 kHz, 200 mV peak | -34 dB | -48.6 | -51.5 | -38.1 | met |
 | Output noise, half / full scale | 300 uV | 232.9 / 281.7 | | | met |
 | Active supply current | 65 uA | 41.8 | | | met |
@@ -55,7 +55,7 @@ Every block is simulated as its schematic, and the capacitor array as drawn and 
 | Cell saturation margin, +-0.15 V, top code | 0 mV | | 35.6 | | met |
 | Array response error (signoff/cap_array.toml, extracted) | 1% | 0.22% | 0.41% | 0.61% | met |
 
-The trim search found code 27 at tt, 41 at ss and 13 at ff, and the SAR found 27, 42 and 13, with the highest ipd over the whole start-up at 0.95, 1.01 and 0.88 V. Every node's common mode and the replica's sit within 1 mV of vcm from dark to full scale at every corner (ac bench, `cm_*_mv`, 0.97 mV worst, node 1 at ss and full scale). At full scale the noise splits as 51% cells, 25% tuning line, 17% rest of the bias generator, 5% mirror and 2% node 1 feed. The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate. The cell gain A is 78.5 at tt, 62.0 at ss and 87.7 at ff. The tuning loop settles to a tenth of a code step in 5.5 us at tt (stability bench), not 2 us. The crossings of the supply, temperature and passive ranges are in doc/crossings.md. The model, the logic bench, the reset test and the flow are not built yet, so their rows are pending.
+The array schematic has no wiring, which the counts were searched with, so its cutoff reads 3.7 to 6.0% low (`signoff sim signoff/fultune.toml ac --corner tt,ss,ff --schematic --samples 0`, passband 0.084 to 0.091 dB). The trim search found code 27 at tt, 41 at ss and 13 at ff, and the SAR found 27, 42 and 13, with the highest ipd over the whole start-up at 0.95, 1.01 and 0.88 V. Every node's common mode and the replica's sit within 1 mV of vcm from dark to full scale at every corner (ac bench, `cm_*_mv`, 0.97 mV worst, node 1 at ss and full scale). At full scale the noise splits as 51% cells, 25% tuning line, 17% rest of the bias generator, 5% mirror and 2% node 1 feed. The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate. The cell gain A is 78.5 at tt, 62.0 at ss and 87.7 at ff. The tuning loop settles to a tenth of a code step in 5.5 us at tt (stability bench), not 2 us. The crossings of the supply, temperature and passive ranges are in doc/crossings.md. The model, the logic bench, the reset test and the flow are not built yet, so their rows are pending.
 
 The trim search's decisions do not depend on its step limit at tt: at 20 ns and at 2 ns the six trials made the same decisions on ramps that differed by at most 1.2 mV, and both ended on code 27 (`signoff sim` of the ac bench at tt with the trials at each limit). The same comparison for the startup deck, at its own 50 ns limit and at 10 ns, did not finish within 20 minutes and was not made.
 
