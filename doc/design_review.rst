@@ -50,7 +50,7 @@ The first plan was read against the requirements before any circuit was drawn, a
    * - R8
      - Planted faults rerun their rows at every corner, about 40 minutes for a whole-chain row.
      - CI time, minor
-     - Circuit faults are to be aimed at short benches. No fault is planted yet (pending).
+     - The circuit fault is aimed at the comparator bench and the layout fault at LVS. A clean-clone run of .ci/run took 4094 s with other simulations sharing the machine, of which the comparator fault took 1374 s.
      - The CI wall time that ``.ci/run`` prints.
    * - S1
      - en low with the clock stopped leaves the synchroniser at 1, so the next enable skips the wait and the search with done high.
