@@ -36,7 +36,7 @@ cwip ip vss 1f  $ wire load estimate
 cwin in vss 1f  $ wire load estimate
 
 * PHASES
-* A chain of four delays, about 2 ns each, behind rst: a1 to a4. s1 = a1, s2 = a2,
+* A chain of four delays, a few ns each, behind rst: a1 to a4. s1 = a1, s2 = a2,
 * s3 = nor(rst, a3), rrep = or(rst, a4). When rst falls, s1 falls, then s2, then s3
 * rises, then rrep falls; when rst rises, s3 and rrep follow at once and s2 comes
 * back two delays later, so the tap and the replica are never joined.
@@ -132,7 +132,7 @@ xpb y b m    vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 p
 xna y a vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnb y b vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cmp_nor2
-* About 2 ns: a long-channel inverter into a gate load, then a plain inverter to square it.
+* A few ns: a long-channel inverter into a gate load, then a plain inverter to square it.
 .subckt cmp_delay a y vdda vss
 xp1 m a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn1 m a vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
