@@ -67,3 +67,6 @@ With the array's wiring measured per unit on one drawing, the search and the dra
 
 ## Array row missed at ss and ff
 The array bench first held every capacitance outside the array at its typical value, but the grounded MIM caps on nodes 1 and 2 and on the replica follow the cap corner as the array does. The response error read 3.9% at ss and 3.5% at ff. The bench now measures a 12 um MIM cap at the same corner and scales those caps by its value against the typical model.
+
+## Replica output offset under mismatch
+The cutoff_mismatch row reads 23.6% worst of 20 samples at tt, and the spread is one-sided toward low cutoffs. The trim search's logged ramps show why. In every sample the ramp at each trial code is the nominal ramp plus one constant, from -23 mV to +49 mV (samples 6 and 19 of the CI run of commit 85bbf04), so the error adds to the ramp and does not scale with Gd. It is the replica cell's output offset current integrated on Crep. About 5.5 nA, under 1% of the cell's branch currents, gives 49 mV in 8 us on 0.9 pF, while the signal current Gd·Vref is only 22.5 nA. In the ladder the same offset only shifts the nodes' DC levels. Device sizing cannot bring the branch currents to the 0.05% match that a 1% error would need. The fix is to cancel the offset in time, by chopping the replica (swapping its input and its output halfway through the integration, so the signal adds and the offset cancels), or by auto-zeroing it during the reset. Either changes the replica, the SAR's timing and the plan, and is not built yet.
