@@ -7,6 +7,7 @@ CONFIG = signoff/fultune.toml
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 .PHONY: all sar ratios array gds startup crossings test signoff check lvs pex model clean
+.PHONY: plots plot-files plot-ac plot-noise plot-startup
 
 all: sar
 
@@ -54,6 +55,35 @@ lvs: gds
 
 pex: gds
 	signoff extract signoff/cap_array.toml cap_array
+
+# DATASHEET PLOTS
+# The benches run at tt (ac also at ss and ff) into build/plots, and plot-files
+# redraws doc/*.png from those run folders without simulating. The cutoff plot
+# also needs the model's sweep, so it fails until MODEL_SWEEP exists.
+PLOTS = build/plots
+AC_RUNS = $(PLOTS)/ac/spec/ac/tt $(PLOTS)/ac/spec/ac/ss $(PLOTS)/ac/spec/ac/ff
+NOISE_RUN = $(PLOTS)/noise/spec/noise/tt
+STARTUP_RUN = $(PLOTS)/startup/spec/startup/tt
+MODEL_SWEEP = build/model/cutoff_sweep.csv
+
+# make -j 3 plots runs the three benches side by side (five ngspice runs)
+plots: plot-ac plot-noise plot-startup
+	$(MAKE) plot-files
+
+plot-ac: sar gds
+	signoff sim $(CONFIG) ac --corner tt,ss,ff --samples 0 -j 3 --out $(PLOTS)/ac
+
+plot-noise: sar gds
+	signoff sim $(CONFIG) noise --corner tt --samples 0 --out $(PLOTS)/noise
+
+plot-startup: sar gds
+	signoff sim $(CONFIG) startup --corner tt --samples 0 --out $(PLOTS)/startup
+
+plot-files:
+	$(PYTHON) -m fultune.plots response $(AC_RUNS) -o doc/response.png
+	$(PYTHON) -m fultune.plots noise $(NOISE_RUN) -o doc/noise.png
+	$(PYTHON) -m fultune.plots startup $(STARTUP_RUN) -o doc/startup.png
+	$(PYTHON) -m fultune.plots cutoff $(MODEL_SWEEP) $(AC_RUNS) -o doc/cutoff_sweep.png
 
 model:
 	@echo "make model: the Python model of trim quantisation, ratio error and noise is not built yet" >&2

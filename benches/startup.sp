@@ -54,7 +54,7 @@ let found = 32*(v(code5)[last] gt threshold) + 16*(v(code4)[last] gt threshold)
 + + 2*(v(code1)[last] gt threshold) + (v(code0)[last] gt threshold)
 let halfon = v(half)[last] gt threshold
 let vod = v(outp) - v(outn)
-wrdata startup.dat vod v(done)
+wrdata startup.dat vod v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "code = $&found"
 echo "half_on = $&halfon"
 meas tran ipdmax max v(ipd) from=0 to=600u

@@ -66,23 +66,25 @@ The trim search's decisions do not depend on its step limit at tt: at 20 ns and 
 | spice/ | one block a file: ota, mirror, biasgen, comparator, replica, ladder, fultune, and cap_array (written by `make array`) |
 | rtl/ | sar.sv and its d_cosim wrapper sar_cosim.sv |
 | benches/ | ngspice testbenches, one for each bench of the two configurations, the photodiode model, and the crossing corners (crossings.toml) |
-| fultune/ | the ratio search, the placement, the array drawing (layout.py), the measurements the benches use, and design.toml |
+| fultune/ | the ratio search, the placement, the array drawing (layout.py), the measurements the benches use, the datasheet plots (plots.py), and design.toml |
 | signoff/ | the two sign-off configurations (fultune.toml for the channel, cap_array.toml for the drawn array), their locked limits and the pending list |
-| tests/ | tests of the measurements, the search, the placement and the drawing, their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | failures.md, design_review.rst, crossings.md, and cap_array.png (drawn by `python3 -m fultune.layout --png doc/cap_array.png`) |
+| tests/ | tests of the measurements, the search, the placement, the drawing and the plots, their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | failures.md, design_review.rst, crossings.md, cap_array.png (drawn by `python3 -m fultune.layout --png doc/cap_array.png`), and the datasheet plots response.png, noise.png, startup.png and cutoff_sweep.png (drawn by fultune/plots.py through `make plot-files`) |
 
 ## Use
 
-The project needs the `signoff` command, ngspice 45 with XSPICE and Icarus Verilog support, Icarus Verilog, Python 3.11 with numpy, KLayout's Python module (klayout.db), and the sky130A kit under PDK_ROOT. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on signoff/pending.
+The project needs the `signoff` command, ngspice 45 with XSPICE and Icarus Verilog support, Icarus Verilog, Python 3.11 with numpy and matplotlib, KLayout's Python module (klayout.db), and the sky130A kit under PDK_ROOT. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on signoff/pending.
 
 On a fresh machine, the main job and the tests each take one command:
 
 ```
 make startup CORNER=tt        # whole chain, enable to settled, with the SAR in Icarus
-bash .ci/run                  # installs pytest, runs make check: the tests, then signoff run on both configurations
+bash .ci/run                  # installs pytest and matplotlib, runs make check: the tests, then signoff run on both configurations
 ```
 
 `make check` is the test command: `pytest` on tests/, then `signoff run` whole on signoff/cap_array.toml and signoff/fultune.toml. `make ratios` prints the counts, `make array` anneals the placement, writes spice/cap_array.spice and draws build/gds/cap_array.gds, `make lvs` checks the drawing (DRC and LVS) and `make pex` extracts it. `make crossings` runs each block's shortest bench at the crossing corners of benches/crossings.toml, outside CI. `make model` fails with a message, because the model is not written yet.
+
+`make plots` runs the ac bench at tt, ss and ff and the noise and startup benches at tt into build/plots, then draws the datasheet plots in doc/ from those run folders. `make plot-files` only redraws them. Every plot says in its caption which bench, corner and netlist it comes from. The cutoff plot also needs the model's sweep (build/model/cutoff_sweep.csv), so it fails until the model exists.
 
 ## Departures from the plan
 
