@@ -3,6 +3,7 @@ import csv
 import math
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -96,9 +97,9 @@ def new_figure(rows=1, **options):
 
 def finish(figure, caption, output):
     # The caption names the script, the bench and the netlist, since the PNG is committed
-    figure.text(0.01, 0.01, caption + "\nDrawn by fultune/plots.py.", fontsize=6.5, color="0.3",
-                va="bottom", ha="left", wrap=True)
-    figure.tight_layout(rect=(0, 0.07, 1, 1))
+    lines = textwrap.wrap(caption, 120) + ["Drawn by fultune/plots.py."]
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="0.3", va="bottom", ha="left")
+    figure.tight_layout(rect=(0, 0.015 + 0.025 * len(lines), 1, 1))
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=DPI)
@@ -196,6 +197,7 @@ def plot_startup(folder, output):
     logic = lower.twinx()
     logic.plot(microseconds, done, color="tab:orange", linewidth=1.0)
     logic.set_ylim(-0.1 * run.vddd, 1.1 * run.vddd)
+    logic.set_yticks([0.0, run.vddd])
     logic.set_ylabel("done (V)", color="tab:orange")
 
     for axes in (upper, lower):
@@ -204,8 +206,9 @@ def plot_startup(folder, output):
         axes.grid(True, linewidth=0.3, color="0.85")
     upper.set_xlim(0.0, microseconds[-1])
 
-    caption = (f"startup bench (photodiode at full scale to 220 us, then steps), {netlist_source([run])}, "
-               f"SAR in Icarus, signoff sim run {run.folder}. Dotted: en rises. Dashed: settled within 1%.")
+    caption = (f"startup bench, photodiode at 50 uA to 220 us, then 25 uA, 20 uA from 340 us and 5 uA from 470 us, "
+               f"{netlist_source([run])}, SAR in Icarus, signoff sim run {run.folder}. "
+               f"Dotted: en rises. Dashed: done and settled within 1%.")
     return finish(figure, caption, output)
 
 
