@@ -55,9 +55,9 @@ lvs: gds
 pex: gds
 	signoff extract signoff/cap_array.toml cap_array
 
-model:
-	@echo "make model: the Python model of trim quantisation, ratio error and noise is not built yet" >&2
-	@exit 1
+# Block simulations of the model at one corner, and its predicted code, cutoff and noise
+model: gds
+	signoff sim $(CONFIG) model_params --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
 
 clean:
 	rm -rf build

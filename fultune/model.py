@@ -1,0 +1,603 @@
+import argparse
+import copy
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fultune import measure, ratios
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS_FILE = "model_params.json"
+CODES = 64
+FIRST_WEIGHT = 32
+BAND_HZ = (100.0, 100.0e3)
+SIM_MINUTES = 25
+
+# Cells that $SIGNOFF_NETLIST defines, so the decks' own includes of them are dropped
+NETLIST_CELLS = ("ota", "mirror", "biasgen", "comparator", "cap_array")
+
+# Differential node capacitance that the pin capacitances leave out: half of the
+# ladder's 8 fF wire load estimate a side, and about 5 fF of the mirror's drains on node 1
+NODE_WIRING_F = (9.0e-15, 4.0e-15, 4.0e-15)
+
+# The comparator bench is too slow to run beside the trim at every corner, so the
+# trip point is taken at Vth. Its own row bounds the error to 1% and measured
+# 0.06, 0.03 and 0.03% at tt, ss and ff.
+TRIP_ERROR_PCT = 0.0
+TRIP_SOURCE = "assumed at Vth, bounded by the comparator_trip row"
+
+
+class ModelError(Exception):
+    pass
+
+
+# PARAMETER FILE
+
+SECTIONS = {
+    "string": ("vref_v", "vth_v", "vcm_v"),
+    "tuning": ("vtune_v", "vtune_half_v"),
+    "cell": ("vtune_v", "gd_s", "gain"),
+    "capacitance": ("node_f", "replica_f"),
+    "trim": ("integration_s", "trip_error_pct"),
+}
+NOISE_KEYS = ("frequency_hz", "cell_a2_hz", "tune_v2_hz", "mirror_half_a2_hz", "mirror_full_a2_hz",
+              "signal_half_a", "signal_full_a")
+
+
+def _numbers(path, name, value, length=None):
+    values = value if isinstance(value, list) else [value]
+    if not values or not all(isinstance(item, (int, float)) and not isinstance(item, bool)
+                             and math.isfinite(item) for item in values):
+        raise ModelError(f"{path}: {name} must hold finite numbers, got {value!r}"[:300])
+    if length is not None and len(values) != length:
+        raise ModelError(f"{path}: {name} holds {len(values)} values, expected {length}")
+    return values
+
+
+def check_params(params, path="parameters"):
+    if not isinstance(params, dict):
+        raise ModelError(f"{path}: expected a JSON object at the top")
+    for section, keys in SECTIONS.items():
+        if not isinstance(params.get(section), dict):
+            raise ModelError(f"{path}: missing section '{section}'")
+        for key in keys:
+            if key not in params[section]:
+                raise ModelError(f"{path}: missing {section}.{key}")
+
+    string, tuning, cell = params["string"], params["tuning"], params["cell"]
+    for key in SECTIONS["string"]:
+        _numbers(path, f"string.{key}", string[key])
+    if not 0.0 < string["vref_v"] < string["vth_v"]:
+        raise ModelError(f"{path}: Vref {string['vref_v']} V and Vth {string['vth_v']} V are not 0 < Vref < Vth")
+    for key in SECTIONS["tuning"]:
+        _numbers(path, f"tuning.{key}", tuning[key], CODES)
+    points = len(_numbers(path, "cell.vtune_v", cell["vtune_v"]))
+    if points < 2 or np.any(np.diff(cell["vtune_v"]) <= 0.0):
+        raise ModelError(f"{path}: cell.vtune_v needs two or more rising values")
+    for key in ("gd_s", "gain"):
+        if min(_numbers(path, f"cell.{key}", cell[key], points)) <= 0.0:
+            raise ModelError(f"{path}: cell.{key} must be positive")
+    if min(_numbers(path, "capacitance.node_f", params["capacitance"]["node_f"], 3)) <= 0.0 or \
+            _numbers(path, "capacitance.replica_f", params["capacitance"]["replica_f"])[0] <= 0.0:
+        raise ModelError(f"{path}: capacitances must be positive")
+    if _numbers(path, "trim.integration_s", params["trim"]["integration_s"])[0] <= 0.0:
+        raise ModelError(f"{path}: trim.integration_s must be positive")
+    _numbers(path, "trim.trip_error_pct", params["trim"]["trip_error_pct"])
+
+    noise = params.get("noise")
+    if noise is not None:
+        missing = [key for key in NOISE_KEYS if key not in noise]
+        if missing:
+            raise ModelError(f"{path}: missing noise.{' noise.'.join(missing)}")
+        count = len(_numbers(path, "noise.frequency_hz", noise["frequency_hz"]))
+        for key in NOISE_KEYS[1:5]:
+            if min(_numbers(path, f"noise.{key}", noise[key], count)) < 0.0:
+                raise ModelError(f"{path}: noise.{key} must not be negative")
+        for key in NOISE_KEYS[5:]:
+            _numbers(path, f"noise.{key}", noise[key])
+    return params
+
+
+def load_params(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read the parameter file {path}: {error.strerror}") from None
+    try:
+        params = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
+    return check_params(params, path)
+
+
+# GD AGAINST CODE
+#
+# The DAC and the tuning loop set vtune(code, half), and one cell gives Gd(vtune)
+# and its gain A = Gd Ro, both interpolated in the block simulations' tables.
+
+def tuning_voltage(params, code, half):
+    if not 0 <= code < CODES:
+        raise ModelError(f"code {code} outside 0 to {CODES - 1}")
+    return params["tuning"]["vtune_half_v" if half else "vtune_v"][code]
+
+
+def cell_at(params, vtune):
+    cell = params["cell"]
+    if not cell["vtune_v"][0] <= vtune <= cell["vtune_v"][-1]:
+        raise ModelError(f"vtune {vtune:.4f} V lies outside the cell's sweep, "
+                         f"{cell['vtune_v'][0]:.4f} to {cell['vtune_v'][-1]:.4f} V")
+    return (float(np.interp(vtune, cell["vtune_v"], cell["gd_s"])),
+            float(np.interp(vtune, cell["vtune_v"], cell["gain"])))
+
+
+def cell_slopes(params, vtune):
+    """dGd/dvtune and d(2 Gd / A)/dvtune, the node loss of two cells."""
+    cell = params["cell"]
+    tune = np.array(cell["vtune_v"])
+    gd, gain = np.array(cell["gd_s"]), np.array(cell["gain"])
+    return (float(np.interp(vtune, tune, np.gradient(gd, tune))),
+            float(np.interp(vtune, tune, np.gradient(2.0 * gd / gain, tune))))
+
+
+def conductance(params, code, half):
+    return cell_at(params, tuning_voltage(params, code, half))
+
+
+# REPLICA RAMP
+#
+# The replica cell integrates Vref on Crep through its own output resistance A / Gd:
+#   v(T) = A Vref (1 - exp(-Gd T / (A Crep)))
+# and the comparator trips at Vth (1 + e), e its trip error. The ramp crosses that
+# exactly at the conductance of ratios.calibrated_conductance.
+
+def ramp(gd, gain, vref, replica, time):
+    return gain * vref * -math.expm1(-gd * time / (gain * replica))
+
+
+def trip_level(params):
+    return params["string"]["vth_v"] * (1.0 + params["trim"]["trip_error_pct"] / 100.0)
+
+
+def crossing_conductance(params, gain):
+    threshold_ratio = trip_level(params) / params["string"]["vref_v"]
+    return ratios.calibrated_conductance(params["capacitance"]["replica_f"], gain,
+                                         params["trim"]["integration_s"], threshold_ratio)
+
+
+def ramp_at(params, code, half=0):
+    gd, gain = conductance(params, code, half)
+    return ramp(gd, gain, params["string"]["vref_v"], params["capacitance"]["replica_f"],
+                params["trim"]["integration_s"])
+
+
+# SAR SEARCH
+#
+# Six trials from 100000. A trial's bit is cleared when the ramp passes the
+# trip level, since its Gd is then too high. The half step is added once done.
+
+def search(params):
+    code, trials = 0, []
+    weight = FIRST_WEIGHT
+    while weight >= 1:
+        trial = code + weight
+        level = ramp_at(params, trial)
+        passed = level > trip_level(params)
+        trials.append((trial, level, passed))
+        if not passed:
+            code = trial
+        weight //= 2
+    return code, trials
+
+
+# LADDER
+
+def node_capacitances(params):
+    return tuple(params["capacitance"]["node_f"])
+
+
+def ladder_cutoff(capacitances, gd, gain, guess=20.0e3):
+    try:
+        return ratios.cutoff_frequency(capacitances, gd, gain, guess)
+    except ratios.SearchError as error:
+        raise ModelError(str(error)) from None
+
+
+def calibrated_cutoff(params, code, half=1):
+    gd, gain = conductance(params, code, half)
+    return ladder_cutoff(node_capacitances(params), gd, gain)
+
+
+# OUTPUT NOISE
+#
+# Node admittance matrix of the ladder, from the node equations in ratios.py:
+#   [y1  G   0 ] [v1]   [i1]
+#   [-G  y2  G ] [v2] = [i2]
+#   [0  -G   y3] [v3]   [i3]
+# Each node carries two cells' noise currents, node 1 the mirror's too. Noise on
+# vtune moves Gd and the loss of every cell together, which at a DC signal v0
+# injects -(dY/dvtune) v0 per volt of vtune.
+
+def node_matrix(frequency, capacitances, gd, loss):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    c1, c2, c3 = capacitances
+    matrix = np.zeros((s.size, 3, 3), dtype=complex)
+    matrix[:, 0, 0] = s * c1 + gd + loss
+    matrix[:, 0, 1] = gd
+    matrix[:, 1, 0] = -gd
+    matrix[:, 1, 1] = s * c2 + loss
+    matrix[:, 1, 2] = gd
+    matrix[:, 2, 1] = -gd
+    matrix[:, 2, 2] = s * c3 + gd + loss
+    return matrix
+
+
+TUNE_COUPLING = np.array([[1.0, 1.0, 0.0], [-1.0, 0.0, 1.0], [0.0, -1.0, 1.0]])
+
+
+def output_noise_density(params, code, scale, half=1):
+    """Output noise power density in V2/Hz of the cells, the mirror and the tuning line."""
+    noise = params.get("noise")
+    if noise is None:
+        raise ModelError("the parameter file holds no noise densities")
+    vtune = tuning_voltage(params, code, half)
+    gd, gain = cell_at(params, vtune)
+    gd_slope, loss_slope = cell_slopes(params, vtune)
+    loss = 2.0 * gd / gain
+    capacitances = node_capacitances(params)
+    frequency = np.array(noise["frequency_hz"])
+
+    impedance = np.linalg.inv(node_matrix(frequency, capacitances, gd, loss))
+    to_output = np.abs(impedance[:, 2, :]) ** 2
+    cells = 2.0 * np.array(noise["cell_a2_hz"]) * to_output.sum(axis=1)
+    mirror = np.array(noise[f"mirror_{scale}_a2_hz"]) * to_output[:, 0]
+
+    signal = np.linalg.solve(node_matrix([0.0], capacitances, gd, loss)[0].real,
+                             [noise[f"signal_{scale}_a"], 0.0, 0.0])
+    injected = -(gd_slope * TUNE_COUPLING + loss_slope * np.eye(3)) @ signal
+    tune = np.abs(impedance[:, 2, :] @ injected) ** 2 * np.array(noise["tune_v2_hz"])
+    return frequency, cells, mirror, tune
+
+
+def output_noise(params, code, scale, half=1):
+    """RMS output noise over the band in V, and each source's share of its power in percent."""
+    frequency, *parts = output_noise_density(params, code, scale, half)
+    total = np.sum(parts, axis=0)
+    rms = measure.integrated_noise(frequency, np.sqrt(total), *BAND_HZ)
+    shares = [100.0 * measure.integrated_noise(frequency, np.sqrt(part), *BAND_HZ) ** 2 / rms**2
+              for part in parts]
+    return rms, shares
+
+
+# PREDICTION
+
+def predict(params):
+    code, trials = search(params)
+    gd, gain = conductance(params, code, 1)
+    figures = [("code", code),
+               ("vref_mv", params["string"]["vref_v"] * 1e3),
+               ("vth_mv", params["string"]["vth_v"] * 1e3),
+               ("gd_ns", gd * 1e9),
+               ("gain", gain),
+               ("cutoff_khz", calibrated_cutoff(params, code) / 1e3)]
+    if params.get("noise"):
+        for scale in ("half", "full"):
+            rms, shares = output_noise(params, code, scale)
+            figures.append((f"noise_{scale}_uv", rms * 1e6))
+            figures += [(f"noise_{scale}_{name}_pct", share)
+                        for name, share in zip(("cells", "mirror", "tune"), shares)]
+    return code, trials, figures
+
+
+# BLOCK SIMULATIONS
+
+ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                        r"Timestep too small|no such command|is not a valid .* line|^Undefined parameter|"
+                        r"Unable to open input file|^Too (few|many) parameters|could not find a valid modelname",
+                        re.M)
+KIT_LIB = re.compile(r"^\.lib\s+\S*sky130\.lib\.spice", re.I)
+OWN_CELL = re.compile(r"^\.include\s+\S*/spice/(" + "|".join(NETLIST_CELLS) + r")\.spice\s*$", re.I)
+
+
+def signoff_file(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value or not Path(value).is_file():
+        raise ModelError(f"SIGNOFF_{name} names no file; run this through signoff sim or signoff run")
+    return Path(value)
+
+
+def compose(deck, overrides=()):
+    """The deck with the corner's header and the configured netlist in place of its own models and cells."""
+    lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    body = [line for line in lines[1:]
+            if not KIT_LIB.match(line) and not OWN_CELL.match(line) and line.strip().lower() != ".end"]
+    return "\n".join([lines[0],
+                      f'.include "{signoff_file("HEADER")}"',
+                      f'.include "{signoff_file("NETLIST")}"',
+                      *body,
+                      *(f".param {name}={value}" for name, value in overrides),
+                      ".end", ""])
+
+
+def simulate(deck, folder, name, overrides=()):
+    folder = Path(folder)
+    run = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    run.write_text(compose(deck, overrides))
+    try:
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=stream,
+                                  stderr=subprocess.STDOUT, timeout=SIM_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{run} ran past {SIM_MINUTES} minutes") from None
+    except OSError as error:
+        raise ModelError(f"cannot run ngspice: {error.strerror}") from None
+    text = log.read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    if done.returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit code {done.returncode}"
+        raise ModelError(f"{run.name} failed: {reason[:200]}; see {log}")
+    return text
+
+
+def tagged_rows(text, tag, width, source):
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == tag:
+            if len(words) != width + 1:
+                raise ModelError(f"{source}: '{line.strip()}' has {len(words) - 1} values, expected {width}")
+            try:
+                rows.append([float(word) for word in words[1:]])
+            except ValueError:
+                raise ModelError(f"{source}: not a number in '{line.strip()}'") from None
+    if not rows:
+        raise ModelError(f"{source}: no '{tag}' line")
+    return rows
+
+
+def bias_block(folder):
+    """Vref, Vth and vcm from the string and vtune at every code, half step off and on."""
+    text = simulate(ROOT / "benches/model_bias.sp", folder, "model_bias")
+    rows = tagged_rows(text, "row", 7, "model_bias.log")
+    table = {(int(row[0]), int(row[1])): row for row in rows}
+    missing = [(code, half) for code in range(CODES) for half in (0, 1) if (code, half) not in table]
+    if missing:
+        raise ModelError(f"model_bias.log: no operating point for code {missing[0][0]}, half {missing[0][1]}")
+    taps = np.array([row[3:6] for row in rows])
+    if np.ptp(taps[:, 0]) > 1e-3 * np.mean(taps[:, 0]):
+        raise ModelError("model_bias.log: Vref moves with the code by more than 0.1%")
+    vref, vth, vcm = (float(value) for value in np.mean(taps, axis=0))
+    if not 0.02 < vref < vth < 0.5:
+        raise ModelError(f"model_bias.log: Vref = {vref:.4f} V, Vth = {vth:.4f} V, not a working string")
+    return ({"vref_v": vref, "vth_v": vth, "vcm_v": vcm},
+            {"vtune_v": [table[code, 0][2] for code in range(CODES)],
+             "vtune_half_v": [table[code, 1][2] for code in range(CODES)]})
+
+
+def cell_block(folder, tuning, points=81):
+    low = min(min(tuning["vtune_v"]), min(tuning["vtune_half_v"])) - 0.02
+    high = max(max(tuning["vtune_v"]), max(tuning["vtune_half_v"])) + 0.02
+    text = simulate(ROOT / "benches/model_cell.sp", folder, "model_cell",
+                    [("tune_low", f"{low:.4f}"), ("tune_high", f"{high:.4f}"), ("tune_points", points)])
+    rows = tagged_rows(text, "cell", 3, "model_cell.log")
+    if len(rows) != points:
+        raise ModelError(f"model_cell.log: {len(rows)} sweep points, expected {points}")
+    cin, cout = tagged_rows(text, "pins", 2, "model_cell.log")[0]
+    table = np.array(rows)
+    return {"vtune_v": table[:, 0].tolist(), "gd_s": table[:, 1].tolist(), "gain": table[:, 2].tolist(),
+            "cin_f": cin, "cout_f": cout}
+
+
+def array_block(folder, design, cell):
+    """Node and replica capacitance: the configured array plus what lies outside it.
+
+    The array's groups come from the array bench on $SIGNOFF_NETLIST. Outside it, each node
+    has two cell outputs and two cell inputs a side at this corner's pin capacitances and
+    the wiring estimates; the grounded MIM caps follow the cap corner by the array bench's
+    reference cap, as in the ratio search.
+    """
+    simulate(ROOT / "benches/array.sp", folder, "model_array")
+    try:
+        measured, reference, reference_side = ratios.read_measured(Path(folder) / "array.dat")
+    except ratios.SearchError as error:
+        raise ModelError(str(error)) from None
+    corner_design = copy.deepcopy(design)
+    corner_design["cell"]["node_f"] = [cell["cin_f"] + cell["cout_f"] + wiring for wiring in NODE_WIRING_F]
+    mim_scale = reference / ratios.unit_capacitance(reference_side, design)
+    fixed = ratios.fixed_node_capacitances(corner_design, mim_scale)
+    total = [value + extra for value, extra in zip(measured, fixed)]
+    return {"node_f": total[:3], "replica_f": total[3], "array_f": measured, "mim_scale": mim_scale}
+
+
+def code_bits(code, half):
+    return [(f"p{bit}", (code >> bit) & 1) for bit in range(6)] + [("hf", int(half))]
+
+
+def noise_block(folder, params, code, half=1, termination=2.0e6, node_resistor=1.0e6):
+    """Cell, mirror and vtune noise densities at the given code, in current into a node or V2/Hz."""
+    text = simulate(ROOT / "benches/model_noise.sp", folder, "model_noise",
+                    code_bits(code, half) + [("rterm", termination), ("rnode", node_resistor)])
+    vtune, half_signal = tagged_rows(text, "operating", 2, "model_noise.log")[0]
+    full_signal = tagged_rows(text, "full", 1, "model_noise.log")[0][0]
+    gd, gain = cell_at(params, vtune)
+    across = 1.0 / (1.0 / termination + gd / gain)
+
+    def density(name):
+        try:
+            return measure.read_columns(Path(folder) / name, "frequency", None)
+        except measure.MeasureError as error:
+            raise ModelError(str(error)) from None
+
+    frequency, cell = density("model_noise_cell.dat")
+    spectra = [density(name)[1] for name in ("model_noise_tune.dat", "model_noise_mirror_half.dat",
+                                              "model_noise_mirror_full.dat")]
+    if any(len(spectrum) != len(frequency) for spectrum in spectra):
+        raise ModelError("model_noise: the noise analyses have different frequency grids")
+    tune, mirror_half, mirror_full = spectra
+    return {"frequency_hz": frequency.tolist(),
+            "cell_a2_hz": ((cell / across) ** 2).tolist(),
+            "tune_v2_hz": (tune**2).tolist(),
+            "mirror_half_a2_hz": ((mirror_half / (2.0 * node_resistor)) ** 2).tolist(),
+            "mirror_full_a2_hz": ((mirror_full / (2.0 * node_resistor)) ** 2).tolist(),
+            "signal_half_a": half_signal / (2.0 * node_resistor),
+            "signal_full_a": full_signal / (2.0 * node_resistor),
+            "vtune_v": vtune, "code": code, "half": half}
+
+
+def corner_label():
+    return {name: os.environ.get(f"SIGNOFF_{name.upper()}", "") for name in ("corner", "process", "temp", "vdd")}
+
+
+def blocks(folder, design):
+    string, tuning = bias_block(folder)
+    cell = cell_block(folder, tuning)
+    params = {"corner": corner_label(), "string": string, "tuning": tuning, "cell": cell,
+              "capacitance": array_block(folder, design, cell),
+              "trim": {"integration_s": design["filter"]["integration_s"],
+                       "trip_error_pct": TRIP_ERROR_PCT, "trip_source": TRIP_SOURCE}}
+    check_params(params)
+    code, _ = search(params)
+    params["noise"] = noise_block(folder, params, code)
+    check_params(params)
+    (Path(folder) / PARAMS_FILE).write_text(json.dumps(params, indent=1) + "\n")
+    return params
+
+
+# TRANSISTOR REFERENCE
+
+def chain(folder):
+    """Code, cutoff and noise of the channel on transistors after its own trim search."""
+    text = simulate(ROOT / "benches/model_chain.sp", folder, "model_chain")
+    codes = re.findall(r"^code = (\d+)\s*$", text, re.M)
+    if len(codes) != 1:
+        raise ModelError(f"model_chain.log: found {len(codes)} final codes, expected one")
+    try:
+        frequency, gain_db = measure.read_columns(Path(folder) / "model_ac.dat", "frequency", None)
+        found = measure.cutoff(frequency, gain_db)
+        noise = []
+        for scale in ("half", "full"):
+            frequency, density = measure.read_columns(Path(folder) / f"model_noise_{scale}.dat", "frequency", None)
+            noise.append(measure.integrated_noise(frequency, density, *BAND_HZ))
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    return int(codes[0]), found, noise
+
+
+# COMMAND LINE
+
+def print_figures(figures, prefix=""):
+    for name, value in figures:
+        print(f"{prefix}{name} = {value:.6g}" if isinstance(value, float) else f"{prefix}{name} = {value}")
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise ModelError("SIGNOFF_DIR names no folder; run this through signoff sim or signoff run")
+    return Path(folder)
+
+
+def command_params(arguments):
+    params = blocks(run_folder(), ratios.load_design(arguments.design))
+    print_figures(predict(params)[2])
+
+
+def command_bench(arguments):
+    folder = run_folder()
+    params = blocks(folder, ratios.load_design(arguments.design))
+    code, _, figures = predict(params)
+    simulated_code, simulated_cutoff, simulated_noise = chain(folder)
+    model_cutoff = calibrated_cutoff(params, code)
+    print_figures(figures, "model_")
+    print_figures([("sim_code", simulated_code),
+                   ("sim_cutoff_khz", simulated_cutoff / 1e3),
+                   ("sim_noise_half_uv", simulated_noise[0] * 1e6),
+                   ("sim_noise_full_uv", simulated_noise[1] * 1e6),
+                   ("code_difference", code - simulated_code),
+                   ("cutoff_error_pct", abs(model_cutoff / simulated_cutoff - 1.0) * 100.0)])
+
+
+def command_predict(arguments):
+    params = load_params(arguments.params)
+    code, trials, figures = predict(params)
+    for trial, level, passed in trials:
+        print(f"trial {trial}: ramp {level * 1e3:.2f} mV, {'passed' if passed else 'below'}")
+    print_figures(figures)
+
+
+def command_curve(arguments):
+    params = load_params(arguments.params)
+    rows = []
+    for code in range(CODES):
+        for half in (0, 1):
+            gd, gain = conductance(params, code, half)
+            rows.append((code, half, f"{gd:.6e}", f"{ladder_cutoff(node_capacitances(params), gd, gain):.2f}"))
+    write_csv(arguments.csv, ("code", "half", "gd_s", "cutoff_hz"), rows)
+
+
+def command_sweep(arguments):
+    rows = []
+    for path in sorted(Path(arguments.folder).rglob(PARAMS_FILE)):
+        params = load_params(path)
+        label = params.get("corner", {})
+        code, _ = search(params)
+        try:
+            row = (label["process"], float(label["temp"]), float(label["vdd"]))
+        except (KeyError, ValueError):
+            raise ModelError(f"{path}: the corner's process, temp and vdd are not recorded") from None
+        rows.append(row + (code, calibrated_cutoff(params, code)))
+    if not rows:
+        raise ModelError(f"no {PARAMS_FILE} under {arguments.folder}")
+    order = {"tt": 0, "ss": 1, "ff": 2}
+    rows.sort(key=lambda row: (order.get(row[0], 9), row[0], row[1], row[2]))
+    write_csv(arguments.csv, ("process", "temp_c", "vdd_v", "code", "cutoff_hz"),
+              [(process, f"{temp:g}", f"{vdd:g}", code, f"{cutoff:.2f}") for process, temp, vdd, code, cutoff in rows])
+    for process, temp, vdd, code, cutoff in rows:
+        print(f"{process} {temp:g} C {vdd:g} V: code {code}, cutoff {cutoff / 1e3:.3f} kHz")
+
+
+def write_csv(path, header, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(header)
+        table.writerows(rows)
+
+
+def main(argv=None):
+    top = argparse.ArgumentParser(prog="python3 -m fultune.model",
+                                  description="Model of the trim and the calibrated ladder.")
+    top.add_argument("--design", type=Path, default=ratios.DESIGN_FILE)
+    commands = top.add_subparsers(dest="command", required=True)
+    commands.add_parser("params", help="block simulations at the corner in $SIGNOFF_DIR, then the prediction")
+    commands.add_parser("bench", help="block simulations, prediction, and the channel on transistors")
+    predict_command = commands.add_parser("predict", help="prediction from a parameter file")
+    predict_command.add_argument("params", type=Path)
+    curve = commands.add_parser("curve", help="cutoff at every code from a parameter file")
+    curve.add_argument("params", type=Path)
+    curve.add_argument("--csv", type=Path, required=True)
+    sweep = commands.add_parser("sweep", help="code and cutoff of every parameter file under a folder")
+    sweep.add_argument("folder", type=Path)
+    sweep.add_argument("--csv", type=Path, required=True)
+    arguments = top.parse_args(argv)
+
+    action = {"params": command_params, "bench": command_bench, "predict": command_predict,
+              "curve": command_curve, "sweep": command_sweep}[arguments.command]
+    try:
+        action(arguments)
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
