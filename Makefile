@@ -7,7 +7,7 @@ CONFIG = signoff/fultune.toml
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 .PHONY: all sar ratios array gds startup crossings test signoff check lvs pex model clean
-.PHONY: plots plot-files plot-ac plot-noise plot-startup
+.PHONY: model-agreement plots plot-files plot-ac plot-noise plot-startup
 
 all: sar
 
@@ -85,9 +85,15 @@ plot-files:
 	$(PYTHON) -m fultune.plots startup $(STARTUP_RUN) -o doc/startup.png
 	$(PYTHON) -m fultune.plots cutoff $(MODEL_SWEEP) $(AC_RUNS) -o doc/cutoff_sweep.png
 
-model:
-	@echo "make model: the Python model of trim quantisation, ratio error and noise is not built yet" >&2
-	@exit 1
+# Block simulations of the model at one corner, and its predicted code, cutoff and noise.
+# The model's benches stay outside CI in benches/model.toml until a run has completed.
+MODEL_CONFIG = benches/model.toml
+
+model: sar gds
+	signoff sim $(MODEL_CONFIG) model_params --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+
+model-agreement: sar gds
+	signoff sim $(MODEL_CONFIG) model --corner $(CORNER) --samples 0 --out build/model/agreement_$(CORNER)
 
 clean:
 	rm -rf build
