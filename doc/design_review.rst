@@ -137,3 +137,18 @@ The first plan was read against the requirements before any circuit was drawn, a
      - Overstress, start-up
      - The clamp releases only when a degenerated replica unit carries more than about 0.6 uA.
      - The ``startup`` and ``wake`` benches print the highest ipd over the whole run (``ipd_max_v``).
+   * - H1
+     - Under mismatch the replica cell's output offset current, under 1% of its branch currents, integrates on Crep into a ramp offset of -23 to +49 mV at every code, against a 200 mV threshold. The cutoff spreads to 23.6% worst of 20 samples at tt.
+     - Cutoff under mismatch, own row
+     - Not fixed. The replica needs chopping (input and output swapped halfway through the integration) or auto-zero during the reset, which changes the replica, the SAR's timing and this plan.
+     - The ``cutoff_mismatch`` row (``ac`` bench, 20 samples at tt), pending.
+   * - H2
+     - The SAR's sequence must survive a stopped-clock sleep, an en-low pulse shorter than one period, and a search interrupted by en low followed by a retained wake.
+     - Calibration, logic
+     - No change to the RTL was needed. The SAR bench checks every clock edge of these cases for 499 slopes.
+     - The ``sar_sim`` bench (``logic_bench``, ``logic_reset``) and the planted wait-count fault.
+   * - H3
+     - A slip in the string's resistors moves Vth/Vref and the whole calibration with it, and no block bench alone would show it.
+     - Cutoff, binding
+     - The model reads Vref and Vth from the bias generator's own simulation, and a planted fault (the lower threshold resistor at 75 um) must fail the cutoff row.
+     - The ``cutoff`` row under the planted fault (10.1% at tt on a scratch copy).

@@ -1,0 +1,139 @@
+# Fultune datasheet
+
+Fultune is the average-power monitor channel of a laser driver on SKY130. It converts the monitor photodiode's current into a differential voltage through a third-order Butterworth Gm-C low-pass at 20 kHz, and it trims its own cutoff at every enable. The channel sleeps between diagnostic reads and gives a calibrated, settled reading within 200 us of waking. The analog blocks are hand-written SPICE on the PDK's 1.8 V devices, MIM capacitors and poly resistors, and the trim logic is synthesisable SystemVerilog.
+
+```
+ photodiode ─► mirror 1:100 ─► n1p ┐                           ┌─► outp
+               reference leg ─► n1n ┤ ladder: six transconductors ├─► outn
+                                    │ C1, C2, C3 from cap_array   │
+ biasgen ─ vtune, biases, Vref, Vth ┴──────────────┬──────────────┘
+   ▲ code[5:0], half                               │ vtune
+ sar ◄─ cmp ─ comparator ◄─ replica (transconductor + Crep, reset)
+```
+
+The mirror sinks a hundredth of the photocurrent from one side of node 1 against a 250 nA reference leg on the other, so the input is ±250 nA differential over the photocurrent range. The doubly terminated ladder gives (Ipd/100 − 250 nA)/(4 Gd) at its output, which is 11.1 kOhm from photocurrent to output at Gd = 225 nS and ±278 mV at full scale. Every resistor and the gyrator of the ladder are equal triode-degenerated transconductors with their own common-mode feedback. Their degeneration gate voltage vtune comes from a tuning loop whose master conducts the current of a 6-bit DAC. The replica is one more transconductor on Crep, and it is calibrated against the same resistor string that sets Vref and Vth, so the cutoff follows only Crep/C1, a resistor ratio and the clock period.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdda | supply | analog supply, 1.62 to 1.98 V |
+| vddd | supply | supply of the SAR and the interface cells, same range |
+| vss | ground | common ground and substrate |
+| ipd | input | photodiode anode, sinks 0 to 50 uA, clamped to vss until en and the bias are up |
+| outp, outn | output | differential output, common mode 1.05 V, for 0.5 pF from each pin to vss |
+| en | input | high enables the analog blocks, low powers them down and resets the sequencer |
+| clk | input | 1 MHz clock of the SAR |
+| rst_n | input | asynchronous reset of the SAR, clears the held code |
+| retain | input | at enable, skip the search if a finished code is held |
+| done | output | high once the code is final |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdda, vddd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Photocurrent | 0 | 25 | 50 | uA |
+| Clock frequency | | 1 | | MHz |
+| Load on each output pin to vss | | 0.5 | | pF |
+
+The benches drive en, clk and the code lines through 1 kOhm with 2 ns edges, and the photodiode is a current source with a 5 pF junction biased from its own 1.8 V supply.
+
+## Results
+
+Every analog block is simulated as transistors from its schematic, with junction areas and estimated wire loads. The extracted column has the capacitor array as drawn and extracted, and the schematic column has the array's schematic, which carries no wiring. The columns come from these runs:
+
+- Extracted: the CI run of `signoff run signoff/fultune.toml` on commit 85bbf04, whose circuits are those of this release. The mismatch column is its 20 fixed-seed samples at tt.
+- Schematic: `signoff sim signoff/fultune.toml ac noise supply powerdown stability biasstart headroom --corner tt,ss,ff --schematic --samples 0`, on the same circuits. The slower benches (thd, startup, wake, comparator) were not run on the array's schematic.
+- Array: the CI run of `signoff run signoff/cap_array.toml` on the same commit.
+- Logic: `signoff sim signoff/fultune.toml sar_sim` and `sar_flow` on the commit that added them.
+- Model: `signoff sim signoff/fultune.toml model --corner tt --samples 0` on the commit that added the model, where its benches were still in the sign-off configuration (they now sit in benches/model.toml). It ran at tt only. It takes the comparator's trip error as zero, which its own row bounds to 1%.
+
+| Row | Limit | Netlist | tt | ss | ff | Mismatch worst |
+|---|---|---|---|---|---|---|
+| Cutoff error after trim (ac) | 6% | extracted | 1.98% | 2.96% | 1.96% | 23.6% (open) |
+| | | model | 0.68% | not run | not run | |
+| | | schematic | 5.96% | 4.72% | 3.70% | not run |
+| Trim code (ac) | | extracted | 27 | 41 | 14 | 12 to 33 |
+| | | model | 27 | not run | not run | |
+| | | schematic | 21 | 36 | 7 | not run |
+| Cutoff error with the SAR's code (startup) | 6% | extracted | 0.97% | 1.12% | 1.67% | not run |
+| Passband deviation from Butterworth | 0.3 dB | extracted | 0.063 | 0.068 | 0.059 | 0.099 |
+| | | schematic | 0.090 | 0.091 | 0.084 | not run |
+| THD at 1 kHz, 200 mV peak | -34 dB | extracted | -48.6 | -51.5 | -38.6 | not run |
+| Output noise, 100 Hz to 100 kHz, half / full scale | 300 uV (tt) | extracted | 232.9 / 281.7 | | | not run |
+| | | model | 234.2 / 359.5 | not run | not run | |
+| | | schematic | 257.5 / 308.4 | 205.5 / 281.2 | 336.4 / 347.1 | not run |
+| Active supply current | 65 uA (tt) | extracted | 41.8 | | | not run |
+| | | schematic | 41.8 | 35.7 | 52.3 | not run |
+| Power-down current | 200 nA (ff, 70 C) | extracted | | | 40.3 | not run |
+| Enable to calibrated and settled within 1% | 200 us | extracted | 96.5 | 96.5 | 98.1 | not run |
+| Wake with the retained code (stretch) | 120 us | extracted | 87.0 | 92.6 | 83.4 | not run |
+| Transimpedance error against 11.1 kOhm | 25% | extracted | 5.6% | 15.9% | 5.6% | not run |
+| Least phase margin, common-mode and tuning loops | 45 deg | extracted | 71.2 | 74.4 | 68.4 | not run |
+| | | schematic | 62.8 | 67.9 | 57.7 | not run |
+| Reference start-up | 20 us | extracted | 8.2 | 13.7 | 8.3 | not run |
+| Cell saturation margin, ±0.15 V, top code | 0 mV (ss) | extracted | | 35.6 | | not run |
+| Comparator trip against Vth, 20 ns / 2 ns steps | 1% | extracted | 0.06 / 0.34 | 0.03 / 0.53 | 0.03 / 0.18 | not run |
+| Array response error | 1% | extracted | 0.22% | 0.41% | 0.61% | not run |
+| Model against transistors, calibrated cutoff | 3% | model | 1.32% | not run | not run | |
+| SAR bench failures, unknown outputs after reset | 0, 0 | RTL | 0, 0 | | | |
+| Setup / hold slack, slow and fast corners, 5% derate | 0 ns | routed | 797.2 / 0.11 | | | |
+| Route violations | 0 | routed | 0 | | | |
+
+The model predicts 19.86 kHz at tt against the transistors' 19.60 kHz, from Vref = 100.36 mV and Vth = 200.72 mV read off the string, Gd = 223.9 nS and A = 78.5. Its full-scale noise reads 28% high, with 57% given to the tuning line, so its noise path from vtune is still too pessimistic. The noise row of the specification holds at tt, where the extracted channel gives 281.7 uV at full scale. The array's schematic lacks the wiring that the counts were searched with, so its cutoff reads 4 to 6% low, its Gd is higher after trim and its noise and phase margin read worse. The mismatch samples show a one-sided cutoff spread. The trim ramps of each sample carry a constant offset of -23 to +49 mV at every code, the replica cell's output offset current integrated on Crep, so the replica needs chopping or auto-zero, which is not built. The tuning loop settles to a tenth of a code step in 5.5 us at tt, not in the two reset periods.
+
+## Plots
+
+The plots are drawn by fultune/plots.py from the run folders of `make plots` (transistors with the extracted array), and `make plot-files` redraws them without simulating.
+
+![Frequency response at tt, ss and ff](response.png)
+
+The frequency response after the trim search at each corner (ac bench). The cutoffs are 19.60, 19.41 and 20.39 kHz at tt, ss and ff.
+
+![Start-up at tt](startup.png)
+
+Start-up at tt with the photodiode at full scale, then steps to 25, 20 and 5 uA (startup bench, SAR in Icarus). The SAR tries 32, 16, 24, 28, 26 and 27, ends on code 27 with the half step, and the output is within 1% of final 96.5 us after en.
+
+![Output noise density](noise.png)
+
+Output noise density at half and full scale from `.noise` at tt, with the code held after the trim search and the replica in reset. ngspice has no periodic noise analysis, so the clocked parts are left out of this estimate. At full scale the cells give 51% of the noise power, the tuning line 25%, the rest of the bias generator 17%, the mirror 5% and the node 1 feed 2%.
+
+The plot of the calibrated cutoff against temperature and supply from the model (`make plot-files` with build/model/cutoff_sweep.csv) is not made yet, because no model sweep has run.
+
+## Calibration sequence
+
+The SAR counts clock periods from the first rising edge at which the synchronised en is high.
+
+| Phase | Periods | Ends at |
+|---|---|---|
+| wait for the bias and the tuning loop | 28 | 28 us |
+| six bits, each of 2 reset, 8 integrate and 1 compare periods | 66 | 94 us |
+| done and half asserted, replica held in reset | | 94 us |
+
+The search starts at code 100000 and tries each bit from the top. For each bit the code is changed at the start of the reset, the replica is reset for two periods, integrates Vref = 100 mV for eight periods, and the comparator decides whether the ramp passed Vth = 200 mV. A ramp above Vth means that Gd/Crep is too high, so the bit is cleared. The search ends on the largest code with Gd·T/Crep at most Vth/Vref = 2 (T = 8 us), which sets ωc = (Crep/C1)·2/T. A plain search stops up to one step low, so once done is high the half-step DAC cell rounds the result, and the quantisation error is at most half a step.
+
+With retain high and a finished code held, done and half follow the 28-period wait and the search is skipped. en low powers the analog blocks down and resets the sequencer, and the held code is kept. A search interrupted by en low clears the held code's valid flag, so the next enable runs a full search. rst_n low clears the held code.
+
+The comparator subtracts Vth through series capacitors charged from the threshold taps during the reset, so a single StrongARM pair decides at one common mode, whatever the replica's common-mode offset from the string.
+
+## Capacitor array
+
+The technique that sets this design apart is the capacitor array. The ladder's node capacitances C1, C2 and C3 and the replica's Crep are groups of equal cap_mim_m3_1 units in one common-centroid array.
+
+| Group | Units | Placed as |
+|---|---|---|
+| C1 | 24 | two anti-parallel halves of 12 |
+| C2 | 48 | two halves of 24 |
+| C3 | 22 | two halves of 11 |
+| Crep | 10 | two halves of 5 |
+| dummies | 61 | the outer ring and the gaps |
+
+The units are 5.46 um on a side in an array of 11 rows by 15 columns. `make ratios` finds the counts by an exhaustive search. For each count of C1, counting up from 24, the unit value follows from C1 less the node's own capacitance (cell inputs and outputs, grounded common-mode caps and the measured wiring per unit), and the other counts are the nearest even integers. The first set whose response error is within 1% wins. The response error is the worse of the calibrated cutoff's error and the passband deviation from a Butterworth at that cutoff, computed with the measured cell gain (A = 78.5 at tt), for which the ladder ratios are refitted instead of the ideal 1:2:1.
+
+`make array` places the eight half-groups and the dummies by constrained simulated annealing. The cost is the moment of inertia about the array centre with each unit weighted by the inverse of its group's count, and the constraint is zero ratio error under a unit gradient along the rows and along the columns, so every group shares the centroid. The method follows C. F. T. Soares, "Methods to improve the design and layout of analog filters in CMOS integrated circuits" (D.Sc. thesis, COPPE, Federal University of Rio de Janeiro, 2009, in Portuguese), sections I.1, II.2 and III.2. The same placement is drawn with klayout.db, with straight buses in the channels, grounded shield tracks between groups and equal wiring on every unit. The drawing is DRC and LVS clean and is extracted with Magic (capacitance only) for every channel bench.
+
+![Drawn capacitor array](cap_array.png)
+
+The array picture is drawn by `$PYTHON_EXE -m fultune.layout --png doc/cap_array.png` from build/gds/cap_array.gds.
