@@ -145,7 +145,7 @@ The first plan was read against the requirements before any circuit was drawn, a
    * - H2
      - The SAR's sequence must survive a stopped-clock sleep, an en-low pulse shorter than one period, and a search interrupted by en low followed by a retained wake.
      - Calibration, logic
-     - No change to the RTL was needed. The SAR bench checks every clock edge of these cases for 499 slopes.
+     - No change to the RTL was needed. The SAR bench checks its outputs at every clock edge through these cases.
      - The ``sar_sim`` bench (``logic_bench``, ``logic_reset``) and the planted wait-count fault.
    * - H3
      - A slip in the string's resistors moves Vth/Vref and the whole calibration with it, and no block bench alone would show it.
