@@ -63,6 +63,8 @@ The array schematic has no wiring, which the counts were searched with, so its c
 
 The trim search's decisions do not depend on its step limit at tt: at 20 ns and at 2 ns the six trials made the same decisions on ramps that differed by at most 1.2 mV, and both ended on code 27 (`signoff sim` of the ac bench at tt with the trials at each limit). The same comparison for the startup deck, at its own 50 ns limit and at 10 ns, did not finish within 20 minutes and was not made.
 
+`signoff run signoff/cap_array.toml --release` on commit d1c5403 printed SIGNOFF PASS cap_array (5 passed, with lock, lef, rebuilt and goals not applicable). The same release run of signoff/fultune.toml was not made, because a whole run takes over an hour and five rows still stand on signoff/pending, so it cannot pass yet.
+
 ## Files
 
 | Path | Contents |
