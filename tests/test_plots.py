@@ -40,6 +40,14 @@ def plot(*arguments):
                           capture_output=True, text=True, cwd=ROOT)
 
 
+def assert_fails(result, *phrases, output=None):
+    assert result.returncode != 0
+    for phrase in phrases:
+        assert phrase in result.stderr
+    if output is not None:
+        assert not output.exists()
+
+
 def assert_picture(path):
     height, width = matplotlib.image.imread(path).shape[:2]
     assert (width, height) == (600, 400)
@@ -98,9 +106,7 @@ def test_garbled_ac_file_fails(tmp_path):
     output = tmp_path / "response.png"
 
     result = plot("response", str(run), "-o", str(output))
-    assert result.returncode != 0
-    assert "not a number" in result.stderr and "ac.dat" in result.stderr
-    assert not output.exists()
+    assert_fails(result, "not a number", "ac.dat", output=output)
 
 
 def test_missing_noise_file_fails(tmp_path):
@@ -110,9 +116,7 @@ def test_missing_noise_file_fails(tmp_path):
     output = tmp_path / "noise.png"
 
     result = plot("noise", str(run), "-o", str(output))
-    assert result.returncode != 0
-    assert "cannot read" in result.stderr and "noise_full.dat" in result.stderr
-    assert not output.exists()
+    assert_fails(result, "cannot read", "noise_full.dat", output=output)
 
 
 def test_startup_record_without_code_bits_fails(tmp_path):
@@ -121,8 +125,7 @@ def test_startup_record_without_code_bits_fails(tmp_path):
     write_wrdata(run / "startup.dat", ["time", "vod", "v(done)"], time, np.zeros_like(time), np.zeros_like(time))
 
     result = plot("startup", str(run), "-o", str(tmp_path / "startup.png"))
-    assert result.returncode != 0
-    assert "missing columns v(code0)" in result.stderr
+    assert_fails(result, "missing columns v(code0)")
 
 
 def test_run_folder_without_its_deck_fails(tmp_path):
@@ -131,8 +134,7 @@ def test_run_folder_without_its_deck_fails(tmp_path):
     write_butterworth(run / "ac.dat", 19.6e3)
 
     result = plot("response", str(run), "-o", str(tmp_path / "response.png"))
-    assert result.returncode != 0
-    assert "run.sp" in result.stderr
+    assert_fails(result, "run.sp")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -150,8 +152,7 @@ def test_garbled_cutoff_sweep_fails(tmp_path, text, message):
     write_butterworth(run / "ac.dat", 19.6e3)
 
     result = plot("cutoff", str(sweep), str(run), "-o", str(tmp_path / "cutoff_sweep.png"))
-    assert result.returncode != 0
-    assert message in result.stderr
+    assert_fails(result, message)
 
 
 def test_missing_cutoff_sweep_fails(tmp_path):
@@ -159,5 +160,4 @@ def test_missing_cutoff_sweep_fails(tmp_path):
     write_butterworth(run / "ac.dat", 19.6e3)
 
     result = plot("cutoff", str(tmp_path / "cutoff_sweep.csv"), str(run), "-o", str(tmp_path / "out.png"))
-    assert result.returncode != 0
-    assert "cannot read" in result.stderr
+    assert_fails(result, "cannot read")

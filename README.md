@@ -75,7 +75,7 @@ The trim search's decisions do not depend on its step limit at tt: at 20 ns and 
 | benches/ | ngspice testbenches, one for each bench of the two configurations, the photodiode model, and the crossing corners (crossings.toml) |
 | fultune/ | the ratio search, the placement, the array drawing (layout.py), the measurements the benches use, the datasheet plots (plots.py), and design.toml |
 | signoff/ | the two sign-off configurations (fultune.toml for the channel, cap_array.toml for the drawn array), their locked limits and the pending list |
-| tests/ | tests of the measurements, the search, the placement, the drawing and the plots, their inputs in tests/cases, and the planted faults in tests/faults |
+| tests/ | tests of the measurements, the search, the placement, the drawing, the plots and the flow report parser, their inputs in tests/cases, and the planted faults in tests/faults |
 | doc/ | datasheet.md, failures.md, design_review.rst, crossings.md, cap_array.png (drawn by `python3 -m fultune.layout --png doc/cap_array.png`), and the datasheet plots response.png, noise.png and startup.png (drawn by fultune/plots.py through `make plot-files`, which also draws cutoff_sweep.png once the model's sweep has run) |
 
 ## Use
