@@ -7,7 +7,7 @@ CONFIG = signoff/fultune.toml
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 .PHONY: all sar ratios array gds startup crossings test signoff check lvs pex model clean
-.PHONY: model-agreement plots plot-files plot-ac plot-noise plot-startup
+.PHONY: model-agreement model-sweep trim-curve plots plot-files plot-ac plot-noise plot-startup
 
 all: sar
 
@@ -93,7 +93,23 @@ model: sar gds
 	signoff sim $(MODEL_CONFIG) model_params --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
 
 model-agreement: sar gds
-	signoff sim $(MODEL_CONFIG) model --corner $(CORNER) --samples 0 --out build/model/agreement_$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/agreement_$(CORNER)
+
+# Records too long for CI, from the model's block simulations. model-sweep runs them at
+# every process corner over 0, 27 and 70 C and 1.62, 1.8 and 1.98 V (27 runs of about
+# a minute each) and writes each combination's code and calibrated cutoff; trim-curve
+# writes the cutoff at every code, half step off and on, from the typical corner's run.
+SWEEP_RUNS = build/model/sweep
+TRIM_CURVE = build/model/trim_curve.csv
+
+model-sweep: sar gds
+	signoff sim $(MODEL_CONFIG) model_params --corner tt,ss,ff --at temp=0,27,70 --at vdd=1.62,1.8,1.98 \
+		--samples 0 -j 6 --out $(SWEEP_RUNS)
+	$(PYTHON) -m fultune.model sweep $(SWEEP_RUNS) --csv $(MODEL_SWEEP)
+
+trim-curve:
+	$(PYTHON) -m fultune.model curve $(SWEEP_RUNS)/spec/model_params/tt_temp_27.0_vdd_1.8/model_params.json \
+		--csv $(TRIM_CURVE)
 
 clean:
 	rm -rf build

@@ -48,8 +48,13 @@ cw_nextn nextn vss 150f  $ bottom plate and wire load estimate
 
 * OUTPUT PIN COPY
 vpin_in pin_in vss 1.05
-vpin_outp pin_outp vss dc 1.05 ac 0.5
-vpin_outn pin_outn vss dc 1.05 ac -0.5
+* The outputs are driven through 1 F at 20 kHz only, so that the cell's common-mode
+* loop sets their DC as in the ladder; a source on them would open that loop and
+* leave its amplifier at a rail.
+vpin_outp pin_drivep vss dc 0 ac 0.5
+vpin_outn pin_driven vss dc 0 ac -0.5
+cpin_outp pin_drivep pin_outp 1
+cpin_outn pin_driven pin_outn 1
 xpin pin_in pin_in pin_outp pin_outn pin_outp pin_outn vtune vbn vcm en vdda vss ota
 
 .control
@@ -66,38 +71,49 @@ alter vshort_outn dc = $&common
 alter vinp dc = $&common
 alter vinn dc = $&common
 alter vpin_in dc = $&common
-alter vpin_outp dc = $&common
-alter vpin_outn dc = $&common
 echo "common $&common"
 
 * SWEEP
-* Gd from the short-circuit copy with +-5 mV on the inputs in both polarities, the
-* gain from the loaded copy at 0.1 Hz.
+* Two DC sweeps of vtune, each starting from its previous point. The short-circuit
+* copy's inputs carry +-5 mV and the loaded copy's +-0.5 mV, in one polarity and then
+* the other: Gd from the short-circuit current and the gain A from the loaded copy's
+* output, each as the difference of the two sweeps. The loaded copy's output then
+* swings about +-40 mV. A moves the calibrated cutoff by about 0.01% per 1% of its value.
+* The model takes 41 points: against 81, linear interpolation between them moved Gd
+* by 0.03% and A by 0.02% at most (tt).
+let step = (sweep_high - sweep_low)/(sweep_points - 1)
+let stop = sweep_high + step/2
+let in_plus = common + 0.0005
+let in_minus = common - 0.0005
+alter vshort_inp dc = $&plus
+alter vshort_inn dc = $&minus
+alter vinp dc = $&in_plus
+alter vinn dc = $&in_minus
+dc vtune $&sweep_low $&stop $&step
+set first = $curplot
+let current_plus = (i(vshort_outp) - i(vshort_outn))/2
+let out_plus = v(outp) - v(outn)
+alter vshort_inp dc = $&minus
+alter vshort_inn dc = $&plus
+alter vinp dc = $&in_minus
+alter vinn dc = $&in_plus
+dc vtune $&sweep_low $&stop $&step
+let gd = ({$first}.current_plus - (i(vshort_outp) - i(vshort_outn))/2)/0.02
+let gain = ({$first}.out_plus - (v(outp) - v(outn)))/0.002
+let tune = v(vtune)
 let index = 0
-let span = sweep_high - sweep_low
-while index lt sweep_points
-  let tune = sweep_low + span*index/(sweep_points - 1)
-  alter vtune dc = $&tune
-  alter vshort_inp dc = $&plus
-  alter vshort_inn dc = $&minus
-  op
-  let current_plus = (i(vshort_outp) - i(vshort_outn))/2
-  set current_value = "$&current_plus"
-  alter vshort_inp dc = $&minus
-  alter vshort_inn dc = $&plus
-  op
-  let gd = ($current_value - (i(vshort_outp) - i(vshort_outn))/2)/0.02
-  set gd_value = "$&gd"
-  ac lin 1 0.1 0.1
-  let gain = mag(v(outp) - v(outn))
-  echo "cell $&tune $gd_value $&gain"
-  destroy all
+while index lt length(tune)
+  let point = tune[index]
+  let point_gd = gd[index]
+  let point_gain = gain[index]
+  echo "cell $&point $&point_gd $&point_gain"
   let index = index + 1
 end
+destroy all
 
 * PIN CAPACITANCES
 * At the middle of the span, with the inputs back on vcm
-let tune = sweep_low + span/2
+let tune = (sweep_low + sweep_high)/2
 alter vtune dc = $&tune
 alter vshort_inp dc = $&common
 alter vshort_inn dc = $&common

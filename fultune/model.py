@@ -381,7 +381,7 @@ def bias_block(folder):
              "vtune_half_v": [table[code, 1][2] for code in range(CODES)]})
 
 
-def cell_block(folder, tuning, points=81):
+def cell_block(folder, tuning, points=41):
     low = min(min(tuning["vtune_v"]), min(tuning["vtune_half_v"])) - 0.02
     high = max(max(tuning["vtune_v"]), max(tuning["vtune_half_v"])) + 0.02
     text = simulate(ROOT / "benches/model_cell.sp", folder, "model_cell",

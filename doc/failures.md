@@ -70,3 +70,6 @@ The array bench first held every capacitance outside the array at its typical va
 
 ## Replica output offset under mismatch
 The cutoff_mismatch row reads 23.6% worst of 20 samples at tt, and the spread is one-sided toward low cutoffs. The trim search's logged ramps show why. In every sample the ramp at each trial code is the nominal ramp plus one constant, from -23 mV to +49 mV (samples 6 and 19 of the CI run of commit 85bbf04), so the error adds to the ramp and does not scale with Gd. It is the replica cell's output offset current integrated on Crep. About 5.5 nA, under 1% of the cell's branch currents, gives 49 mV in 8 us on 0.9 pF, while the signal current Gd·Vref is only 22.5 nA. In the ladder the same offset only shifts the nodes' DC levels. Device sizing cannot bring the branch currents to the 0.05% match that a 1% error would need. The fix is to cancel the offset in time, by chopping the replica (swapping its input and its output halfway through the integration, so the signal adds and the offset cancels), or by auto-zeroing it during the reset. Either changes the replica, the SAR's timing and the plan, and is not built yet.
+
+## Model's cell deck: output pin capacitance with its common-mode loop open
+The model's cell deck first held the pin copy's outputs on DC sources. That opens the cell's common-mode loop, so its amplifier sits at a rail and the output pin reads a different capacitance: 28.4 fF at ff against 22.9 fF with the loop closed. The outputs are now driven through 1 F at 20 kHz only, so the cell sets their DC as in the ladder. The same deck took 3 to 5 minutes a corner, because each of its 81 operating points was solved from scratch with gmin stepping. Gd and the gain now come from two DC sweeps of vtune, and the sweeps take 41 points, which moved Gd by at most 0.03% against 81. With the HSPICE compatibility mode that the sign-off's start-up file sets, every sweep point still falls back to gmin stepping (without it, 10 of 162 did), so the sweeps save less than they could. Against the 0.1 Hz .ac of the first deck, Gd moved by 0.01 to 0.08% and the gain by 0.3 to 1.1% at ff.
