@@ -1,4 +1,4 @@
-fultune model: noise densities of one cell, the mirror and the tuning line at one code
+fultune model: noise densities of one cell, the mirror and the bias lines at one code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/benches/photodiode.spice
 
@@ -6,11 +6,14 @@ fultune model: noise densities of one cell, the mirror and the tuning line at on
 * vtune, vbn and vcm as in the channel (six in the ladder, one in the replica). One of
 * them has a noiseless 2 MOhm across its outputs, which turns its short-circuit noise
 * current into a voltage. The mirror's outputs go through noiseless 1 MOhm resistors
-* to the string's vcm, which the node 1 cells would otherwise hold.
+* to the string's vcm, which the node 1 cells would otherwise hold. The last load cell
+* has vsig across its inputs, the differential input of a cell at full scale, and a
+* noiseless 2 MOhm across its outputs: the noise that reaches its output from outside
+* the cell is what the bias lines (vtune, vbn and vcm together) do to its Gd.
 
 .param p0=0 p1=0 p2=1 p3=1 p4=1 p5=0 hf=1
 .param lev=25
-.param rterm=2meg rnode=1meg
+.param rterm=2meg rnode=1meg vsig=0.28
 
 * SUPPLIES
 vdda vdda vss {vdd}
@@ -44,7 +47,10 @@ xload2 vcm vcm l2p l2n l2p l2n vtune vbn vcm en vdda vss ota
 xload3 vcm vcm l3p l3n l3p l3n vtune vbn vcm en vdda vss ota
 xload4 vcm vcm l4p l4n l4p l4n vtune vbn vcm en vdda vss ota
 xload5 vcm vcm l5p l5n l5p l5n vtune vbn vcm en vdda vss ota
-xload6 vcm vcm l6p l6n l6p l6n vtune vbn vcm en vdda vss ota
+vsigp sigin_p vcm dc {vsig/2}
+vsign vcm sigin_n dc {vsig/2}
+xsig sigin_p sigin_n sigp sign sigp sign vtune vbn vcm en vdda vss ota
+rsig sigp sign {rterm} noisy=0
 
 * CELL UNDER TEST
 xcell vcm vcm cellp celln cellp celln vtune vbn vcm en vdda vss ota
@@ -63,13 +69,16 @@ set wr_vecnames
 op
 let tune = v(vtune)
 let mirror = v(n1p) - v(n1n)
-echo "operating $&tune $&mirror"
-noise v(cellp, celln) vlevel dec 20 100 100k
+let signal_in = v(sigin_p) - v(sigin_n)
+echo "operating $&tune $&mirror $&signal_in"
+* Every device's contribution is written for the two cells, so that the model can
+* split what comes from inside each cell from what comes from outside it.
+noise v(cellp, celln) vlevel dec 20 100 100k 1
 setplot noise1
-wrdata model_noise_cell.dat onoise_spectrum
-noise v(vtune) vlevel dec 20 100 100k
+wrdata model_noise_cell.dat all
+noise v(sigp, sign) vlevel dec 20 100 100k 1
 setplot noise3
-wrdata model_noise_tune.dat onoise_spectrum
+wrdata model_noise_signal.dat all
 noise v(n1p, n1n) vlevel dec 20 100 100k
 setplot noise5
 wrdata model_noise_mirror_half.dat onoise_spectrum

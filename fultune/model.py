@@ -28,8 +28,8 @@ NETLIST_CELLS = ("ota", "mirror", "biasgen", "comparator", "cap_array")
 NODE_WIRING_F = (9.0e-15, 4.0e-15, 4.0e-15)
 
 # The comparator bench is too slow to run beside the trim at every corner, so the
-# trip point is taken at Vth. Its own row bounds the error to 1% and measured
-# 0.06, 0.03 and 0.03% at tt, ss and ff.
+# trip point is taken at Vth. Its own row bounds the error to 1%; it measured 0.06,
+# 0.03 and 0.03% at tt, ss and ff with 20 ns steps and 0.34, 0.53 and 0.18% with 2 ns.
 TRIP_ERROR_PCT = 0.0
 TRIP_SOURCE = "assumed at Vth, bounded by the comparator_trip row"
 
@@ -47,7 +47,7 @@ SECTIONS = {
     "capacitance": ("node_f", "replica_f"),
     "trim": ("integration_s", "trip_error_pct"),
 }
-NOISE_KEYS = ("frequency_hz", "cell_a2_hz", "tune_v2_hz", "mirror_half_a2_hz", "mirror_full_a2_hz",
+NOISE_KEYS = ("frequency_hz", "cell_a2_hz", "gd_s2_hz", "mirror_half_a2_hz", "mirror_full_a2_hz",
               "signal_half_a", "signal_full_a")
 
 
@@ -137,15 +137,6 @@ def cell_at(params, vtune):
             float(np.interp(vtune, cell["vtune_v"], cell["gain"])))
 
 
-def cell_slopes(params, vtune):
-    """dGd/dvtune and d(2 Gd / A)/dvtune, the node loss of two cells."""
-    cell = params["cell"]
-    tune = np.array(cell["vtune_v"])
-    gd, gain = np.array(cell["gd_s"]), np.array(cell["gain"])
-    return (float(np.interp(vtune, tune, np.gradient(gd, tune))),
-            float(np.interp(vtune, tune, np.gradient(2.0 * gd / gain, tune))))
-
-
 def conductance(params, code, half):
     return cell_at(params, tuning_voltage(params, code, half))
 
@@ -221,8 +212,12 @@ def calibrated_cutoff(params, code, half=1):
 #   [-G  y2  G ] [v2] = [i2]
 #   [0  -G   y3] [v3]   [i3]
 # Each node carries two cells' noise currents, node 1 the mirror's too. Noise on
-# vtune moves Gd and the loss of every cell together, which at a DC signal v0
-# injects -(dY/dvtune) v0 per volt of vtune.
+# the bias lines (vtune, vbn and vcm, all from the bias generator) moves the Gd of
+# every cell together by dG, which at the DC node voltages v0 injects -dG K v0, K
+# the cells' coupling below. The density of dG is measured on a cell with a
+# full-scale input, so it carries the correlation of the three lines and the cell's
+# compression at that input. Their effect on the node loss moved the full-scale
+# noise by under 0.1% in the first version of the model, and is left out.
 
 def node_matrix(frequency, capacitances, gd, loss):
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
@@ -242,13 +237,12 @@ TUNE_COUPLING = np.array([[1.0, 1.0, 0.0], [-1.0, 0.0, 1.0], [0.0, -1.0, 1.0]])
 
 
 def output_noise_density(params, code, scale, half=1):
-    """Output noise power density in V2/Hz of the cells, the mirror and the tuning line."""
+    """Output noise power density in V2/Hz of the cells, the mirror and the bias lines."""
     noise = params.get("noise")
     if noise is None:
         raise ModelError("the parameter file holds no noise densities")
     vtune = tuning_voltage(params, code, half)
     gd, gain = cell_at(params, vtune)
-    gd_slope, loss_slope = cell_slopes(params, vtune)
     loss = 2.0 * gd / gain
     capacitances = node_capacitances(params)
     frequency = np.array(noise["frequency_hz"])
@@ -260,9 +254,9 @@ def output_noise_density(params, code, scale, half=1):
 
     signal = np.linalg.solve(node_matrix([0.0], capacitances, gd, loss)[0].real,
                              [noise[f"signal_{scale}_a"], 0.0, 0.0])
-    injected = -(gd_slope * TUNE_COUPLING + loss_slope * np.eye(3)) @ signal
-    tune = np.abs(impedance[:, 2, :] @ injected) ** 2 * np.array(noise["tune_v2_hz"])
-    return frequency, cells, mirror, tune
+    injected = -TUNE_COUPLING @ signal
+    bias = np.abs(impedance[:, 2, :] @ injected) ** 2 * np.array(noise["gd_s2_hz"])
+    return frequency, cells, mirror, bias
 
 
 def output_noise(params, code, scale, half=1):
@@ -291,7 +285,7 @@ def predict(params):
             rms, shares = output_noise(params, code, scale)
             figures.append((f"noise_{scale}_uv", rms * 1e6))
             figures += [(f"noise_{scale}_{name}_pct", share)
-                        for name, share in zip(("cells", "mirror", "tune"), shares)]
+                        for name, share in zip(("cells", "mirror", "bias"), shares)]
     return code, trials, figures
 
 
@@ -420,12 +414,45 @@ def code_bits(code, half):
     return [(f"p{bit}", (code >> bit) & 1) for bit in range(6)] + [("hf", int(half))]
 
 
+def split_noise(path, inside):
+    """Frequency, and the output noise power from the devices inside a cell and from all others.
+
+    The file holds every device's output noise density (wrdata all after a noise
+    analysis with a summary at every point). A device's own vector is the one whose
+    name is not another vector's name with a '.' or '_' part added (those are its
+    sources), and the devices' powers must add up to the total.
+    """
+    try:
+        with open(path) as stream:
+            names = stream.readline().split()
+            table = np.loadtxt(stream, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    if "onoise_spectrum" not in names or table.shape[1] != len(names) or table.shape[0] < 2:
+        raise ModelError(f"{path}: no noise table with onoise_spectrum")
+    column = {name: index for index, name in enumerate(names)}
+    vectors = {name for name in names if name.startswith("onoise") and name != "onoise_spectrum"}
+    devices = [name for name in vectors
+               if name.rsplit(".", 1)[0] not in vectors and name.rsplit("_", 1)[0] not in vectors]
+    if not any(inside in name for name in devices):
+        raise ModelError(f"{path}: no device of {inside.strip('.')}")
+    power = {name: table[:, column[name]] ** 2 for name in devices}
+    within = sum(value for name, value in power.items() if inside in name)
+    outside = sum((value for name, value in power.items() if inside not in name), np.zeros(table.shape[0]))
+    total = table[:, column["onoise_spectrum"]] ** 2
+    if np.max(np.abs(within + outside - total)) > 0.01 * np.max(total):
+        raise ModelError(f"{path}: the devices' noise does not add up to the total")
+    return table[:, 0], within, outside
+
+
 def noise_block(folder, params, code, half=1, termination=2.0e6, node_resistor=1.0e6):
-    """Cell, mirror and vtune noise densities at the given code, in current into a node or V2/Hz."""
+    """Cell, mirror and bias-line noise densities at the given code, in current into a node or S2/Hz."""
     text = simulate(ROOT / "benches/model_noise.sp", folder, "model_noise",
                     code_bits(code, half) + [("rterm", termination), ("rnode", node_resistor)])
-    vtune, half_signal = tagged_rows(text, "operating", 2, "model_noise.log")[0]
+    vtune, half_signal, cell_input = tagged_rows(text, "operating", 3, "model_noise.log")[0]
     full_signal = tagged_rows(text, "full", 1, "model_noise.log")[0][0]
+    if cell_input <= 0.0:
+        raise ModelError(f"model_noise.log: the full-scale cell's input is {cell_input} V")
     gd, gain = cell_at(params, vtune)
     across = 1.0 / (1.0 / termination + gd / gain)
 
@@ -435,15 +462,18 @@ def noise_block(folder, params, code, half=1, termination=2.0e6, node_resistor=1
         except measure.MeasureError as error:
             raise ModelError(str(error)) from None
 
-    frequency, cell = density("model_noise_cell.dat")
-    spectra = [density(name)[1] for name in ("model_noise_tune.dat", "model_noise_mirror_half.dat",
-                                              "model_noise_mirror_full.dat")]
-    if any(len(spectrum) != len(frequency) for spectrum in spectra):
+    frequency, cell_own, cell_outside = split_noise(Path(folder) / "model_noise_cell.dat", ".xcell.")
+    signal_frequency, _, signal_outside = split_noise(Path(folder) / "model_noise_signal.dat", ".xsig.")
+    spectra = [density(name)[1] for name in ("model_noise_mirror_half.dat", "model_noise_mirror_full.dat")]
+    if any(len(spectrum) != len(frequency) for spectrum in [signal_frequency, *spectra]):
         raise ModelError("model_noise: the noise analyses have different frequency grids")
-    tune, mirror_half, mirror_full = spectra
+    mirror_half, mirror_full = spectra
+    # What reaches the full-scale cell from outside, less what reaches it at no input
+    gd_noise = np.maximum(signal_outside - cell_outside, 0.0) / (across * cell_input) ** 2
     return {"frequency_hz": frequency.tolist(),
-            "cell_a2_hz": ((cell / across) ** 2).tolist(),
-            "tune_v2_hz": (tune**2).tolist(),
+            "cell_a2_hz": ((cell_own + cell_outside) / across**2).tolist(),
+            "gd_s2_hz": gd_noise.tolist(),
+            "cell_input_v": cell_input,
             "mirror_half_a2_hz": ((mirror_half / (2.0 * node_resistor)) ** 2).tolist(),
             "mirror_full_a2_hz": ((mirror_full / (2.0 * node_resistor)) ** 2).tolist(),
             "signal_half_a": half_signal / (2.0 * node_resistor),

@@ -144,3 +144,48 @@ def test_predict_prints_the_hand_worked_figures(tmp_path, capsys):
     assert "code = 30" in out
     figure = float(out.split("cutoff_khz = ")[1].split()[0])
     assert figure == pytest.approx(CUTOFF * (1.0 + STEP / 2.0) / 1e3, rel=1e-4)
+
+
+# The noise split reads every device's output noise from wrdata after a noise
+# analysis with a summary at every point. A device's own vector carries its sources'
+# vectors as '.' or '_' parts, and the devices' powers add up to the total.
+
+NOISE_HEADER = ("frequency frequency inoise_spectrum onoise.m.xsig.xm1.msky130_fd_pr__nfet_01v8 "
+                "onoise.m.xsig.xm1.msky130_fd_pr__nfet_01v8.id onoise.m.xbias.xm2.msky130_fd_pr__pfet_01v8 "
+                "onoise.m.xbias.xm2.msky130_fd_pr__pfet_01v8.1overf onoise_r.xbias.xr1.x0.rbody "
+                "onoise_r.xbias.xr1.x0.rbody_thermal onoise_spectrum")
+
+
+def noise_table(tmp_path, header, rows):
+    path = tmp_path / "model_noise_signal.dat"
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def noise_rows(total_scale=1.0):
+    # 3, 4 and 12 nV/rtHz from the three devices: 13 nV/rtHz in all
+    return [[frequency, frequency, 1e-6, 3e-9, 3e-9, 4e-9, 4e-9, 12e-9, 12e-9, 13e-9 * total_scale]
+            for frequency in (100.0, 1000.0)]
+
+
+def test_noise_split_inside_and_outside_a_cell(tmp_path):
+    frequency, inside, outside = model.split_noise(noise_table(tmp_path, NOISE_HEADER, noise_rows()), ".xsig.")
+    assert list(frequency) == [100.0, 1000.0]
+    assert inside == pytest.approx([9e-18, 9e-18])
+    assert outside == pytest.approx([160e-18, 160e-18])
+
+
+@pytest.mark.parametrize("header, rows, inside, message", [
+    (NOISE_HEADER.replace(" onoise_spectrum", " onoise_total"), noise_rows(), ".xsig.", "no noise table"),
+    (NOISE_HEADER, noise_rows(1.5), ".xsig.", "does not add up"),
+    (NOISE_HEADER, noise_rows(), ".xcell.", "no device of xcell"),
+    (NOISE_HEADER, [row[:-1] for row in noise_rows()], ".xsig.", "cannot read|no noise table"),
+])
+def test_noise_split_refuses_a_table_it_cannot_use(tmp_path, header, rows, inside, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.split_noise(noise_table(tmp_path, header, rows), inside)
+
+
+def test_noise_split_of_a_missing_file(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.split_noise(tmp_path / "none.dat", ".xsig.")
