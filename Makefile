@@ -59,7 +59,7 @@ pex: gds
 # DATASHEET PLOTS
 # The benches run at tt (ac also at ss and ff) into build/plots, and plot-files
 # redraws doc/*.png from those run folders without simulating. The cutoff plot
-# also needs the model's sweep, so it fails until MODEL_SWEEP exists.
+# also needs the model's sweep, so make model-sweep comes first.
 PLOTS = build/plots
 AC_RUNS = $(PLOTS)/ac/spec/ac/tt $(PLOTS)/ac/spec/ac/ss $(PLOTS)/ac/spec/ac/ff
 NOISE_RUN = $(PLOTS)/noise/spec/noise/tt
@@ -85,8 +85,9 @@ plot-files:
 	$(PYTHON) -m fultune.plots startup $(STARTUP_RUN) -o doc/startup.png
 	$(PYTHON) -m fultune.plots cutoff $(MODEL_SWEEP) $(AC_RUNS) -o doc/cutoff_sweep.png
 
-# Block simulations of the model at one corner, and its predicted code, cutoff and noise.
-# The model's benches stay outside CI in benches/model.toml until a run has completed.
+# Block simulations of the model at one corner, and its predicted code, cutoff and noise
+# (benches/model.toml). model-agreement runs the model bench of the sign-off
+# configuration, which CI runs too, with the channel on transistors beside it.
 MODEL_CONFIG = benches/model.toml
 
 model: sar gds
@@ -96,8 +97,8 @@ model-agreement: sar gds
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/agreement_$(CORNER)
 
 # Records too long for CI, from the model's block simulations. model-sweep runs them at
-# every process corner over 0, 27 and 70 C and 1.62, 1.8 and 1.98 V (27 runs of about
-# a minute each) and writes each combination's code and calibrated cutoff; trim-curve
+# every process corner over 0, 27 and 70 C and 1.62, 1.8 and 1.98 V (27 runs, about
+# 17 minutes on six cores) and writes each combination's code and calibrated cutoff; trim-curve
 # writes the cutoff at every code, half step off and on, from the typical corner's run.
 SWEEP_RUNS = build/model/sweep
 TRIM_CURVE = build/model/trim_curve.csv

@@ -140,7 +140,7 @@ The first plan was read against the requirements before any circuit was drawn, a
    * - H1
      - Under mismatch the replica cell's output offset current, under 1% of its branch currents, integrates on Crep into a ramp offset of -23 to +49 mV at every code, against a 200 mV threshold. The cutoff spreads to 23.6% worst of 20 samples at tt.
      - Cutoff under mismatch, own row
-     - Not fixed. The replica needs chopping (input and output swapped halfway through the integration) or auto-zero during the reset, which changes the replica, the SAR's timing and this plan.
+     - Not fixed in the product. The replica needs chopping (input and output swapped halfway through the integration) or auto-zero during the reset, which changes the replica, the SAR's timing and this plan. A chopped replica in a scratch copy read 4.58% worst of the same 20 samples on the ac bench (Design failures, "Replica output offset under mismatch").
      - The ``cutoff_mismatch`` row (``ac`` bench, 20 samples at tt), pending.
    * - H2
      - The SAR's sequence must survive a stopped-clock sleep, an en-low pulse shorter than one period, and a search interrupted by en low followed by a retained wake.
@@ -152,3 +152,13 @@ The first plan was read against the requirements before any circuit was drawn, a
      - Cutoff, binding
      - The model reads Vref and Vth from the bias generator's own simulation, and a planted fault (the lower threshold resistor at 75 um) must fail the cutoff row.
      - The ``cutoff`` row under the planted fault (10.1% at tt on a scratch copy).
+   * - H4
+     - A cell characterised with its outputs held by sources has its common-mode loop open, its amplifier at a rail, and a different output capacitance: 28.4 fF against 22.9 fF with the loop closed (model cell deck at ff). The model would take the wrong node capacitance at every corner.
+     - Model, cutoff
+     - The model's cell deck drives the outputs through 1 F at 20 kHz only, so the cell sets their DC as in the ladder.
+     - The ``model`` bench (``model_agreement`` row) at tt, ss and ff.
+   * - H5
+     - The model's full-scale noise read 20 to 28% high when it took only the noise of vtune through the cells' small-signal dGd/dvtune. The three bias lines come from one generator and their noise is correlated, and a cell at full-scale input is compressed.
+     - Model, noise
+     - The model takes the density of dG from the noise that reaches a cell with a full-scale input from outside it, split per device from the cell's own noise. At tt the model gives 299.0 uV against the transistors' 281.7 uV.
+     - The ``model`` bench's printed noise figures, which no row judges; ``signoff sim benches/model.toml model_params --corner tt`` (as ``make model CORNER=tt``) on commit c955723.

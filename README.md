@@ -32,7 +32,7 @@ The technique is the capacitor array. `make ratios` searches the unit counts of 
 
 ## Results
 
-Every block is simulated as its schematic, and the capacitor array as drawn and extracted (Magic, capacitance only), because signoff/fultune.toml gives cap_array its layout. The figures come from the CI run of `signoff run` on both configurations on commit 85bbf04, whose circuits are those of this release, and the logic rows from `signoff sim signoff/fultune.toml sar_sim sar_flow` on the commit that added them. doc/datasheet.md repeats them beside the array schematic's figures. CI reruns every row with `signoff run`.
+Every block is simulated as its schematic, and the capacitor array as drawn and extracted (Magic, capacitance only), because signoff/fultune.toml gives cap_array its layout. The figures come from the CI run of `signoff run` on both configurations on commit 85bbf04, whose circuits are those of this release, and the logic rows from `signoff sim signoff/fultune.toml sar_sim sar_flow` on the commit that added them. `signoff run signoff/fultune.toml --release` on commit c955723 gave the same figures for every row, and the model row's. The datasheet repeats them beside the array schematic's figures. CI reruns every row with `signoff run`.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -57,9 +57,9 @@ Every block is simulated as its schematic, and the capacitor array as drawn and 
 | SAR bench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | | | met |
 | SAR setup / hold slack, slow and fast Liberty, 5% derate | 0 ns | 797.2 / 0.11 | | | met |
 | SAR route violations | 0 | 0 | | | met |
-| Model against transistors on calibrated cutoff | 3% | 1.32% | not run | not run | pending |
+| Model against transistors on calibrated cutoff | 3% | 1.39% | 2.26% | 0.75% | met |
 
-The array schematic has no wiring, which the counts were searched with, so its cutoff reads 3.7 to 6.0% low (`signoff sim signoff/fultune.toml ac --corner tt,ss,ff --schematic --samples 0`, passband 0.084 to 0.091 dB). The trim search found code 27 at tt, 41 at ss and 14 at ff, and the SAR found 27, 42 and 13, with the highest ipd over the whole start-up at 0.95, 1.01 and 0.88 V. Every node's common mode and the replica's sit within 1 mV of vcm from dark to full scale at every corner (ac bench, `cm_*_mv`, 0.97 mV worst, node 1 at ss and full scale). At full scale the noise splits as 51% cells, 25% tuning line, 17% rest of the bias generator, 5% mirror and 2% node 1 feed. The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate. The cell gain A is 78.5 at tt, 62.0 at ss and 87.7 at ff. The tuning loop settles to a tenth of a code step in 5.5 us at tt (stability bench), not 2 us. The crossings of the supply, temperature and passive ranges are in doc/crossings.md. The SAR bench and the reset test give 0 failures and 0 unknown outputs, and the stock OpenROAD flow routes the SAR with no violation and 797.2 ns of setup and 0.11 ns of hold slack at the slow and fast corners with a 5% derate. The model (fultune/model.py) predicts code 27 and 19.86 kHz at tt against the transistors' 27 and 19.60 kHz, 1.32% apart (model bench at tt, about 20 minutes). It has not run at ss or ff, so its row is pending and its benches sit in benches/model.toml, outside CI.
+The array schematic has no wiring, which the counts were searched with, so its cutoff reads 3.7 to 6.0% low (`signoff sim signoff/fultune.toml ac --corner tt,ss,ff --schematic --samples 0`, passband 0.084 to 0.091 dB). The trim search found code 27 at tt, 41 at ss and 14 at ff, and the SAR found 27, 42 and 13, with the highest ipd over the whole start-up at 0.95, 1.01 and 0.88 V. Every node's common mode and the replica's sit within 1 mV of vcm from dark to full scale at every corner (ac bench, `cm_*_mv`, 0.97 mV worst, node 1 at ss and full scale). At full scale the noise splits as 51% cells, 25% tuning line, 17% rest of the bias generator, 5% mirror and 2% node 1 feed. The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate. The cell gain A is 78.5 at tt, 62.0 at ss and 87.7 at ff. The tuning loop settles to a tenth of a code step in 5.5 us at tt (stability bench), not 2 us. The crossings of the supply, temperature and passive ranges are in doc/crossings.md. The SAR bench and the reset test give 0 failures and 0 unknown outputs, and the stock OpenROAD flow routes the SAR with no violation and 797.2 ns of setup and 0.11 ns of hold slack at the slow and fast corners with a 5% derate. The model (fultune/model.py, "Model of the trim and the calibrated ladder") predicts codes 27, 42 and 14 and cutoffs 19.88, 19.85 and 20.24 kHz at tt, ss and ff against the transistors' 27, 41 and 14 and 19.60, 19.41 and 20.39 kHz (`model` bench in the release run of commit c955723). Its full-scale noise reads 4 to 6% above the transistors'. Over 0 to 70 C and 1.62 to 1.98 V at the three process corners its calibrated cutoff stays within 19.75 to 20.42 kHz (`make model-sweep`, model only). Under mismatch, a replica chopped halfway through the integration, tried in a scratch copy on the ac bench alone, brought the worst of the 20 samples from 23.6% to 4.58%; it needs a chop output from the SAR and is not built.
 
 The trim search's decisions do not depend on its step limit at tt: at 20 ns and at 2 ns the six trials made the same decisions on ramps that differed by at most 1.2 mV, and both ended on code 27 (`signoff sim` of the ac bench at tt with the trials at each limit). The same comparison for the startup deck, at its own 50 ns limit and at 10 ns, did not finish within 20 minutes and was not made.
 
@@ -73,10 +73,10 @@ The trim search's decisions do not depend on its step limit at tt: at 20 ns and 
 | rtl/ | sar.sv and its d_cosim wrapper sar_cosim.sv |
 | flow/ | the stock OpenROAD flow's configuration, constraints and timing script for the SAR, and run.sh |
 | benches/ | ngspice testbenches, one for each bench of the two configurations, the photodiode model, and the crossing corners (crossings.toml) |
-| fultune/ | the ratio search, the placement, the array drawing (layout.py), the measurements the benches use, the datasheet plots (plots.py), and design.toml |
+| fultune/ | the ratio search, the placement, the array drawing (layout.py), the measurements the benches use, the model (model.py), the datasheet plots (plots.py), and design.toml |
 | signoff/ | the two sign-off configurations (fultune.toml for the channel, cap_array.toml for the drawn array), their locked limits and the pending list |
-| tests/ | tests of the measurements, the search, the placement, the drawing, the plots and the flow report parser, their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | datasheet.md, failures.md, design_review.rst, crossings.md, cap_array.png (drawn by `python3 -m fultune.layout --png doc/cap_array.png`), and the datasheet plots response.png, noise.png and startup.png (drawn by fultune/plots.py through `make plot-files`, which also draws cutoff_sweep.png once the model's sweep has run) |
+| tests/ | tests of the measurements, the search, the placement, the drawing, the model, the plots and the flow report parser, their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | datasheet.md, model.md, failures.md, design_review.rst, crossings.md, cap_array.png (drawn by `python3 -m fultune.layout --png doc/cap_array.png`), and the datasheet plots response.png, noise.png, startup.png and cutoff_sweep.png (drawn by fultune/plots.py through `make plot-files`) |
 
 ## Use
 
@@ -89,9 +89,9 @@ make startup CORNER=tt        # whole chain, enable to settled, with the SAR in 
 bash .ci/run                  # installs pytest and matplotlib, runs make check: the tests, then signoff run on both configurations
 ```
 
-`make check` is the test command: `pytest` on tests/, then `signoff run` whole on signoff/cap_array.toml and signoff/fultune.toml. `make ratios` prints the counts, `make array` anneals the placement, writes spice/cap_array.spice and draws build/gds/cap_array.gds, `make lvs` checks the drawing (DRC and LVS) and `make pex` extracts it. `make crossings` runs each block's shortest bench at the crossing corners of benches/crossings.toml, outside CI. `make model CORNER=ff` runs the model's block simulations through benches/model.toml and prints its predicted code, cutoff and noise, and `make model-agreement` runs the model bench against the transistors at that corner; neither target has been run yet, and the bench itself has run at tt only. `make plots` runs the benches behind the datasheet's plots and `make plot-files` redraws them. The SAR's bench and reset test are benches/sar_sim.sh, and flow/run.sh runs the stock OpenROAD flow on rtl/sar.sv.
+`make check` is the test command: `pytest` on tests/, then `signoff run` whole on signoff/cap_array.toml and signoff/fultune.toml. `make ratios` prints the counts, `make array` anneals the placement, writes spice/cap_array.spice and draws build/gds/cap_array.gds, `make lvs` checks the drawing (DRC and LVS) and `make pex` extracts it. `make crossings` runs each block's shortest bench at the crossing corners of benches/crossings.toml, outside CI. `make model CORNER=ff` runs the model's block simulations through benches/model.toml and prints its predicted code, cutoff and noise, and `make model-agreement CORNER=ff` runs the `model` bench of signoff/fultune.toml, which also runs the channel on transistors at that corner. `make model-sweep` runs the block simulations at the three process corners over 0 to 70 C and 1.62 to 1.98 V and writes build/model/cutoff_sweep.csv, and `make trim-curve` writes the cutoff at every code from the sweep's typical run ("Model of the trim and the calibrated ladder", under Records). `make plots` runs the benches behind the datasheet's plots and `make plot-files` redraws them. The SAR's bench and reset test are benches/sar_sim.sh, and flow/run.sh runs the stock OpenROAD flow on rtl/sar.sv.
 
-`make plots` runs the ac bench at tt, ss and ff and the noise and startup benches at tt into build/plots, then draws the datasheet plots in doc/ from those run folders. `make plot-files` only redraws them. Every plot says in its caption which bench, corner and netlist it comes from. The cutoff plot also needs the model's sweep (build/model/cutoff_sweep.csv), so it fails until the model exists.
+`make plots` runs the ac bench at tt, ss and ff and the noise and startup benches at tt into build/plots, then draws the datasheet plots in doc/ from those run folders. `make plot-files` only redraws them. Every plot says in its caption which bench, corner and netlist it comes from. The cutoff plot also needs the model's sweep, so `make model-sweep` comes first.
 
 ## Departures from the plan
 

@@ -44,26 +44,26 @@ The benches drive en, clk and the code lines through 1 kOhm with 2 ns edges, and
 
 Every analog block is simulated as transistors from its schematic, with junction areas and estimated wire loads. The extracted column has the capacitor array as drawn and extracted, and the schematic column has the array's schematic, which carries no wiring. The columns come from these runs:
 
-- Extracted: the CI run of `signoff run signoff/fultune.toml` on commit 85bbf04, whose circuits are those of this release. The mismatch column is its 20 fixed-seed samples at tt.
+- Extracted: the CI run of `signoff run signoff/fultune.toml` on commit 85bbf04, whose circuits are those of this release. The mismatch column is its 20 fixed-seed samples at tt. `signoff run signoff/fultune.toml --release` on commit c955723 gave the same figures for every row.
 - Schematic: `signoff sim signoff/fultune.toml ac noise supply powerdown stability biasstart headroom --corner tt,ss,ff --schematic --samples 0`, on the same circuits. The slower benches (thd, startup, wake, comparator) were not run on the array's schematic.
 - Array: the CI run of `signoff run signoff/cap_array.toml` on the same commit.
 - Logic: `signoff sim signoff/fultune.toml sar_sim` and `sar_flow` on the commit that added them.
-- Model: `signoff sim signoff/fultune.toml model --corner tt --samples 0` on the commit that added the model, where its benches were still in the sign-off configuration (they now sit in benches/model.toml). It ran at tt only. It takes the comparator's trip error as zero, which its own row bounds to 1%.
+- Model: the `model` bench in `signoff run signoff/fultune.toml --release` on commit c955723, which also runs the channel on transistors beside it ("Model of the trim and the calibrated ladder"). It takes the comparator's trip error as zero, which its own row bounds to 1%.
 
 | Row | Limit | Netlist | tt | ss | ff | Mismatch worst |
 |---|---|---|---|---|---|---|
 | Cutoff error after trim (ac) | 6% | extracted | 1.98% | 2.96% | 1.96% | 23.6% (open) |
-| | | model | 0.68% | not run | not run | |
+| | | model | 0.61% | 0.77% | 1.19% | |
 | | | schematic | 5.96% | 4.72% | 3.70% | not run |
 | Trim code (ac) | | extracted | 27 | 41 | 14 | 12 to 33 |
-| | | model | 27 | not run | not run | |
+| | | model | 27 | 42 | 14 | |
 | | | schematic | 21 | 36 | 7 | not run |
 | Cutoff error with the SAR's code (startup) | 6% | extracted | 0.97% | 1.12% | 1.67% | not run |
 | Passband deviation from Butterworth | 0.3 dB | extracted | 0.063 | 0.068 | 0.059 | 0.099 |
 | | | schematic | 0.090 | 0.091 | 0.084 | not run |
 | THD at 1 kHz, 200 mV peak | -34 dB | extracted | -48.6 | -51.5 | -38.6 | not run |
 | Output noise, 100 Hz to 100 kHz, half / full scale | 300 uV (tt) | extracted | 232.9 / 281.7 | | | not run |
-| | | model | 234.2 / 359.5 | not run | not run | |
+| | | model | 234.3 / 299.0 | 191.6 / 273.5 | 297.4 / 326.9 | |
 | | | schematic | 257.5 / 308.4 | 205.5 / 281.2 | 336.4 / 347.1 | not run |
 | Active supply current | 65 uA (tt) | extracted | 41.8 | | | not run |
 | | | schematic | 41.8 | 35.7 | 52.3 | not run |
@@ -77,12 +77,12 @@ Every analog block is simulated as transistors from its schematic, with junction
 | Cell saturation margin, ±0.15 V, top code | 0 mV (ss) | extracted | | 35.6 | | not run |
 | Comparator trip against Vth, 20 ns / 2 ns steps | 1% | extracted | 0.06 / 0.34 | 0.03 / 0.53 | 0.03 / 0.18 | not run |
 | Array response error | 1% | extracted | 0.22% | 0.41% | 0.61% | not run |
-| Model against transistors, calibrated cutoff | 3% | model | 1.32% | not run | not run | |
+| Model against transistors, calibrated cutoff | 3% | model | 1.39% | 2.26% | 0.75% | |
 | SAR bench failures, unknown outputs after reset | 0, 0 | RTL | 0, 0 | | | |
 | Setup / hold slack, slow and fast corners, 5% derate | 0 ns | routed | 797.2 / 0.11 | | | |
 | Route violations | 0 | routed | 0 | | | |
 
-The model predicts 19.86 kHz at tt against the transistors' 19.60 kHz, from Vref = 100.36 mV and Vth = 200.72 mV read off the string, Gd = 223.9 nS and A = 78.5. Its full-scale noise reads 28% high, with 57% given to the tuning line, so its noise path from vtune is still too pessimistic. The noise row of the specification holds at tt, where the extracted channel gives 281.7 uV at full scale. The array's schematic lacks the wiring that the counts were searched with, so its cutoff reads 4 to 6% low, its Gd is higher after trim and its noise and phase margin read worse. The mismatch samples show a one-sided cutoff spread. The trim ramps of each sample carry a constant offset of -23 to +49 mV at every code, the replica cell's output offset current integrated on Crep, so the replica needs chopping or auto-zero, which is not built. The tuning loop settles to a tenth of a code step in 5.5 us at tt, not in the two reset periods.
+The model predicts 19.88 kHz at tt against the transistors' 19.60 kHz, from Vref = 100.36 mV and Vth = 200.72 mV read off the string, Gd = 223.9 nS and A = 78.4. At ss it finds code 42 where the transistors' search finds 41. Its half-scale noise is within 1% of the transistors' and its full-scale noise 4 to 6% high. The noise row of the specification holds at tt, where the extracted channel gives 281.7 uV at full scale. The array's schematic lacks the wiring that the counts were searched with, so its cutoff reads 4 to 6% low, its Gd is higher after trim and its noise and phase margin read worse. The mismatch samples show a one-sided cutoff spread. The trim ramps of each sample carry a constant offset of -23 to +49 mV at every code, the replica cell's output offset current integrated on Crep, so the replica needs chopping or auto-zero, which is not built. A replica chopped halfway through the integration, tried in a scratch copy on the ac bench alone, read 0.42 to 4.58% over the same 20 samples; it needs a chop output from the SAR. The tuning loop settles to a tenth of a code step in 5.5 us at tt, not in the two reset periods.
 
 ## Plots
 
@@ -100,7 +100,9 @@ Start-up at tt with the photodiode at full scale, then steps to 25, 20 and 5 uA 
 
 Output noise density at half and full scale from `.noise` at tt, with the code held after the trim search and the replica in reset. ngspice has no periodic noise analysis, so the clocked parts are left out of this estimate. At full scale the cells give 51% of the noise power, the tuning line 25%, the rest of the bias generator 17%, the mirror 5% and the node 1 feed 2%.
 
-The plot of the calibrated cutoff against temperature and supply from the model (`make plot-files` with build/model/cutoff_sweep.csv) is not made yet, because no model sweep has run.
+![Calibrated cutoff against temperature and supply](cutoff_sweep.png)
+
+The model's calibrated cutoff at tt, ss and ff over 0, 27 and 70 C and 1.62, 1.8 and 1.98 V (`make model-sweep` on commit fbe1f14), with the ac bench's cutoff on transistors at the three sign-off corners (`make plot-ac`). The model stays within 19.75 to 20.42 kHz over the 27 combinations. At the sign-off corners it reads 0.75 to 2.3% away from the transistors, so the lines are the model's, not the channel's. "Model of the trim and the calibrated ladder" lists every point and the trim curve.
 
 ## Calibration sequence
 
