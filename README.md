@@ -63,7 +63,7 @@ The array schematic has no wiring, which the counts were searched with, so its c
 
 The trim search's decisions do not depend on its step limit at tt: at 20 ns and at 2 ns the six trials made the same decisions on ramps that differed by at most 1.2 mV, and both ended on code 27 (`signoff sim` of the ac bench at tt with the trials at each limit). The same comparison for the startup deck, at its own 50 ns limit and at 10 ns, did not finish within 20 minutes and was not made.
 
-`signoff run signoff/cap_array.toml --release` on commit d1c5403 printed SIGNOFF PASS cap_array (5 passed, with lock, lef, rebuilt and goals not applicable). The same release run of signoff/fultune.toml was not made, because a whole run takes over an hour and five rows still stand on signoff/pending, so it cannot pass yet.
+`signoff run signoff/cap_array.toml --release` on commit d1c5403 printed SIGNOFF PASS cap_array (5 passed, with lock, lef, rebuilt and goals not applicable). Nothing that run reads has changed since. `signoff run signoff/fultune.toml --release` on commit c955723, in a clean clone, printed `SIGNOFF FAIL fultune (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. The spec check passed 21 of 22 items and failed cutoff_mismatch (23.6% at tt sample 19, 11 of 20 samples over 6%), which stands on signoff/pending and which a release does not excuse. The faults check passed 3 of 3: each planted fault failed its row. The lock was not applicable in the clone, which has no shared lock beside it; `signoff lock` in the project printed LOCK PASS. The channel is therefore not signed off.
 
 ## Files
 
