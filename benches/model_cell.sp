@@ -48,9 +48,7 @@ cw_nextn nextn vss 150f  $ bottom plate and wire load estimate
 
 * OUTPUT PIN COPY
 vpin_in pin_in vss 1.05
-* The outputs are driven through 1 F at 20 kHz only, so that the cell's common-mode
-* loop sets their DC as in the ladder; a source on them would open that loop and
-* leave its amplifier at a rail.
+* AC-coupled drive: a DC source here opens the common-mode loop
 vpin_outp pin_drivep vss dc 0 ac 0.5
 vpin_outn pin_driven vss dc 0 ac -0.5
 cpin_outp pin_drivep pin_outp 1
@@ -74,13 +72,8 @@ alter vpin_in dc = $&common
 echo "common $&common"
 
 * SWEEP
-* Two DC sweeps of vtune, each starting from its previous point. The short-circuit
-* copy's inputs carry +-5 mV and the loaded copy's +-0.5 mV, in one polarity and then
-* the other: Gd from the short-circuit current and the gain A from the loaded copy's
-* output, each as the difference of the two sweeps. The loaded copy's output then
-* swings about +-40 mV. A moves the calibrated cutoff by about 0.01% per 1% of its value.
-* The model takes 41 points: against 81, linear interpolation between them moved Gd
-* by 0.03% and A by 0.02% at most (tt).
+* Two DC sweeps of vtune, inputs in both polarities: Gd from the short-circuit
+* copy (+-5 mV), A from the loaded copy (+-0.5 mV, output +-40 mV)
 let step = (sweep_high - sweep_low)/(sweep_points - 1)
 let stop = sweep_high + step/2
 let in_plus = common + 0.0005

@@ -7,9 +7,7 @@ fultune model: noise densities of one cell, the mirror and the bias lines at one
 * them has a noiseless 2 MOhm across its outputs, which turns its short-circuit noise
 * current into a voltage. The mirror's outputs go through noiseless 1 MOhm resistors
 * to the string's vcm, which the node 1 cells would otherwise hold. The last load cell
-* has vsig across its inputs, the differential input of a cell at full scale, and a
-* noiseless 2 MOhm across its outputs: the noise that reaches its output from outside
-* the cell is what the bias lines (vtune, vbn and vcm together) do to its Gd.
+* has a full-scale input (vsig) and 2 MOhm across its outputs, for the bias lines' dG.
 
 .param p0=0 p1=0 p2=1 p3=1 p4=1 p5=0 hf=1
 .param lev=25
@@ -71,8 +69,7 @@ let tune = v(vtune)
 let mirror = v(n1p) - v(n1n)
 let signal_in = v(sigin_p) - v(sigin_n)
 echo "operating $&tune $&mirror $&signal_in"
-* Every device's contribution is written for the two cells, so that the model can
-* split what comes from inside each cell from what comes from outside it.
+* every device's contribution, split by the model
 noise v(cellp, celln) vlevel dec 20 100 100k 1
 setplot noise1
 wrdata model_noise_cell.dat all

@@ -212,12 +212,10 @@ def calibrated_cutoff(params, code, half=1):
 #   [-G  y2  G ] [v2] = [i2]
 #   [0  -G   y3] [v3]   [i3]
 # Each node carries two cells' noise currents, node 1 the mirror's too. Noise on
-# the bias lines (vtune, vbn and vcm, all from the bias generator) moves the Gd of
-# every cell together by dG, which at the DC node voltages v0 injects -dG K v0, K
-# the cells' coupling below. The density of dG is measured on a cell with a
-# full-scale input, so it carries the correlation of the three lines and the cell's
-# compression at that input. Their effect on the node loss moved the full-scale
-# noise by under 0.1% in the first version of the model, and is left out.
+# the bias lines (vtune, vbn, vcm) moves every cell's Gd by the same dG, which at
+# the DC node voltages v0 injects -dG K v0, K the cells' coupling below. dG is
+# measured on a cell with a full-scale input; its effect on the node loss (under
+# 0.1% of the noise) is left out.
 
 def node_matrix(frequency, capacitances, gd, loss):
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
@@ -233,7 +231,7 @@ def node_matrix(frequency, capacitances, gd, loss):
     return matrix
 
 
-TUNE_COUPLING = np.array([[1.0, 1.0, 0.0], [-1.0, 0.0, 1.0], [0.0, -1.0, 1.0]])
+CELL_COUPLING = np.array([[1.0, 1.0, 0.0], [-1.0, 0.0, 1.0], [0.0, -1.0, 1.0]])
 
 
 def output_noise_density(params, code, scale, half=1):
@@ -254,7 +252,7 @@ def output_noise_density(params, code, scale, half=1):
 
     signal = np.linalg.solve(node_matrix([0.0], capacitances, gd, loss)[0].real,
                              [noise[f"signal_{scale}_a"], 0.0, 0.0])
-    injected = -TUNE_COUPLING @ signal
+    injected = -CELL_COUPLING @ signal
     bias = np.abs(impedance[:, 2, :] @ injected) ** 2 * np.array(noise["gd_s2_hz"])
     return frequency, cells, mirror, bias
 
@@ -468,7 +466,7 @@ def noise_block(folder, params, code, half=1, termination=2.0e6, node_resistor=1
     if any(len(spectrum) != len(frequency) for spectrum in [signal_frequency, *spectra]):
         raise ModelError("model_noise: the noise analyses have different frequency grids")
     mirror_half, mirror_full = spectra
-    # What reaches the full-scale cell from outside, less what reaches it at no input
+    # outside noise at full-scale input, less that at no input
     gd_noise = np.maximum(signal_outside - cell_outside, 0.0) / (across * cell_input) ** 2
     return {"frequency_hz": frequency.tolist(),
             "cell_a2_hz": ((cell_own + cell_outside) / across**2).tolist(),

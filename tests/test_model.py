@@ -1,5 +1,6 @@
 import json
 import math
+import re
 
 import pytest
 
@@ -124,7 +125,7 @@ def test_broken_parameter_file(tmp_path, capsys, change, message):
     params = hand_params()
     change(params)
     path = write(tmp_path, json.dumps(params))
-    with pytest.raises(model.ModelError, match=message.replace("(", r"\(").replace(")", r"\)")):
+    with pytest.raises(model.ModelError, match=re.escape(message)):
         model.load_params(path)
     assert model.main(["predict", str(path)]) == 1
     assert message in capsys.readouterr().err

@@ -74,7 +74,7 @@ The cutoff_mismatch row reads 23.6% worst of 20 samples at tt, and the spread is
 Attempt 1, chopping, in a scratch copy that is not committed: eight lvt transmission gates (NMOS 0.42/0.15 um, PMOS 0.42/0.35 um) swap the replica cell's inputs between refp and refn and its outputs between rp and rn, driven by a chop line that rises 4 us into the 8 us integration (6.1 us into each trial of benches/trim.spice) and stays high until the next trial. In the channel it comes through a kit buffer like the other logic lines. Only the ac bench was run: `signoff sim signoff/fultune.toml ac --corner tt --samples 20` on that copy. The cutoff_mismatch row read 4.58% worst (sample 6), 0.42 to 4.58% over the 20 samples with a median of 1.6%, against 23.6% worst and 7.4% median unchopped. Without mismatch the cutoff error was 0.04% at code 28. The ramps at a fixed code did not all move toward the nominal one. Sample 2's difference at code 32 fell from -18.6 to -2.9 mV, sample 1's stayed at +25 mV, and sample 3's went from +5.6 to -15.4 mV. A sample's own ladder needs another code than the nominal one, so the difference of the ramps alone does not measure the error. The chopper is not built into the product: the SAR has no chop output yet, the startup and wake benches were not run with it, and the switches carry no junction areas or wire loads in that copy.
 
 ## Model's cell deck: output pin capacitance with its common-mode loop open
-The model's cell deck first held the pin copy's outputs on DC sources. That opens the cell's common-mode loop, so its amplifier sits at a rail and the output pin reads a different capacitance: 28.4 fF at ff against 22.9 fF with the loop closed. The outputs are now driven through 1 F at 20 kHz only, so the cell sets their DC as in the ladder. The same deck took 3 to 5 minutes a corner, because each of its 81 operating points was solved from scratch with gmin stepping. Gd and the gain now come from two DC sweeps of vtune, and the sweeps take 41 points, which moved Gd by at most 0.03% against 81. With the HSPICE compatibility mode that the sign-off's start-up file sets, every sweep point still falls back to gmin stepping (without it, 10 of 162 did), so the sweeps save less than they could. Against the 0.1 Hz .ac of the first deck, Gd moved by 0.01 to 0.08% and the gain by 0.3 to 1.1% at ff.
+The model's cell deck first held the pin copy's outputs on DC sources. That opens the cell's common-mode loop, so its amplifier sits at a rail and the output pin reads a different capacitance: 28.4 fF at ff against 22.9 fF with the loop closed. The outputs are now driven through 1 F at 20 kHz only, so the cell sets their DC as in the ladder. The same deck took 3 to 5 minutes a corner, because each of its 81 operating points was solved from scratch with gmin stepping. Gd and the gain now come from two DC sweeps of vtune, and the sweeps take 41 points, which moved Gd by at most 0.03% against 81. With the HSPICE compatibility mode that the sign-off's start-up file sets, every sweep point still falls back to gmin stepping (without it, 5 of 162 did), so the sweeps save less than they could. Against the 0.1 Hz .ac of the first deck, Gd moved by 0.01 to 0.08% and the gain by 0.3 to 1.1% at ff.
 
 ## Model's full-scale noise read high
 The model first took the noise of vtune alone and moved each cell's Gd by its small-signal slope dGd/dvtune. Its full-scale noise read 359.4 uV at tt against 281.7 uV on transistors, and 20 to 24% high at ss and ff (model bench on commit fbe1f14). Two things were left out: vbn and vcm come from the same bias generator as vtune, so their noise is correlated with it, and a cell with 0.28 V across its input gives 7% less current change per volt of vtune than its slope at a few millivolts (operating points of one cell at tt, in a scratch deck that is not committed). The noise deck now gives one cell a full-scale input and writes every device's contribution to its output. What comes from outside the cell, less the same at no input, gives the density of the cells' common dG. At tt the model then gives 299.0 uV at full scale.
