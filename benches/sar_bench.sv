@@ -7,7 +7,9 @@ module sar_bench;
     localparam int INTEGRATE_PERIODS = 8;
     localparam int SYNC_EDGES        = 2;       // en synchroniser depth
     localparam int WAIT_PERIODS      = 28;
+    localparam int RESET_PERIODS     = 2;
     localparam int SLOT_PERIODS      = 11;      // 2 reset, 8 integrate, 1 strobe
+    localparam int CHOP_START        = 6;       // first chopped period of a slot
     localparam int BITS              = 6;
     localparam int IDLE_EDGES        = 20;      // checked after done
     localparam int SLOPE_FIRST       = 300;
@@ -24,7 +26,7 @@ module sar_bench;
     logic       en = 1'b0;
     logic       retain = 1'b0;
     logic       cmp = 1'b0;
-    logic       done, half, strobe, rst_int;
+    logic       done, half, strobe, rst_int, chop;
     logic [5:0] code;
 
     sar dut (.*);
@@ -74,7 +76,8 @@ module sar_bench;
     endtask
 
     task automatic expect_outputs(string where, logic done_value, logic strobe_value,
-                                  logic rst_int_value, bit check_code, logic [5:0] code_value);
+                                  logic rst_int_value, logic chop_value, bit check_code,
+                                  logic [5:0] code_value);
         checks++;
         if (done !== done_value)
             fail($sformatf("%s: done %b, expected %b", where, done, done_value));
@@ -84,6 +87,8 @@ module sar_bench;
             fail($sformatf("%s: strobe %b, expected %b", where, strobe, strobe_value));
         if (rst_int !== rst_int_value)
             fail($sformatf("%s: rst_int %b, expected %b", where, rst_int, rst_int_value));
+        if (chop !== chop_value)
+            fail($sformatf("%s: chop %b, expected %b", where, chop, chop_value));
         if (check_code && code !== code_value)
             fail($sformatf("%s: code %b, expected %b", where, code, code_value));
     endtask
@@ -104,7 +109,7 @@ module sar_bench;
     task automatic asleep_periods(int periods, string where);
         repeat (periods) begin
             clock_period();
-            expect_outputs(where, 1'b0, 1'b0, 1'b1, 1'b0, 6'd0);
+            expect_outputs(where, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 6'd0);
             finish_period();
         end
     endtask
@@ -124,20 +129,21 @@ module sar_bench;
             where = $sformatf("%s, edge %0d", name, edge_number);
 
             if (edge_number < FIRST_EDGE)
-                expect_outputs(where, 1'b0, 1'b0, 1'b1, 1'b0, 6'd0);
+                expect_outputs(where, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 6'd0);
             else if (!search)
-                expect_outputs(where, edge_number >= HELD_DONE, 1'b0, 1'b1, 1'b1, final_code);
+                expect_outputs(where, edge_number >= HELD_DONE, 1'b0, 1'b1, 1'b0, 1'b1, final_code);
             else if (edge_number < HELD_DONE)
-                expect_outputs(where, 1'b0, 1'b0, 1'b1, 1'b1, 6'b100000);
+                expect_outputs(where, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 6'b100000);
             else if (edge_number < SEARCH_DONE) begin
                 slot      = (edge_number - HELD_DONE) / SLOT_PERIODS;
                 position  = (edge_number - HELD_DONE) % SLOT_PERIODS;
                 bit_index = BITS - 1 - slot;
                 trial     = (final_code >> (bit_index + 1)) << (bit_index + 1);
                 trial[bit_index] = 1'b1;
-                expect_outputs(where, 1'b0, position == SLOT_PERIODS - 1, position < 2, 1'b1, trial);
+                expect_outputs(where, 1'b0, position == SLOT_PERIODS - 1, position < RESET_PERIODS,
+                               position >= CHOP_START, 1'b1, trial);
             end else
-                expect_outputs(where, 1'b1, 1'b0, 1'b1, 1'b1, final_code);
+                expect_outputs(where, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1, final_code);
 
             finish_period();
         end
@@ -156,7 +162,7 @@ module sar_bench;
 
     task automatic sleep(int periods);
         en = 1'b0;
-        #1 expect_outputs("en low, before the next edge", 1'b0, 1'b0, 1'b1, 1'b0, 6'd0);
+        #1 expect_outputs("en low, before the next edge", 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 6'd0);
         asleep_periods(periods, "asleep");
     endtask
 
@@ -213,16 +219,16 @@ module sar_bench;
 
         // STOPPED-CLOCK SLEEP
         en = 1'b0;
-        #1 expect_outputs("en low, clock stopped", 1'b0, 1'b0, 1'b1, 1'b0, 6'd0);
-        #20000 expect_outputs("asleep, clock stopped", 1'b0, 1'b0, 1'b1, 1'b0, 6'd0);
+        #1 expect_outputs("en low, clock stopped", 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 6'd0);
+        #20000 expect_outputs("asleep, clock stopped", 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 6'd0);
         retain = 1'b1;
         en = 1'b1;
-        #20000 expect_outputs("en high, clock stopped", 1'b0, 1'b0, 1'b1, 1'b0, 6'd0);
+        #20000 expect_outputs("en high, clock stopped", 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 6'd0);
         full_wake("retained wake after a stopped clock", 1'b0, held);
 
         // SHORT EN PULSE
         en = 1'b0;
-        #1 expect_outputs("during a 300 ns en pulse", 1'b0, 1'b0, 1'b1, 1'b0, 6'd0);
+        #1 expect_outputs("during a 300 ns en pulse", 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 6'd0);
         #299 en = 1'b1;
         full_wake("retained wake after a 300 ns en pulse", 1'b0, held);
 
@@ -233,7 +239,8 @@ module sar_bench;
         full_wake("search after a 300 ns en pulse", 1'b1, reference_code(slope_uv));
 
         // INTERRUPTED SEARCH
-        // The interrupted search aims at another code than the one held.
+        // The interrupted search aims at another code than the one held. It stops
+        // in a chopped period, so en low must clear chop before the next edge.
         first_slope = 1000;
         second_slope = 700;
         if (reference_code(first_slope) == reference_code(second_slope))
@@ -243,7 +250,7 @@ module sar_bench;
         slope_uv = second_slope;
         enable(1'b0);
         check_wake("interrupted search", 1'b1, reference_code(second_slope),
-                   HELD_DONE + 3 * SLOT_PERIODS + 5);
+                   HELD_DONE + 3 * SLOT_PERIODS + 7);
         sleep(3);
         enable(1'b1);
         full_wake("retained wake after an interrupted search", 1'b1, reference_code(second_slope));
@@ -254,7 +261,7 @@ module sar_bench;
 
         // RESET
         rst_n = 1'b0;
-        #1 expect_outputs("rst_n low with en high", 1'b0, 1'b0, 1'b1, 1'b0, 6'd0);
+        #1 expect_outputs("rst_n low with en high", 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 6'd0);
         asleep_periods(3, "rst_n low with en high");
         rst_n = 1'b1;
         full_wake("retained wake after rst_n with en high", 1'b1, reference_code(slope_uv));

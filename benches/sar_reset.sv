@@ -10,7 +10,7 @@ module sar_reset;
     logic       en = 1'bx;
     logic       retain = 1'bx;
     logic       cmp = 1'bx;
-    logic       done, half, strobe, rst_int;
+    logic       done, half, strobe, rst_int, chop;
     logic [5:0] code;
 
     sar dut (.*);
@@ -19,16 +19,16 @@ module sar_reset;
     int samples = 0;
 
     task automatic check(string where);
-        logic [9:0] outputs;
+        logic [10:0] outputs;
 
-        outputs = {done, half, strobe, rst_int, code};
+        outputs = {done, half, strobe, rst_int, chop, code};
         samples++;
-        for (int index = 0; index < 10; index++)
+        for (int index = 0; index < $bits(outputs); index++)
             if ($isunknown(outputs[index]))
                 unknown_outputs++;
         if ($isunknown(outputs))
-            $display("UNKNOWN at %0t ns, %s: done %b half %b strobe %b rst_int %b code %b",
-                     $time, where, done, half, strobe, rst_int, code);
+            $display("UNKNOWN at %0t ns, %s: done %b half %b strobe %b rst_int %b chop %b code %b",
+                     $time, where, done, half, strobe, rst_int, chop, code);
     endtask
 
     task automatic run(string where, int edges);

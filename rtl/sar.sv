@@ -9,6 +9,7 @@ module sar (
     output logic       half,
     output logic       strobe,
     output logic       rst_int,
+    output logic       chop,
     output logic [5:0] code
 );
 
@@ -16,6 +17,7 @@ module sar (
     localparam int RESET_PERIODS     = 2;
     localparam int INTEGRATE_PERIODS = 8;
     localparam int SLOT_PERIODS      = RESET_PERIODS + INTEGRATE_PERIODS + 1;
+    localparam int CHOP_START        = RESET_PERIODS + INTEGRATE_PERIODS / 2;
     localparam logic [5:0] FIRST_TRIAL = 6'b100000;
 
     typedef enum logic [2:0] {
@@ -109,6 +111,7 @@ module sar (
             finished  <= 1'b0;
             strobe    <= 1'b0;
             rst_int   <= 1'b1;
+            chop      <= 1'b0;
         end else begin
             phase     <= phase_next;
             count     <= count_next;
@@ -117,6 +120,7 @@ module sar (
             finished  <= phase_next == FINISHED;
             strobe    <= phase_next == SEARCH && count_next == SLOT_PERIODS - 1;
             rst_int   <= !(phase_next == SEARCH && count_next >= RESET_PERIODS);
+            chop      <= phase_next == SEARCH && count_next >= CHOP_START;
         end
 
     // HELD CODE

@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module sar_cosim (
-    input  wire [4:0] inputs,   // {cmp, retain, en, rst_n, clk}
-    output wire [9:0] outputs   // {done, half, strobe, rst_int, code}
+    input  wire [4:0]  inputs,   // {cmp, retain, en, rst_n, clk}
+    output wire [10:0] outputs   // {done, half, strobe, rst_int, chop, code}
 );
 
     sar core (
@@ -12,10 +12,11 @@ module sar_cosim (
         .en     (inputs[2]),
         .retain (inputs[3]),
         .cmp    (inputs[4]),
-        .done   (outputs[9]),
-        .half   (outputs[8]),
-        .strobe (outputs[7]),
-        .rst_int(outputs[6]),
+        .done   (outputs[10]),
+        .half   (outputs[9]),
+        .strobe (outputs[8]),
+        .rst_int(outputs[7]),
+        .chop   (outputs[6]),
         .code   (outputs[5:0])
     );
 

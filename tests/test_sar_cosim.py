@@ -11,7 +11,14 @@ def test_sar_through_d_cosim_finds_the_expected_code():
     run = subprocess.run(["ngspice", "-b", "tests/cases/sar_cosim.sp"], cwd=ROOT,
                          capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stderr[-2000:]
-    figures = dict(re.findall(r"^(code|done|done_us) = (\S+)$", run.stdout, re.M))
+    figures = dict(re.findall(r"^(code|done|done_us|chop_\w+) = (\S+)$", run.stdout, re.M))
     assert figures.get("code") == "15", run.stdout[-2000:]
     assert figures.get("done") == "1"
     assert 97.0 < float(figures["done_us"]) < 100.0
+
+    # chop is high in the last four integrate periods and the compare period of all six slots
+    assert 38.5 < float(figures["chop_first_rise_us"]) < 38.6, run.stdout[-2000:]
+    assert 43.5 < float(figures["chop_first_fall_us"]) < 43.6
+    assert 93.5 < float(figures["chop_sixth_rise_us"]) < 93.6
+    assert 29.9 < float(figures["chop_high_us"]) < 30.1
+    assert figures.get("chop_last") == "0"

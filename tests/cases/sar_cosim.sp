@@ -32,11 +32,11 @@ ain [cmp retain en rst_n clk] [cmp_d retain_d en_d rst_n_d clk_d] input_bridge
 .model input_bridge adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
 
 asar [cmp_d retain_d en_d rst_n_d clk_d]
-+ [done_d half_d strobe_d rst_int_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic
++ [done_d half_d strobe_d rst_int_d chop_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic
 .model sar_logic d_cosim simulation="ivlng" sim_args=["build/sar/sar_cosim.vvp"] delay=300p
 
-aout [done_d half_d strobe_d rst_int_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [done_a half_a strobe_a rst_int_a code5_a code4_a code3_a code2_a code1_a code0_a] output_bridge
+aout [done_d half_d strobe_d rst_int_d chop_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [done_a half_a strobe_a rst_int_a chop_a code5_a code4_a code3_a code2_a code1_a code0_a] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 + input_load=1f t_rise=200p t_fall=200p
 
@@ -45,6 +45,7 @@ xbdone done_a 0 0 vddd vddd done sky130_fd_sc_hd__buf_2
 xbhalf half_a 0 0 vddd vddd half sky130_fd_sc_hd__buf_2
 xbstrobe strobe_a 0 0 vddd vddd strobe sky130_fd_sc_hd__buf_2
 xbrst rst_int_a 0 0 vddd vddd rst_int sky130_fd_sc_hd__buf_2
+xbchop chop_a 0 0 vddd vddd chop sky130_fd_sc_hd__buf_2
 xbcode5 code5_a 0 0 vddd vddd code5 sky130_fd_sc_hd__buf_2
 xbcode4 code4_a 0 0 vddd vddd code4 sky130_fd_sc_hd__buf_2
 xbcode3 code3_a 0 0 vddd vddd code3 sky130_fd_sc_hd__buf_2
@@ -57,6 +58,7 @@ cldone done 0 20f
 clhalf half 0 20f
 clstrobe strobe 0 20f
 clrst rst_int 0 20f
+clchop chop 0 20f
 clcode5 code5 0 20f
 clcode4 code4 0 20f
 clcode3 code3 0 20f
@@ -64,7 +66,7 @@ clcode2 code2 0 20f
 clcode1 code1 0 20f
 clcode0 code0 0 20f
 
-.save v(vddd) v(done) v(half) v(strobe) v(rst_int) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(vddd) v(done) v(half) v(strobe) v(rst_int) v(chop) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 tran 10n 120u
@@ -77,9 +79,33 @@ let done_flag = v(done)[last] gt threshold
 let done_t = -1e-6
 meas tran done_t when v(done)=threshold rise=1
 let done_us = done_t * 1e6
+
+* CHOP EDGES
+* The first slot starts at 32.5 us, so chop should rise at 38.5 us and fall at
+* 43.5 us, with its sixth rise 55 us later and 30 us high in all. Unmeasured
+* edges print as -1.
+let chop_first_rise_t = -1e-6
+let chop_first_fall_t = -1e-6
+let chop_sixth_rise_t = -1e-6
+let chop_area = -1
+meas tran chop_first_rise_t when v(chop)=threshold rise=1
+meas tran chop_first_fall_t when v(chop)=threshold fall=1
+meas tran chop_sixth_rise_t when v(chop)=threshold rise=6
+meas tran chop_area integ v(chop)
+let chop_first_rise_us = chop_first_rise_t * 1e6
+let chop_first_fall_us = chop_first_fall_t * 1e6
+let chop_sixth_rise_us = chop_sixth_rise_t * 1e6
+let chop_high_us = chop_area / v(vddd)[0] * 1e6
+let chop_last = v(chop)[last] gt threshold
+
 echo "code = $&code_value"
 echo "done = $&done_flag"
 echo "done_us = $&done_us"
+echo "chop_first_rise_us = $&chop_first_rise_us"
+echo "chop_first_fall_us = $&chop_first_fall_us"
+echo "chop_sixth_rise_us = $&chop_sixth_rise_us"
+echo "chop_high_us = $&chop_high_us"
+echo "chop_last = $&chop_last"
 .endc
 
 .end
