@@ -21,7 +21,7 @@ xpd ipd pdk level photodiode
 
 * CHANNEL AND ITS LOAD
 xdut vdda vddd vss ipd outp outn en code0 code1 code2 code3 code4 code5
-+ half rst_int strobe cmp fultune
++ half rst_int strobe chop cmp fultune
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p
 
@@ -35,7 +35,8 @@ set wr_vecnames
 wrdata ac.dat vod
 
 * NODE COMMON MODES
-* Each node's and the replica's common mode against vcm, dark, half and full scale
+* Each node's and the replica's common mode against vcm, dark, half and full scale,
+* and the differential output in the dark, which is the channel's output offset
 foreach level 0 25 50
   alterparam lev=$level
   reset
@@ -47,6 +48,8 @@ foreach level 0 25 50
   let cm_rep = ((v(xdut.rp) + v(xdut.rn))/2 - reference)*1000
   if $level eq 0
     set suffix = dark_mv
+    let out_dark = (v(outp) - v(outn))*1000
+    echo "out_dark_mv = $&out_dark"
   end
   if $level eq 25
     set suffix = half_mv

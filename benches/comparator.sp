@@ -8,18 +8,21 @@ fultune comparator: trip point against Vth at two time-step limits, and the repl
 * buffers as in the channel. A differential current into rp and rn, ideal and zero
 * during the reset, moves the ramp at the strobe about Vth, so the trip point is found
 * from the ramp that the replica itself carries, at the replica's own common mode.
-* Each trial: reset 2.1 us, integrate 8 us, strobe at 10.1 us, decision read from the
-* latch at 10.6 us, half a clock period later (the SAR reads it at 11 us). At ff the
-* time step collapsed about 580 ns after the strobe, long after the decision, so the
-* trial stops before that.
+* Each trial: reset 2.1 us, integrate 8 us with the chop at 6.1 us, strobe at 10.1 us,
+* decision read from the latch at 10.6 us, half a clock period later (the SAR reads it
+* at 11 us). At ff the time step collapsed about 580 ns after the strobe, long after
+* the decision, so the trial stops before that.
 *
 * Two time-step limits, a factor of ten apart: 20 ns, then 2 ns (the trim search's).
-* A 2 ns pass against a 0.2 ns limit inside the sampling and decision windows
-* (breakpoints every 0.2 ns) moved the trip by 0.09 mV at tt, but took 11 minutes;
-* a global 0.2 ns limit would take about six minutes a trial.
+* On the comparator before its preamplifier, a 2 ns pass against a 0.2 ns limit inside
+* the sampling and decision windows moved the trip by 0.09 mV at tt but took 11 minutes.
+* That comparison was not repeated on the present comparator.
 *
 * A second replica and comparator, with no array, its inputs both on vcm and its reset
 * released, give the fixed part of the replica node by .ac.
+*
+* A last trial with the chop held low, at this code and with no shift, gives the ramp
+* unchopped beside the chopped ramp of the first trial, both at 20 ns.
 
 * SUPPLIES
 vdda vdda vss {vdd}
@@ -30,19 +33,23 @@ ven en vss {vddd}
 * LOGIC INPUTS THROUGH THE CHANNEL'S BUFFERS
 vrs rss vss pwl(0 {vddd} 2.1u {vddd} 2.102u 0)
 vst sts vss pwl(0 0 10.1u 0 10.102u {vddd})
+vch chs vss pwl(0 0 6.1u 0 6.102u {vddd})
 rrs rss rsi 1k
 rst sts sti 1k
+rch chs chi 1k
 xbr rsi vss vss vddd vddd rs sky130_fd_sc_hd__buf_2
 xbs sti vss vss vddd vddd st sky130_fd_sc_hd__buf_2
+xbk chi vss vss vddd vddd ch sky130_fd_sc_hd__buf_2
 cwr rs vss 10f  $ wire load estimate, as in the channel
 cws st vss 10f  $ wire load estimate, as in the channel
+cwk ch vss 10f  $ wire load estimate, as in the channel
 vhi hi vss {vddd}
 vlo lo vss 0
 
 * BLOCKS
 xbias lo lo hi hi hi lo lo en vtune vtune vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
-xrep refp refn rp rn rrep vtune vbn vcm en vdda vss replica
-xcmp rp rn thp thn vcm st rs rrep cmp vdda vss comparator
+xrep refp refn rp rn rrep ch vtune vbn vcm en vdda vss replica
+xcmp rp rn thp thn st rs rrep cmp vbn en vdda vss comparator
 xcap vss vss vss vss vss vss rp rn vss cap_array
 
 * RAMP SHIFT
@@ -53,16 +60,16 @@ iinjn rn vss dc 0
 
 * FIXED PART OF THE REPLICA NODE
 * A second replica and comparator with no array, as during the integration: reset open,
-* series caps on rp2 and rn2, strobe low, inputs both on vcm. Its supply is cut after
-* the .ac, so it costs the transients nothing; its vcm and taps are sources at the
-* string's levels, so cutting its supply loads no node of the first.
+* chop low, series caps on rp2 and rn2, strobe low, inputs both on vcm. Its supply is
+* cut after the .ac, so it costs the transients nothing; its vcm and taps are sources
+* at the string's levels, so cutting its supply loads no node of the first.
 vdda2 vdda2 vss {vdd}
 ven2 en2 vss {vddd}
 vcm2 vcm2 vss 1.05
 vthp2 thp2 vss 1.15
 vthn2 thn2 vss 0.95
-xrep2 vcm2 vcm2 rp2 rn2 lo vtune vbn vcm2 en2 vdda2 vss replica
-xcmp2 rp2 rn2 thp2 thn2 vcm2 lo lo rrep2 cmp2 vdda2 vss comparator
+xrep2 vcm2 vcm2 rp2 rn2 lo lo vtune vbn vcm2 en2 vdda2 vss replica
+xcmp2 rp2 rn2 thp2 thn2 lo lo rrep2 cmp2 vbn en2 vdda2 vss comparator
 iacp vss rp2 dc 0 ac 1
 iacn rn2 vss dc 0 ac 1
 
@@ -86,13 +93,15 @@ save v(rp) v(rn) v(thp) v(thn) v(cmp) v(vddd) v(vcm) v(xcmp.ip) v(xcmp.in)
 * TRIALS
 * Two passes, at time-step limits of 20 ns and 2 ns (the trim search's). The first
 * trial of the first pass, with no shift, gives the ramp at this code and the
-* comparator's input; the next aims at zero input, and so does any trial whose input
-* exceeds 2 mV. Otherwise steps of 0.2 mV (1 mV after five trials) beyond the
-* outermost trial until the decision flips. While the gap between the highest low
-* and the lowest high decision exceeds 1 mV, the next trial halves it (or aims at
-* zero input if the last input exceeded 2 mV); then steps of 0.2 mV up from the
-* highest low decision until the gap is 0.2 mV. Each step is aimed by the secant of
-* the two latest trials. The trip point is the middle of that gap. The second pass starts on the first pass's two ends.
+* preamplifier's input. The next aims that input at the value it held at the end of
+* the reset, where the stored offset puts the trip point, and so does the third if the
+* input is still 2 mV away. From then on each trial steps beyond the latest one's side
+* of the gap between the highest low and the lowest high decision, by 0.2 mV and
+* doubling, and halves the gap once the step would cross its middle, until the gap is
+* 0.25 mV at most. Each step is aimed by the latest secant of two trials more than
+* 2 mV apart, because at 2 ns the ramp scatters by a few tenths of a mV. The trip point
+* is the middle of that gap. The second pass starts on the first pass's two ends. A
+* pass with no crossing in 12 trials ends the search, and its huge error fails the row.
 let tmaxes = vector(2)
 let tmaxes[0] = 20e-9
 let tmaxes[1] = 2e-9
@@ -105,6 +114,8 @@ let ilo = 0
 let ihi = 0
 let ilo0 = 0
 let ihi0 = 0
+let nocross = 0
+let slope = 8e-6/0.9e-12
 while pass lt 2
   let tm = tmaxes[pass]
   set tmval = "$&tm"
@@ -116,7 +127,7 @@ while pass lt 2
   let count = 0
   let ib = 0
   let rb = 0
-  let slope = 8e-6/0.9e-12
+  let step = 0.2e-3
   let ishift = 0
   if pass eq 1
     let ishift = ilo0
@@ -133,6 +144,7 @@ while pass lt 2
     meas tran vthm find vthv at=2.09u
     meas tran cmoff find cmv at=10.1u
     meas tran din find dinv at=10.1u
+    meas tran dres find dinv at=2.09u
     let last = length(time) - 1
     let dec = v(cmp)[last] gt 0.5*v(vddd)[last]
     set rampval = "$&ramp"
@@ -140,19 +152,24 @@ while pass lt 2
     set decval = "$&dec"
     set cmval = "$&cmoff"
     set dinval = "$&din"
+    set dresval = "$&dres"
     setplot const
     let rampm = $rampval
     let vthc = $vthval
     let decm = $decval
     let cmoffm = $cmval
     let dinm = $dinval
+    let dresm = $dresval
     let ntrials = ntrials + 1
     let count = count + 1
+    if ntrials eq 1
+      let rampchop = rampm
+    end
     let rampmv = rampm*1e3
     let dinmv = dinm*1e3
     echo "trial tmax $tmval shift $&ishift A ramp $&rampmv mV comparator input $&dinmv mV decision $&decm"
     if count gt 1
-      if abs(ishift - ib) gt 1e-13
+      if abs(rampm - rb) gt 2e-3
         let slope = (rampm - rb) / (ishift - ib)
       end
     end
@@ -177,48 +194,41 @@ while pass lt 2
       end
     end
     let target = rampm
-    if stage eq 0
-      let step = 0.2e-3
-      if count gt 5
-        let step = 1e-3
-      end
-      if decm eq 1
-        let target = firsthi - step
-      else
-        let target = lastlo + step
-      end
-      if abs(dinm) gt 2e-3
-        let target = rampm - dinm/0.95
-      end
-      if count eq 1
-        if pass eq 0
-          let target = rampm - dinm/0.95
-        else
-          let target = hi0
-        end
-      end
+    if decm eq 1
+      let target = firsthi - step
+    else
+      let target = lastlo + step
     end
     if stage eq 1
       if firsthi - lastlo le 0.25e-3
         let stage = 2
       else
-        let target = lastlo + 0.2e-3
-        if firsthi - lastlo gt 1e-3
+        if 2*step gt firsthi - lastlo
           let target = (lastlo + firsthi) / 2
-          if abs(dinm) gt 2e-3
-            let aim = rampm - dinm/0.95
-            if aim gt lastlo
-              if aim lt firsthi
-                let target = aim
-              end
-            end
-          end
         end
       end
     end
-    if count gt 20
-      echo "no crossing found in 20 trials"
+    if count gt 1
+      let step = 2*step
+    end
+    if stage eq 0
+      if count lt 3
+        if abs(dinm - dresm) gt 2e-3
+          let target = rampm - (dinm - dresm)/0.95
+        end
+      end
+      if count eq 1
+        if pass eq 0
+          let target = rampm - (dinm - dresm)/0.95
+        else
+          let target = hi0
+        end
+      end
+    end
+    if count gt 12
+      echo "no crossing found in 12 trials"
       let stage = 2
+      let nocross = 1
     end
     let ishift = ib + (target - rb) / slope
     if pass eq 1
@@ -254,7 +264,29 @@ while pass lt 2
     echo "trip_step_shift_mv = $&shift"
   end
   let pass = pass + 1
+  if nocross eq 1
+    let pass = 2
+  end
 end
+
+* UNCHOPPED RAMP
+alter iinjp dc = 0
+alter iinjn dc = 0
+alter @vch[pwl] = [ 0 0 10.6u 0 ]
+tran 20n 10.6u 0 20n
+let rampv = v(rp) - v(rn)
+meas tran rampu find rampv at=10.1u
+set rampuval = "$&rampu"
+setplot const
+let rampun = $rampuval
+destroy all
+let chop_err = 100 * (rampchop - rampun) / rampun
+let rampcmv = rampchop*1e3
+let rampumv = rampun*1e3
+echo "ramp_chopped_mv = $&rampcmv"
+echo "ramp_unchopped_mv = $&rampumv"
+echo "chop_error_pct = $&chop_err"
+let ntrials = ntrials + 1
 echo "trials = $&ntrials"
 .endc
 .end

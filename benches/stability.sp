@@ -35,8 +35,8 @@ xpd ipd pdk level photodiode
 xbias lo lo lo lo code4 code5 lo en vtune vtsense vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
 xmir ipd n1p n1n vbn vbp vbc en vdda vss mirror
 xlad n1p n1n n2p n2n outp outn s1p s1n s2p s2n s3p s3n vtune vbn vcm en vdda vss ladder
-xrep refp refn rp rn rrep vtune vbn vcm en vdda vss replica
-xcmp rp rn thp thn vcm lo rst rrep cmp vdda vss comparator
+xrep refp refn rp rn rrep lo vtune vbn vcm en vdda vss replica
+xcmp rp rn thp thn lo rst rrep cmp vbn en vdda vss comparator
 xcap n1p n1n n2p n2n outp outn rp rn vss cap_array
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p

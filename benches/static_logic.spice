@@ -9,6 +9,7 @@ vc5 c5s vss {vddd*s5}
 vhf hfs vss {vddd*shf}
 vrs rss vss {vddd}
 vst sts vss 0
+vch chs vss 0
 rc0 c0s code0 1k
 rc1 c1s code1 1k
 rc2 c2s code2 1k
@@ -18,3 +19,4 @@ rc5 c5s code5 1k
 rhf hfs half 1k
 rrs rss rst_int 1k
 rst sts strobe 1k
+rch chs chop 1k

@@ -1,7 +1,8 @@
 * Trim search of the ac, thd and noise benches
 * Each trial starts from the operating point at the previous code, changes the
 * code at the start of the reset as the SAR does, resets for 2 us, integrates for
-* 8 us and strobes the comparator. Trial timing follows the SAR's clock edges.
+* 4 us, chops, integrates 4 us more and strobes the comparator. Trial timing follows
+* the SAR's clock edges.
 * The trials run at a 20 ns step limit. The comparator's decision is stretched over
 * tens of ns, and its bench finds the trip point within about 1% of Vth of the 2 ns
 * one. The same search at 2 ns made the same six decisions at tt and took five times
@@ -22,6 +23,7 @@ vc5 c5s vss pwl(0 {vddd*p5} 100n {vddd*p5} 102n {vddd*n5})
 vhf hfs vss dc {vddd*hf}
 vrs rss vss pwl(0 {vddd} 2.1u {vddd} 2.102u 0)
 vst sts vss pwl(0 0 10.1u 0 10.102u {vddd})
+vch chs vss pwl(0 0 6.1u 0 6.102u {vddd})
 rc0 c0s code0 1k
 rc1 c1s code1 1k
 rc2 c2s code2 1k
@@ -31,6 +33,7 @@ rc5 c5s code5 1k
 rhf hfs half 1k
 rrs rss rst_int 1k
 rst sts strobe 1k
+rch chs chop 1k
 
 .control
 let code = 0

@@ -34,7 +34,7 @@ xpd ipd pdk level photodiode
 
 * CHANNEL UNDER TEST
 xdut vdda vddd vss ipd outp outn en code0 code1 code2 code3 code4 code5
-+ half rst_int strobe cmp fultune
++ half rst_int strobe chop cmp fultune
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p
 cwdone done vss 20f  $ load on the done line

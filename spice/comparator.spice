@@ -1,22 +1,26 @@
-* Calibration comparator: series capacitors subtract the threshold, one StrongARM pair decides
-.subckt comparator rp rn thp thn vcm strobe rst rrep cmp vdda vss
+* Calibration comparator: series capacitors subtract the threshold, a preamplifier stores its offset, a StrongARM decides
+.subckt comparator rp rn thp thn strobe rst rrep cmp vbn en vdda vss
 
-* THRESHOLD SUBTRACTION
-* While rst is high each series capacitor holds its tap (thp, thn) on its outer plate
-* and vcm on its inner plate, the comparator's gate. When rst falls, the inner switch
-* opens first (bottom-plate sampling), then the outer plate leaves the tap, then it
-* moves to rp (rn), and only then is the replica's reset (rrep) released. The gates
-* then carry vcm + a*(v(rp) - v(thp)) and vcm + a*(v(rn) - v(thn)), so the single pair
-* sees a*(v(rp,rn) - v(thp,thn)) at one common mode, whatever the replica's common-mode
-* offset from the string. The attenuation a = Cs/(Cs + Cgate) sets only the gain.
-* The taps see the capacitors only while rst is high and are never in the decision.
+* THRESHOLD SUBTRACTION AND OFFSET STORAGE
+* While rst is high each series capacitor holds its tap (thp, thn) on its outer plate,
+* and the preamplifier, closed in unity feedback, holds the inner plate (ip, in). When
+* rst falls, the feedback switches open first (bottom-plate sampling), then the outer
+* plate leaves the tap, then it moves to rp (rn), and only then is the replica's reset
+* (rrep) released. The preamplifier then sees a*(v(rp,rn) - v(thp,thn)) less its own
+* offset, at one common mode whatever the replica's common-mode offset from the string,
+* and the StrongARM's offset is divided by the preamplifier's gain. The attenuation
+* a = Cs/(Cs + Cin) sets only the gain. The taps see the capacitors only while rst is
+* high and are never in the decision.
 xcsp op ip sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcsn on in sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* inner plates to vcm while s1 is high
-xs1pn ip s1  vcm vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs1pp ip s1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs1nn in s1  vcm vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs1np in s1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* feedback while s1 is high, each input to its own drain
+* Standard-Vt PMOS, because an output rises close to vdda while the ramp is far from
+* Vth. An lvt PMOS with its gate at vdda then leaks about 1 nA into the inner plate at
+* tt (0.1 uA at ff), which moved the trip point by 7% at tt.
+xs1pn ip s1  pr vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1pp ip s1b pr vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1nn in s1  pl vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1np in s1b pl vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * outer plates to the taps while s2 is high
 xs2pn op s2  thp vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2pp op s2b thp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -36,16 +40,21 @@ cwip ip vss 1f  $ wire load estimate
 cwin in vss 1f  $ wire load estimate
 
 * PHASES
-* A chain of four delays, a few ns each, behind rst: a1 to a4. s1 = a1, s2 = a2,
-* s3 = nor(rst, a3), rrep = or(rst, a4). When rst falls, s1 falls, then s2, then s3
-* rises, then rrep falls; when rst rises, s3 and rrep follow at once and s2 comes
-* back two delays later, so the tap and the replica are never joined.
+* A chain of delays behind rst: a1 to a3 a few ns apart, a4 about 40 ns after a3.
+* s1 = a1, s2 = a2, s3 = nor(rst, a3), rrep = or(rst, a4). When rst falls, s1 falls,
+* then s2, then s3 rises, then rrep falls; when rst rises, s3 and rrep follow at once
+* and s2 comes back two delays later, so the tap and the replica are never joined.
+* When s3 rises, the series capacitors bring the taps' difference onto rp and rn, and
+* that charge must drain through the replica's reset switch before rrep opens it. With
+* a4 a few ns after a3 it left about 3 mV across Crep at tt (1.7 mV before the
+* preamplifier), which the ramp then carried at every code.
 xbi1 rstb0 rst   vdda vss cmp_inv
 xbi2 a0    rstb0 vdda vss cmp_inv
 xd1 a0 a1 vdda vss cmp_delay
 xd2 a1 a2 vdda vss cmp_delay
 xd3 a2 a3 vdda vss cmp_delay
-xd4 a3 a4 vdda vss cmp_delay
+xd4 a3 a3d vdda vss cmp_delay_long
+xd5 a3d a4 vdda vss cmp_delay_long
 * s1, s2 and their complements
 xg1a s1b a1  vdda vss cmp_inv
 xg1b s1  s1b vdda vss cmp_inv
@@ -58,6 +67,32 @@ xg3b s3b s3 vdda vss cmp_inv
 xg4 rrepb a0 a4 vdda vss cmp_nor2
 xg4b rrep rrepb vdda vss cmp_inv
 
+* PREAMPLIFIER
+* The ip side's drain is pr, so pl rises with v(ip, in) and drives the left side.
+* Cross-coupled loads give a gain of about 11.
+xpt  pt  vbn pt1 vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; eight 250 nA units as one stack, for a short lag behind the ramp
+xpt1 pt1 vdda pt2 vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpt2 pt2 vdda pt3 vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpt3 pt3 vdda pt4 vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpen pt4 en   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa1 pr ip pt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; lvt keeps the tail in saturation at ss
+xpa2 pl in pt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd1 pl pl vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; low current density, for headroom at ss
+xpd2 pr pr vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpc1 pl pr vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.8 l=3 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xpc2 pr pl vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.8 l=3 ad=0.522 as=0.522 pd=4.18 ps=4.18
+cwpt pt vss 2f  $ wire load estimate
+cwpl pl vss 3f  $ wire load estimate
+cwpr pr vss 3f  $ wire load estimate
+
+* NEUTRALIZATION
+* Each dummy's two overlaps cancel the opposite input device's gate-drain capacitance.
+* Without them the Miller capacitance added about 10 fF across the replica node as the
+* preamplifier left saturation near the trip point, so Crep's fixed part followed the
+* preamplifier's gain.
+xpn1 pl ip pl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpn2 pr in pr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * TAIL
 * A weak tail keeps the pair in saturation while xl and xr fall. With a strong tail
 * the pair entered triode before the decision and the latch regenerated the wrong way.
@@ -67,10 +102,9 @@ xg4b rrep rrepb vdda vss cmp_inv
 xmt tail strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INPUT PAIR
-* 6/1 for about 2 mV of random offset. The left side carries ip, so it wins when
-* v(rp,rn) exceeds v(thp,thn).
-xm1 xl ip tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2 xr in tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The left side carries pl, so it wins when v(rp,rn) exceeds v(thp,thn).
+xm1 xl pl tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2 xr pr tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * REGENERATION
 xm5 outl outr xl   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -139,6 +173,13 @@ xn1 m a vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=
 xc m vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi y m vdda vss cmp_inv_inv
 .ends cmp_delay
+* About 20 ns at tt, the same with a longer channel and a larger load
+.subckt cmp_delay_long a y vdda vss
+xp1 m a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn1 m a vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc m vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi y m vdda vss cmp_inv_inv
+.ends cmp_delay_long
 .subckt cmp_inv_inv y a vdda vss
 xi1 b a vdda vss cmp_inv
 xi2 yb b vdda vss cmp_inv

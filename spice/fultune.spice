@@ -1,6 +1,6 @@
 * Fultune channel: mirror, ladder, bias generator, replica, comparator, capacitor array
 .subckt fultune vdda vddd vss ipd outp outn en code0 code1 code2 code3 code4 code5
-+ half rst_int strobe cmp
++ half rst_int strobe chop cmp
 
 * LOGIC INTERFACE
 * Kit buffers on vddd drive the analog pins from the SAR, and cmp back to it.
@@ -13,6 +13,7 @@ xb5 code5   vss vss vddd vddd c5 sky130_fd_sc_hd__buf_2
 xbh half    vss vss vddd vddd h  sky130_fd_sc_hd__buf_2
 xbr rst_int vss vss vddd vddd rs sky130_fd_sc_hd__buf_2
 xbs strobe  vss vss vddd vddd st sky130_fd_sc_hd__buf_2
+xbk chop    vss vss vddd vddd ch sky130_fd_sc_hd__buf_2
 xbe en      vss vss vddd vddd ena sky130_fd_sc_hd__buf_2
 xbc cmpa    vss vss vddd vddd cmp sky130_fd_sc_hd__buf_2
 
@@ -22,8 +23,8 @@ xmir ipd n1p n1n vbn vbp vbc ena vdda vss mirror
 xlad n1p n1n n2p n2n outp outn n1p n1n n2p n2n outp outn vtune vbn vcm ena vdda vss ladder
 * The comparator releases the replica's reset (rrep) after its series capacitors
 * have moved from the threshold taps to rp and rn.
-xrep refp refn rp rn rrep vtune vbn vcm ena vdda vss replica
-xcmp rp rn thp thn vcm st rs rrep cmpa vdda vss comparator
+xrep refp refn rp rn rrep ch vtune vbn vcm ena vdda vss replica
+xcmp rp rn thp thn st rs rrep cmpa vbn ena vdda vss comparator
 xcap n1p n1n n2p n2n outp outn rp rn vss cap_array
 
 * WIRE LOADS
@@ -36,5 +37,6 @@ cwc5 c5 vss 10f  $ wire load estimate
 cwh  h  vss 10f  $ wire load estimate
 cwr  rs vss 10f  $ wire load estimate
 cws  st vss 10f  $ wire load estimate
+cwk  ch vss 10f  $ wire load estimate
 cwe  ena vss 20f $ wire load estimate, en runs to every block
 .ends fultune
