@@ -33,8 +33,8 @@ cw_nextp nextp 0 150f  ; bottom plate and wire load estimate
 cw_nextn nextn 0 150f  ; bottom plate and wire load estimate
 
 * SHORT-CIRCUIT COPY
-vshort_inp short_inp 0 1.05
-vshort_inn short_inn 0 1.05
+vshort_inp short_inp 0 dc 1.05 ac 0
+vshort_inn short_inn 0 dc 1.05 ac 0
 vshort_outp short_outp 0 1.05
 vshort_outn short_outn 0 1.05
 xshort short_inp short_inn short_outp short_outn short_outp short_outn vtune vbn vcm en vdda 0 ota
@@ -51,6 +51,8 @@ let idd = 0
 let gain = 0
 let cin = 0
 let cout = 0
+let ct = 0
+let gd_ac = 0
 let current_plus = 0
 let tune = 0
 let low = 0.6
@@ -93,15 +95,35 @@ ac lin 1 20k 20k
 let cin = imag(-i(vinp)/v(inp))/(2*pi*20e3)
 let cout = imag(-i(vpin_outp)/v(pin_outp))/(2*pi*20e3)
 
+* TRANSCAPACITANCE
+* Ct = Im(Y)/w of the short-circuit copy at 20 kHz. The other copies' drives are
+* zeroed first, because every copy shares vbn. Ct is positive when the output
+* current leads, as through a capacitor from each input to its own output.
+alter vinp acmag = 0
+alter vinn acmag = 0
+alter vpin_outp acmag = 0
+alter vpin_outn acmag = 0
+alter vshort_inp acmag = 0.5
+alter vshort_inn acmag = -0.5
+ac lin 1 20k 20k
+let short_current = (i(vshort_outp) - i(vshort_outn))/2
+let ct = imag(short_current)/(2*pi*20e3)
+let gd_ac = real(short_current)
+
 let gd_ns = gd*1e9
 let vtune_nom_v = tune
 let idd_ua = idd*1e6
 let cin_ff = cin*1e15
 let cout_ff = cout*1e15
+let ct_ff = ct*1e15
+let gd_ac_ns = gd_ac*1e9
+
 echo "gd_ns = $&gd_ns"
 echo "gain = $&gain"
 echo "cin_ff = $&cin_ff"
 echo "cout_ff = $&cout_ff"
+echo "ct_ff = $&ct_ff"
+echo "gd_ac_ns = $&gd_ac_ns"
 echo "idd_ua = $&idd_ua"
 echo "vtune_nom_v = $&vtune_nom_v"
 .endc

@@ -1,4 +1,4 @@
-fultune model: one transconductor's Gd and gain against vtune, and its pin capacitances
+fultune model: one transconductor's Gd, Ct and gain against vtune, and its pin capacitances
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * vbn and vcm come from the real bias generator at code 28, and vtune is swept by a
@@ -28,8 +28,8 @@ xbias lo lo hi hi hi lo lo en vtloop vtloop vbn vbp vbc vcm refp refn thp thn vd
 vtune vtune vss dc 1.25
 
 * SHORT-CIRCUIT COPY
-vshort_inp short_inp vss 1.05
-vshort_inn short_inn vss 1.05
+vshort_inp short_inp vss dc 1.05 ac 0
+vshort_inn short_inn vss dc 1.05 ac 0
 vshort_outp short_outp vss 1.05
 vshort_outn short_outn vss 1.05
 xshort short_inp short_inn short_outp short_outn short_outp short_outn vtune vbn vcm en vdda vss ota
@@ -114,5 +114,28 @@ ac lin 1 20k 20k
 let cin = imag(-i(vinp)/v(inp))/(2*pi*20e3)
 let cout = imag(-i(vpin_outp)/v(pin_outp))/(2*pi*20e3)
 echo "pins $&cin $&cout"
+
+* TRANSCAPACITANCE
+* Ct = Im(Y)/w of the short-circuit copy at 20 kHz, at each point of the sweep. The
+* other copies' drives are zeroed first, because every copy shares vbn. The loop's
+* vectors are made in the const plot so that each new ac plot still sees them.
+alter vinp acmag = 0
+alter vinn acmag = 0
+alter vpin_outp acmag = 0
+alter vpin_outn acmag = 0
+alter vshort_inp acmag = 0.5
+alter vshort_inn acmag = -0.5
+setplot const
+let ct_index = 0
+let ct_point = 0
+let ct_value = 0
+while ct_index lt sweep_points
+  let ct_point = sweep_low + ct_index*(sweep_high - sweep_low)/(sweep_points - 1)
+  alter vtune dc = $&ct_point
+  ac lin 1 20k 20k
+  let ct_value = imag((i(vshort_outp) - i(vshort_outn))/2)/(2*pi*20e3)
+  echo "ct $&ct_point $&ct_value"
+  let ct_index = ct_index + 1
+end
 .endc
 .end

@@ -27,12 +27,6 @@ NETLIST_CELLS = ("ota", "mirror", "biasgen", "comparator", "cap_array")
 # ladder's 8 fF wire load estimate a side, and about 5 fF of the mirror's drains on node 1
 NODE_WIRING_F = (9.0e-15, 4.0e-15, 4.0e-15)
 
-# The comparator bench is too slow to run beside the trim at every corner, so the
-# trip point is taken at Vth. Its own row bounds the error to 1%; it measured 0.06,
-# 0.03 and 0.03% at tt, ss and ff with 20 ns steps and 0.34, 0.53 and 0.18% with 2 ns.
-TRIP_ERROR_PCT = 0.0
-TRIP_SOURCE = "assumed at Vth, bounded by the comparator_trip row"
-
 
 class ModelError(Exception):
     pass
@@ -43,9 +37,9 @@ class ModelError(Exception):
 SECTIONS = {
     "string": ("vref_v", "vth_v", "vcm_v"),
     "tuning": ("vtune_v", "vtune_half_v"),
-    "cell": ("vtune_v", "gd_s", "gain"),
+    "cell": ("vtune_v", "gd_s", "ct_f", "gain"),
     "capacitance": ("node_f", "replica_f"),
-    "trim": ("integration_s", "trip_error_pct"),
+    "trim": ("integration_s", "trip_error_pct", "chop_error_pct"),
 }
 NOISE_KEYS = ("frequency_hz", "cell_a2_hz", "gd_s2_hz", "mirror_half_a2_hz", "mirror_full_a2_hz",
               "signal_half_a", "signal_full_a")
@@ -84,12 +78,14 @@ def check_params(params, path="parameters"):
     for key in ("gd_s", "gain"):
         if min(_numbers(path, f"cell.{key}", cell[key], points)) <= 0.0:
             raise ModelError(f"{path}: cell.{key} must be positive")
+    _numbers(path, "cell.ct_f", cell["ct_f"], points)
     if min(_numbers(path, "capacitance.node_f", params["capacitance"]["node_f"], 3)) <= 0.0 or \
             _numbers(path, "capacitance.replica_f", params["capacitance"]["replica_f"])[0] <= 0.0:
         raise ModelError(f"{path}: capacitances must be positive")
     if _numbers(path, "trim.integration_s", params["trim"]["integration_s"])[0] <= 0.0:
         raise ModelError(f"{path}: trim.integration_s must be positive")
-    _numbers(path, "trim.trip_error_pct", params["trim"]["trip_error_pct"])
+    for key in ("trip_error_pct", "chop_error_pct"):
+        _numbers(path, f"trim.{key}", params["trim"][key], 1)
 
     noise = params.get("noise")
     if noise is not None:
@@ -119,8 +115,9 @@ def load_params(path):
 
 # GD AGAINST CODE
 #
-# The DAC and the tuning loop set vtune(code, half), and one cell gives Gd(vtune)
-# and its gain A = Gd Ro, both interpolated in the block simulations' tables.
+# The DAC and the tuning loop set vtune(code, half), and one cell gives Gd(vtune),
+# its transcapacitance Ct(vtune) and its gain A = Gd Ro, all interpolated in the
+# block simulations' tables.
 
 def tuning_voltage(params, code, half):
     if not 0 <= code < CODES:
@@ -133,8 +130,7 @@ def cell_at(params, vtune):
     if not cell["vtune_v"][0] <= vtune <= cell["vtune_v"][-1]:
         raise ModelError(f"vtune {vtune:.4f} V lies outside the cell's sweep, "
                          f"{cell['vtune_v'][0]:.4f} to {cell['vtune_v'][-1]:.4f} V")
-    return (float(np.interp(vtune, cell["vtune_v"], cell["gd_s"])),
-            float(np.interp(vtune, cell["vtune_v"], cell["gain"])))
+    return tuple(float(np.interp(vtune, cell["vtune_v"], cell[key])) for key in ("gd_s", "ct_f", "gain"))
 
 
 def conductance(params, code, half):
@@ -145,27 +141,36 @@ def conductance(params, code, half):
 #
 # The replica cell integrates Vref on Crep through its own output resistance A / Gd:
 #   v(T) = A Vref (1 - exp(-Gd T / (A Crep)))
-# and the comparator trips at Vth (1 + e), e its trip error. The ramp crosses that
-# exactly at the conductance of ratios.calibrated_conductance.
+# The chop edge at mid-integration moves the ramp at the strobe to (1 + e_chop) v(T),
+# and the comparator trips at Vth (1 + e_trip). The ramp crosses that exactly at the
+# conductance of ratios.calibrated_conductance.
 
 def ramp(gd, gain, vref, replica, time):
     return gain * vref * -math.expm1(-gd * time / (gain * replica))
 
 
+def crossing_errors(params):
+    return params["trim"]["trip_error_pct"] / 100.0, params["trim"]["chop_error_pct"] / 100.0
+
+
 def trip_level(params):
-    return params["string"]["vth_v"] * (1.0 + params["trim"]["trip_error_pct"] / 100.0)
+    trip_error, _ = crossing_errors(params)
+    return params["string"]["vth_v"] * (1.0 + trip_error)
 
 
 def crossing_conductance(params, gain):
-    threshold_ratio = trip_level(params) / params["string"]["vref_v"]
+    threshold_ratio = params["string"]["vth_v"] / params["string"]["vref_v"]
     return ratios.calibrated_conductance(params["capacitance"]["replica_f"], gain,
-                                         params["trim"]["integration_s"], threshold_ratio)
+                                         params["trim"]["integration_s"], threshold_ratio,
+                                         *crossing_errors(params))
 
 
 def ramp_at(params, code, half=0):
-    gd, gain = conductance(params, code, half)
-    return ramp(gd, gain, params["string"]["vref_v"], params["capacitance"]["replica_f"],
-                params["trim"]["integration_s"])
+    """Ramp at the strobe, chop edge included."""
+    gd, _, gain = conductance(params, code, half)
+    _, chop_error = crossing_errors(params)
+    return (1.0 + chop_error) * ramp(gd, gain, params["string"]["vref_v"], params["capacitance"]["replica_f"],
+                                     params["trim"]["integration_s"])
 
 
 # SAR SEARCH
@@ -193,41 +198,42 @@ def node_capacitances(params):
     return tuple(params["capacitance"]["node_f"])
 
 
-def ladder_cutoff(capacitances, gd, gain, guess=20.0e3):
+def ladder_cutoff(capacitances, gd, ct, gain, guess=20.0e3):
     try:
-        return ratios.cutoff_frequency(capacitances, gd, gain, guess)
+        return ratios.cutoff_frequency(capacitances, gd, ct, gain, guess)
     except ratios.SearchError as error:
         raise ModelError(str(error)) from None
 
 
 def calibrated_cutoff(params, code, half=1):
-    gd, gain = conductance(params, code, half)
-    return ladder_cutoff(node_capacitances(params), gd, gain)
+    return ladder_cutoff(node_capacitances(params), *conductance(params, code, half))
 
 
 # OUTPUT NOISE
 #
-# Node admittance matrix of the ladder, from the node equations in ratios.py:
-#   [y1  G   0 ] [v1]   [i1]
-#   [-G  y2  G ] [v2] = [i2]
-#   [0  -G   y3] [v3]   [i3]
+# Node admittance matrix of the ladder, from the node equations in ratios.py, with
+# Y = Gd + s Ct:
+#   [y1  Y   0 ] [v1]   [i1]
+#   [-Y  y2  Y ] [v2] = [i2]
+#   [0  -Y   y3] [v3]   [i3]
 # Each node carries two cells' noise currents, node 1 the mirror's too. Noise on
 # the bias lines (vtune, vbn, vcm) moves every cell's Gd by the same dG, which at
 # the DC node voltages v0 injects -dG K v0, K the cells' coupling below. dG is
 # measured on a cell with a full-scale input; its effect on the node loss (under
 # 0.1% of the noise) is left out.
 
-def node_matrix(frequency, capacitances, gd, loss):
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+def node_matrix(frequency, capacitances, gd, ct, loss):
+    s = 2j * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
     c1, c2, c3 = capacitances
+    admittance = gd + s * ct
     matrix = np.zeros((s.size, 3, 3), dtype=complex)
-    matrix[:, 0, 0] = s * c1 + gd + loss
-    matrix[:, 0, 1] = gd
-    matrix[:, 1, 0] = -gd
+    matrix[:, 0, 0] = s * c1 + admittance + loss
+    matrix[:, 0, 1] = admittance
+    matrix[:, 1, 0] = -admittance
     matrix[:, 1, 1] = s * c2 + loss
-    matrix[:, 1, 2] = gd
-    matrix[:, 2, 1] = -gd
-    matrix[:, 2, 2] = s * c3 + gd + loss
+    matrix[:, 1, 2] = admittance
+    matrix[:, 2, 1] = -admittance
+    matrix[:, 2, 2] = s * c3 + admittance + loss
     return matrix
 
 
@@ -240,17 +246,17 @@ def output_noise_density(params, code, scale, half=1):
     if noise is None:
         raise ModelError("the parameter file holds no noise densities")
     vtune = tuning_voltage(params, code, half)
-    gd, gain = cell_at(params, vtune)
+    gd, ct, gain = cell_at(params, vtune)
     loss = 2.0 * gd / gain
     capacitances = node_capacitances(params)
     frequency = np.array(noise["frequency_hz"])
 
-    impedance = np.linalg.inv(node_matrix(frequency, capacitances, gd, loss))
+    impedance = np.linalg.inv(node_matrix(frequency, capacitances, gd, ct, loss))
     to_output = np.abs(impedance[:, 2, :]) ** 2
     cells = 2.0 * np.array(noise["cell_a2_hz"]) * to_output.sum(axis=1)
     mirror = np.array(noise[f"mirror_{scale}_a2_hz"]) * to_output[:, 0]
 
-    signal = np.linalg.solve(node_matrix([0.0], capacitances, gd, loss)[0].real,
+    signal = np.linalg.solve(node_matrix(0.0, capacitances, gd, ct, loss)[0].real,
                              [noise[f"signal_{scale}_a"], 0.0, 0.0])
     injected = -CELL_COUPLING @ signal
     bias = np.abs(impedance[:, 2, :] @ injected) ** 2 * np.array(noise["gd_s2_hz"])
@@ -271,11 +277,14 @@ def output_noise(params, code, scale, half=1):
 
 def predict(params):
     code, trials = search(params)
-    gd, gain = conductance(params, code, 1)
+    gd, ct, gain = conductance(params, code, 1)
     figures = [("code", code),
                ("vref_mv", params["string"]["vref_v"] * 1e3),
                ("vth_mv", params["string"]["vth_v"] * 1e3),
+               ("trip_error_pct", params["trim"]["trip_error_pct"]),
+               ("chop_error_pct", params["trim"]["chop_error_pct"]),
                ("gd_ns", gd * 1e9),
+               ("ct_ff", ct * 1e15),
                ("gain", gain),
                ("cutoff_khz", calibrated_cutoff(params, code) / 1e3)]
     if params.get("noise"):
@@ -381,19 +390,58 @@ def cell_block(folder, tuning, points=41):
     rows = tagged_rows(text, "cell", 3, "model_cell.log")
     if len(rows) != points:
         raise ModelError(f"model_cell.log: {len(rows)} sweep points, expected {points}")
-    cin, cout = tagged_rows(text, "pins", 2, "model_cell.log")[0]
+    transcapacitance = np.array(tagged_rows(text, "ct", 2, "model_cell.log"))
     table = np.array(rows)
-    return {"vtune_v": table[:, 0].tolist(), "gd_s": table[:, 1].tolist(), "gain": table[:, 2].tolist(),
-            "cin_f": cin, "cout_f": cout}
+    if transcapacitance.shape[0] != points or np.max(np.abs(transcapacitance[:, 0] - table[:, 0])) > 1e-4:
+        raise ModelError("model_cell.log: the transcapacitance points do not follow the sweep's vtune")
+    cin, cout = tagged_rows(text, "pins", 2, "model_cell.log")[0]
+    return {"vtune_v": table[:, 0].tolist(), "gd_s": table[:, 1].tolist(), "ct_f": transcapacitance[:, 1].tolist(),
+            "gain": table[:, 2].tolist(), "cin_f": cin, "cout_f": cout}
 
 
-def array_block(folder, design, cell):
+# The comparator bench with the real replica, chopped, on the array. Its 2 ns pass is
+# the trim search's time step, so its signed trip error is the one taken.
+
+COMPARATOR_FIGURES = ("trip_error_signed_pct", "chop_error_pct", "replica_node_ff")
+
+
+def comparator_figures(text, source):
+    """Signed trip error and chop error in percent, and the replica node outside the array
+    in fF, from the comparator bench's output."""
+    if "no crossing found" in text:
+        raise ModelError(f"{source}: the comparator bench found no trip point")
+    figures = []
+    for name in COMPARATOR_FIGURES:
+        lines = re.findall(rf"^[ \t]*{name}[ \t]*=[ \t]*(.*?)[ \t]*$", text, re.M)
+        if len(lines) != 1:
+            raise ModelError(f"{source}: {len(lines)} '{name}' lines, expected one")
+        try:
+            value = float(lines[0])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ModelError(f"{source}: {name} is '{lines[0]}', not a number")
+        figures.append(value)
+    return tuple(figures)
+
+
+def comparator_block(folder):
+    """Crossing terms, and the replica node outside the array in F."""
+    text = simulate(ROOT / "benches/comparator.sp", folder, "model_comparator")
+    trip_error, chop_error, replica_node = comparator_figures(text, "model_comparator.log")
+    if replica_node <= 0.0:
+        raise ModelError(f"model_comparator.log: replica_node_ff is {replica_node}, not positive")
+    return {"trip_error_pct": trip_error, "chop_error_pct": chop_error}, replica_node * 1e-15
+
+
+def array_block(folder, design, cell, replica_node):
     """Node and replica capacitance: the configured array plus what lies outside it.
 
     The array's groups come from the array bench on $SIGNOFF_NETLIST. Outside it, each node
     has two cell outputs and two cell inputs a side at this corner's pin capacitances and
     the wiring estimates; the grounded MIM caps follow the cap corner by the array bench's
-    reference cap, as in the ratio search.
+    reference cap, as in the ratio search. The replica node outside the array is the
+    comparator bench's own .ac figure at the corner.
     """
     simulate(ROOT / "benches/array.sp", folder, "model_array")
     try:
@@ -404,8 +452,9 @@ def array_block(folder, design, cell):
     corner_design["cell"]["node_f"] = [cell["cin_f"] + cell["cout_f"] + wiring for wiring in NODE_WIRING_F]
     mim_scale = reference / ratios.unit_capacitance(reference_side, design)
     fixed = ratios.fixed_node_capacitances(corner_design, mim_scale)
-    total = [value + extra for value, extra in zip(measured, fixed)]
-    return {"node_f": total[:3], "replica_f": total[3], "array_f": measured, "mim_scale": mim_scale}
+    total = [value + extra for value, extra in zip(measured[:3], fixed[:3])]
+    return {"node_f": total, "replica_f": measured[3] + replica_node, "array_f": measured,
+            "mim_scale": mim_scale}
 
 
 def code_bits(code, half):
@@ -451,7 +500,7 @@ def noise_block(folder, params, code, half=1, termination=2.0e6, node_resistor=1
     full_signal = tagged_rows(text, "full", 1, "model_noise.log")[0][0]
     if cell_input <= 0.0:
         raise ModelError(f"model_noise.log: the full-scale cell's input is {cell_input} V")
-    gd, gain = cell_at(params, vtune)
+    gd, _, gain = cell_at(params, vtune)
     across = 1.0 / (1.0 / termination + gd / gain)
 
     def density(name):
@@ -486,10 +535,10 @@ def corner_label():
 def blocks(folder, design):
     string, tuning = bias_block(folder)
     cell = cell_block(folder, tuning)
+    crossing, replica_node = comparator_block(folder)
     params = {"corner": corner_label(), "string": string, "tuning": tuning, "cell": cell,
-              "capacitance": array_block(folder, design, cell),
-              "trim": {"integration_s": design["filter"]["integration_s"],
-                       "trip_error_pct": TRIP_ERROR_PCT, "trip_source": TRIP_SOURCE}}
+              "capacitance": array_block(folder, design, cell, replica_node),
+              "trim": {"integration_s": design["filter"]["integration_s"], **crossing}}
     check_params(params)
     code, _ = search(params)
     params["noise"] = noise_block(folder, params, code)
@@ -565,8 +614,8 @@ def command_curve(arguments):
     rows = []
     for code in range(CODES):
         for half in (0, 1):
-            gd, gain = conductance(params, code, half)
-            rows.append((code, half, f"{gd:.6e}", f"{ladder_cutoff(node_capacitances(params), gd, gain):.2f}"))
+            cell = conductance(params, code, half)
+            rows.append((code, half, f"{cell[0]:.6e}", f"{ladder_cutoff(node_capacitances(params), *cell):.2f}"))
     write_csv(arguments.csv, ("code", "half", "gd_s", "cutoff_hz"), rows)
 
 

@@ -21,6 +21,22 @@ def load_design(path=DESIGN_FILE):
         return tomllib.load(handle)
 
 
+def design_number(design, section, key):
+    try:
+        value = design[section][key]
+    except KeyError:
+        raise SearchError(f"design: missing {section}.{key}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SearchError(f"design: {section}.{key} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def crossing_errors(design):
+    """Trip error and chop term of the replica's crossing, as fractions."""
+    return (design_number(design, "crossing", "trip_error_pct") / 100.0,
+            design_number(design, "crossing", "chop_error_pct") / 100.0)
+
+
 # SINGLE RATIO
 #
 # As in section I.1 of C. F. T. Soares, "Methods to improve the design and layout of analog
@@ -41,49 +57,52 @@ def best_ratio(ratio, tolerance, max_denominator=10000):
 #
 # Doubly terminated third-order ladder with unit terminations, after section IV.1
 # of the same thesis with a Butterworth in place of its Chebyshev. Every resistor
-# and the inductor's gyrator are equal cells of transconductance G. The node
-# voltages v1, v2 and v3 are differential, the capacitances floating, and each
-# node carries two cell outputs, a conductance g = 2 G / A:
-#   s C1 v1 = i_in - G v1 - G v2 - g v1
-#   s C2 v2 = G v1 - G v3 - g v2
-#   s C3 v3 = G v2 - G v3 - g v3
-# With y1 = s C1 + G + g, y2 = s C2 + g and y3 = s C3 + G + g,
-#   v3 / i_in = G^2 / (y1 (y2 y3 + G^2) + G^2 y3)
+# and the inductor's gyrator are equal cells of transadmittance Y = G + s Ct, where
+# Ct is the cell's transcapacitance (its output current leads the input voltage).
+# The node voltages v1, v2 and v3 are differential, the capacitances floating, and
+# each node carries two cell outputs, a conductance g = 2 G / A:
+#   s C1 v1 = i_in - Y v1 - Y v2 - g v1
+#   s C2 v2 = Y v1 - Y v3 - g v2
+#   s C3 v3 = Y v2 - Y v3 - g v3
+# With y1 = s C1 + Y + g, y2 = s C2 + g and y3 = s C3 + Y + g,
+#   v3 / i_in = Y^2 / (y1 (y2 y3 + Y^2) + Y^2 y3)
 
-def transimpedance(frequency, capacitances, conductance, gain):
+def transimpedance(frequency, capacitances, conductance, transcapacitance, gain):
     c1, c2, c3 = capacitances
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    admittance = conductance + s * transcapacitance
     loss = 2.0 * conductance / gain
-    y1 = s * c1 + conductance + loss
+    y1 = s * c1 + admittance + loss
     y2 = s * c2 + loss
-    y3 = s * c3 + conductance + loss
-    return conductance**2 / (y1 * (y2 * y3 + conductance**2) + conductance**2 * y3)
+    y3 = s * c3 + admittance + loss
+    return admittance**2 / (y1 * (y2 * y3 + admittance**2) + admittance**2 * y3)
 
 
-def relative_magnitude(frequency, capacitances, conductance, gain):
-    dc = abs(transimpedance(0.0, capacitances, conductance, gain))
-    return np.abs(transimpedance(frequency, capacitances, conductance, gain)) / dc
+def relative_magnitude(frequency, capacitances, conductance, transcapacitance, gain):
+    cell = (conductance, transcapacitance, gain)
+    return np.abs(transimpedance(frequency, capacitances, *cell)) / abs(transimpedance(0.0, capacitances, *cell))
 
 
-def cutoff_frequency(capacitances, conductance, gain, guess):
+def cutoff_frequency(capacitances, conductance, transcapacitance, gain, guess):
+    cell = (conductance, transcapacitance, gain)
     frequency = np.geomspace(guess / 100.0, guess * 100.0, 801)
-    below = np.nonzero(relative_magnitude(frequency, capacitances, conductance, gain) < HALF_POWER)[0]
+    below = np.nonzero(relative_magnitude(frequency, capacitances, *cell) < HALF_POWER)[0]
     if below.size == 0 or below[0] == 0:
         raise SearchError(f"no -3 dB point within a factor of 100 of {guess:g} Hz")
 
     low, high = math.log(frequency[below[0] - 1]), math.log(frequency[below[0]])
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if relative_magnitude(math.exp(middle), capacitances, conductance, gain) < HALF_POWER:
+        if relative_magnitude(math.exp(middle), capacitances, *cell) < HALF_POWER:
             high = middle
         else:
             low = middle
     return math.exp(0.5 * (low + high))
 
 
-def passband_deviation_db(capacitances, conductance, gain, cutoff):
+def passband_deviation_db(capacitances, conductance, transcapacitance, gain, cutoff):
     frequency = np.geomspace(cutoff / 100.0, cutoff, 400)
-    response = 20.0 * np.log10(relative_magnitude(frequency, capacitances, conductance, gain))
+    response = 20.0 * np.log10(relative_magnitude(frequency, capacitances, conductance, transcapacitance, gain))
     butterworth = -10.0 * np.log10(1.0 + (frequency / cutoff) ** 6)
     return float(np.max(np.abs(response - butterworth)))
 
@@ -92,17 +111,22 @@ def passband_deviation_db(capacitances, conductance, gain, cutoff):
 #
 # The replica cell charges Crep from Vref through its own output resistance A / G,
 #   v(T) = A Vref (1 - exp(-G T / (A Crep)))
-# and the trim stops where v(T) = (Vth / Vref) Vref, which gives
-#   G = -(A Crep / T) ln(1 - (Vth / Vref) / A)
+# The chop edge at mid-integration scales the ramp at the strobe by 1 + e_chop, and
+# the comparator trips at Vth (1 + e_trip), so the trim stops where
+#   (1 + e_chop) v(T) = (1 + e_trip) Vth
+# With r = (Vth / Vref) (1 + e_trip) / (1 + e_chop) that gives
+#   G = -(A Crep / T) ln(1 - r / A)
 
-def calibrated_conductance(replica_capacitance, gain, integration_time, threshold_ratio):
+def calibrated_conductance(replica_capacitance, gain, integration_time, threshold_ratio, trip_error, chop_error):
+    ratio = threshold_ratio * (1.0 + trip_error) / (1.0 + chop_error)
     if math.isinf(gain):
-        return threshold_ratio * replica_capacitance / integration_time
-    return -(gain * replica_capacitance / integration_time) * math.log1p(-threshold_ratio / gain)
+        return ratio * replica_capacitance / integration_time
+    return -(gain * replica_capacitance / integration_time) * math.log1p(-ratio / gain)
 
 
-def replica_for_conductance(conductance, gain, integration_time, threshold_ratio):
-    return conductance / calibrated_conductance(1.0, gain, integration_time, threshold_ratio)
+def replica_for_conductance(conductance, gain, integration_time, threshold_ratio, trip_error, chop_error):
+    return conductance / calibrated_conductance(1.0, gain, integration_time, threshold_ratio,
+                                                trip_error, chop_error)
 
 
 # RESPONSE ERROR
@@ -123,10 +147,11 @@ def response_error(capacitances, replica_capacitance, design):
     """Cutoff and passband of the ladder after the trim, against a Butterworth at that cutoff."""
     nominal = design["filter"]["cutoff_hz"]
     gain = design["cell"]["gain"]
+    transcapacitance = design_number(design, "cell", "transcapacitance_f")
     conductance = calibrated_conductance(replica_capacitance, gain, design["filter"]["integration_s"],
-                                         design["filter"]["threshold_ratio"])
-    cutoff = cutoff_frequency(capacitances, conductance, gain, nominal)
-    deviation = passband_deviation_db(capacitances, conductance, gain, cutoff)
+                                         design["filter"]["threshold_ratio"], *crossing_errors(design))
+    cutoff = cutoff_frequency(capacitances, conductance, transcapacitance, gain, nominal)
+    deviation = passband_deviation_db(capacitances, conductance, transcapacitance, gain, cutoff)
     return Response(cutoff_hz=cutoff,
                     cutoff_error_pct=abs(cutoff / nominal - 1.0) * 100.0,
                     passband_error_db=deviation,
@@ -135,10 +160,10 @@ def response_error(capacitances, replica_capacitance, design):
 
 # LADDER TARGETS
 #
-# The 1:2:1 prototype is exact only for A = inf. For a finite A the node losses
-# flatten the passband edge by about 0.11 dB at A = 60, more than the whole 1%
-# allowance, so the ratios C2/C1 and C3/C1 are refitted for the least passband
-# deviation at the design's A. Crep then follows from the trim equation.
+# The 1:2:1 prototype is exact only for A = inf and Ct = 0. For a finite A the node
+# losses flatten the passband edge by about 0.11 dB at A = 60, more than the whole
+# 1% allowance, so the ratios C2/C1 and C3/C1 are refitted for the least passband
+# deviation at the design's A and Ct. Crep then follows from the trim equation.
 
 def _nelder_mead(function, start, step, iterations):
     simplex = [np.asarray(start, dtype=float)]
@@ -190,19 +215,21 @@ class Targets:
 def ladder_targets(design):
     conductance = design["filter"]["gd_s"]
     nominal = design["filter"]["cutoff_hz"]
-    gain = design["cell"]["gain"]
+    cell = (conductance, design_number(design, "cell", "transcapacitance_f"), design["cell"]["gain"])
     c1 = conductance / (2.0 * math.pi * nominal)
 
     def deviation(shape):
         capacitances = (c1, c1 * shape[0], c1 * shape[1])
-        cutoff = cutoff_frequency(capacitances, conductance, gain, nominal)
-        return passband_deviation_db(capacitances, conductance, gain, cutoff)
+        cutoff = cutoff_frequency(capacitances, *cell, nominal)
+        return passband_deviation_db(capacitances, *cell, cutoff)
 
     shape, residual = _nelder_mead(deviation, (2.0, 1.0), 0.05, design["search"]["fit_iterations"])
     capacitances = np.array((1.0, shape[0], shape[1])) * c1
-    capacitances *= cutoff_frequency(capacitances, conductance, gain, nominal) / nominal
-    replica = replica_for_conductance(conductance, gain, design["filter"]["integration_s"],
-                                      design["filter"]["threshold_ratio"])
+    # Ct stays put while the nodes scale, so the scaling is repeated
+    for _ in range(3):
+        capacitances *= cutoff_frequency(capacitances, *cell, nominal) / nominal
+    replica = replica_for_conductance(conductance, design["cell"]["gain"], design["filter"]["integration_s"],
+                                      design["filter"]["threshold_ratio"], *crossing_errors(design))
     return Targets(*(float(value) for value in capacitances), replica, float(residual))
 
 

@@ -1,10 +1,14 @@
 import json
 import math
 import re
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 from fultune import model, ratios
+
+CASES = Path(__file__).parent / "cases"
 
 # Hand-worked case. With a cell of very large gain the ladder is the ideal doubly
 # terminated 1:2:1 prototype: the denominator is 2 G^3 (s' + 1)(s'^2 + s' + 1) with
@@ -14,7 +18,8 @@ from fultune import model, ratios
 #
 # The tuning line below moves Gd by 0.5% a code (code 30 at 225 nS) and the half
 # step by half of that, so the search alone is low by up to one step and with the
-# half step within half a step either way.
+# half step within half a step either way. The cell has no transcapacitance and the
+# crossing no trip or chop error unless a test gives them.
 
 GAIN = 1.0e9
 DESIGN = ratios.load_design()
@@ -36,9 +41,10 @@ def hand_params(replica=None):
         "string": {"vref_v": 0.1, "vth_v": 0.1 * DESIGN["filter"]["threshold_ratio"], "vcm_v": 0.9},
         "tuning": {"vtune_v": [0.5 + 0.01 * code for code in range(64)],
                    "vtune_half_v": [0.505 + 0.01 * code for code in range(64)]},
-        "cell": {"vtune_v": vtune, "gd_s": [gd_of(value) for value in vtune], "gain": [GAIN] * len(vtune)},
+        "cell": {"vtune_v": vtune, "gd_s": [gd_of(value) for value in vtune], "ct_f": [0.0] * len(vtune),
+                 "gain": [GAIN] * len(vtune)},
         "capacitance": {"node_f": [C1, 2.0 * C1, C1], "replica_f": replica},
-        "trim": {"integration_s": DESIGN["filter"]["integration_s"], "trip_error_pct": 0.0},
+        "trim": {"integration_s": DESIGN["filter"]["integration_s"], "trip_error_pct": 0.0, "chop_error_pct": 0.0},
     }
 
 
@@ -77,12 +83,128 @@ def test_half_step_halves_the_worst_quantisation():
 
 def test_finite_gain_replica_crosses_at_the_calibrated_conductance():
     params = hand_params()
+    params["trim"].update(trip_error_pct=-0.3, chop_error_pct=1.2)
     for gain in (50.0, 80.0):
         params["cell"]["gain"] = [gain] * len(params["cell"]["vtune_v"])
         wanted = model.crossing_conductance(params, gain)
         level = model.ramp(wanted, gain, 0.1, params["capacitance"]["replica_f"],
                            params["trim"]["integration_s"])
-        assert level == pytest.approx(model.trip_level(params), rel=1e-9)
+        assert 1.012 * level == pytest.approx(model.trip_level(params), rel=1e-9)
+        assert model.trip_level(params) == pytest.approx(0.2 * 0.997, rel=1e-12)
+
+
+def test_trip_error_and_chop_edge_move_the_code():
+    # The chop edge adds 1.4% to the ramp and the comparator trips 0.5% high, so the
+    # ramp reaches the trip level at Gd = 225 nS * 1.005 / 1.014, 0.888% low: 1.78
+    # steps below code 30, so the search ends on code 28
+    params = hand_params()
+    params["trim"].update(trip_error_pct=0.5, chop_error_pct=1.4)
+    assert model.crossing_conductance(params, GAIN) == pytest.approx(GD * 1.005 / 1.014, rel=1e-7, abs=0.0)
+    assert model.ramp_at(params, 30) == pytest.approx(1.014 * 0.2, rel=1e-6)
+    code, _ = model.search(params)
+    assert code == 28
+
+
+# Hand-worked ladder with the cells' transcapacitance. With A = inf, C2 = 2 C1 = 2 C3
+# and Y = Gd + s Ct in every cell, the node equations give
+#   v3 / i_in = Y^2 / (2 (s C1 + Y) (s^2 C1^2 + s C1 Y + Y^2))
+# With 12.1 fF and C1 = 1.79 pF the -3 dB point falls by about 1.1%.
+
+CT = 12.1e-15
+
+
+def closed_form(frequency, gd, ct, c1):
+    s = 2j * math.pi * frequency
+    admittance = gd + s * ct
+    return admittance**2 / (2.0 * (s * c1 + admittance) * (s**2 * c1**2 + s * c1 * admittance + admittance**2))
+
+
+def closed_form_cutoff(gd, ct, c1):
+    low, high = 1.0e3, 1.0e5
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if abs(closed_form(middle, gd, ct, c1) / closed_form(0.0, gd, ct, c1)) < 1.0 / math.sqrt(2.0):
+            high = middle
+        else:
+            low = middle
+    return low
+
+
+def test_transcapacitance_in_every_cell_of_the_ladder():
+    params = hand_params()
+    params["cell"]["ct_f"] = [CT] * len(params["cell"]["vtune_v"])
+    model.check_params(params)
+    gd, ct, gain = model.conductance(params, 30, 0)
+    assert (gd, ct, gain) == (pytest.approx(GD, rel=1e-12), pytest.approx(CT, rel=1e-12, abs=0.0), GAIN)
+
+    cutoff = model.calibrated_cutoff(params, 30, half=0)
+    assert cutoff == pytest.approx(closed_form_cutoff(GD, CT, C1), rel=1e-5)
+    assert cutoff / CUTOFF - 1.0 == pytest.approx(-0.0112, abs=0.0005)
+
+    # the noise transfer from node 1 is the ladder's transimpedance
+    frequency = np.array([1e3, 20e3, 60e3])
+    impedance = np.linalg.inv(model.node_matrix(frequency, model.node_capacitances(params), GD, CT, 0.0))
+    expected = [closed_form(value, GD, CT, C1) for value in frequency]
+    assert impedance[:, 2, 0] == pytest.approx(expected, rel=1e-6)
+
+
+# The comparator bench's output, as the model reads it
+
+def comparator_text(name):
+    return (CASES / name).read_text()
+
+
+def test_figures_from_the_comparator_bench():
+    assert model.comparator_figures(comparator_text("comparator_chopped.log"), "stub") == (-0.15, 1.1, 174.8)
+
+
+@pytest.mark.parametrize("name, edit, message", [
+    ("comparator_unchopped.log", None, "stub: 0 'chop_error_pct' lines, expected one"),
+    ("comparator_garbled.log", None, "stub: chop_error_pct is 'nan', not a number"),
+    ("comparator_chopped.log", lambda text: text.replace("trip_error_signed_pct = -0.15", "trip_error_signed_pct ="),
+     "stub: trip_error_signed_pct is '', not a number"),
+    ("comparator_chopped.log", lambda text: re.sub(r"(?m)^trip_error_signed_pct.*\n", "", text),
+     "stub: 0 'trip_error_signed_pct' lines, expected one"),
+    ("comparator_chopped.log", lambda text: text + "chop_error_pct = 1.3\n", "stub: 2 'chop_error_pct' lines"),
+    ("comparator_chopped.log", lambda text: re.sub(r"(?m)^replica_node_ff.*\n", "", text),
+     "stub: 0 'replica_node_ff' lines, expected one"),
+    ("comparator_chopped.log", lambda text: text.replace("trials = 4", "no crossing found in 20 trials\ntrials = 21"),
+     "stub: the comparator bench found no trip point"),
+])
+def test_unusable_comparator_output_fails(name, edit, message):
+    text = comparator_text(name)
+    if edit:
+        text = edit(text)
+    with pytest.raises(model.ModelError, match=re.escape(message)):
+        model.comparator_figures(text, "stub")
+
+
+def test_comparator_block_runs_the_comparator_bench(tmp_path, monkeypatch):
+    decks = []
+
+    def simulate(deck, folder, name, overrides=()):
+        decks.append((Path(deck), name))
+        return comparator_text("comparator_chopped.log")
+
+    monkeypatch.setattr(model, "simulate", simulate)
+    assert model.comparator_block(tmp_path) == ({"trip_error_pct": -0.15, "chop_error_pct": 1.1}, pytest.approx(174.8e-15))
+    assert decks == [(model.ROOT / "benches/comparator.sp", "model_comparator")]
+
+    monkeypatch.setattr(model, "simulate", lambda *arguments, **options: comparator_text("comparator_unchopped.log"))
+    with pytest.raises(model.ModelError, match="model_comparator.log: 0 'chop_error_pct' lines"):
+        model.comparator_block(tmp_path)
+
+
+def test_comparator_deck_takes_the_corner_and_the_netlist(tmp_path, monkeypatch):
+    for name in ("HEADER", "NETLIST"):
+        path = tmp_path / f"{name.lower()}.spice"
+        path.write_text("* stub\n")
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(path))
+    deck = model.compose(model.ROOT / "benches/comparator.sp").splitlines()
+    assert deck[1:3] == [f'.include "{tmp_path / "header.spice"}"', f'.include "{tmp_path / "netlist.spice"}"']
+    assert not any(line.lower().startswith(".lib") for line in deck)
+    assert not any(re.match(r"\.include\s+\S*/spice/comparator\.spice", line) for line in deck)
+    assert deck[-1] == ".end" and deck.count(".end") == 1
 
 
 # Parameter files that cannot be used must fail with a clear error, from the
@@ -120,6 +242,10 @@ def test_garbled_parameter_file(tmp_path, capsys):
     (lambda params: params["capacitance"].update(node_f=[1e-12, "two", 1e-12]), "must hold finite numbers"),
     (lambda params: params["cell"].update(vtune_v=list(reversed(params["cell"]["vtune_v"]))), "rising values"),
     (lambda params: params.update(noise={"frequency_hz": [1.0]}), "missing noise.cell_a2_hz"),
+    (lambda params: params["trim"].pop("chop_error_pct"), "missing trim.chop_error_pct"),
+    (lambda params: params["trim"].update(trip_error_pct="0.2"), "trim.trip_error_pct must hold finite numbers"),
+    (lambda params: params["cell"].pop("ct_f"), "missing cell.ct_f"),
+    (lambda params: params["cell"].update(ct_f=[12e-15]), "cell.ct_f holds 1 values, expected 81"),
 ])
 def test_broken_parameter_file(tmp_path, capsys, change, message):
     params = hand_params()

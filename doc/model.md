@@ -9,30 +9,51 @@ Each step is one function of fultune/model.py, named beside it.
 | Step | Equation | Function |
 |---|---|---|
 | Tuning line | vtune(code, half), read off the bias generator at every code, half step off and on | `tuning_voltage` |
-| Cell | Gd(vtune) and A(vtune) = Gd·Ro, interpolated in the cell's sweep | `cell_at`, `conductance` |
-| Replica ramp | v(T) = A·Vref·(1 − exp(−Gd·T / (A·Crep))), a lossy integrator | `ramp`, `ramp_at` |
-| Comparator | trips at Vth·(1 + e), e its trip error | `trip_level` |
-| Crossing | Gd = −(A·Crep / T)·ln(1 − (Vth/Vref)(1 + e) / A) | `crossing_conductance` |
-| SAR search | six trials from 32; a trial's bit is kept while v(T) stays at or below the trip level; the half step is added once done | `search` |
-| Ladder | node equations of the doubly terminated third-order ladder with a loss of 2·Gd/A on each node; the cutoff is the −3 dB point | `ladder_cutoff`, `calibrated_cutoff` |
-| Noise | each node's noise currents (two cells, the mirror on node 1) through the ladder's node impedance to the output; noise on the bias lines moves every cell's Gd by the same dG, which at the DC node voltages v0 injects −dG·K·v0, K the cells' coupling | `output_noise_density`, `output_noise` |
+| Cell | Gd(vtune), Ct(vtune) and A(vtune) = Gd·Ro, interpolated in the cell's sweep; the cell's short-circuit transadmittance is Y = Gd + s·Ct | `cell_at`, `conductance` |
+| Replica ramp | v(T) = A·Vref·(1 − exp(−Gd·T / (A·Crep))), a lossy integrator | `ramp` |
+| Chop edge | the ramp at the strobe is (1 + e_chop)·v(T) | `ramp_at` |
+| Comparator | trips at Vth·(1 + e_trip) | `trip_level` |
+| Crossing | Gd = −(A·Crep / T)·ln(1 − r / A) with r = (Vth/Vref)(1 + e_trip) / (1 + e_chop) | `crossing_conductance` |
+| SAR search | six trials from 32; a trial's bit is kept while the ramp at the strobe stays at or below the trip level; the half step is added once done | `search` |
+| Ladder | node equations of the doubly terminated third-order ladder with Y in place of Gd in all six cells and a loss of 2·Gd/A on each node; the cutoff is the −3 dB point | `ladder_cutoff`, `calibrated_cutoff` |
+| Noise | each node's noise currents (two cells, the mirror on node 1) through the ladder's node impedance, with Y in every cell, to the output; noise on the bias lines moves every cell's Gd by the same dG, which at the DC node voltages v0 injects −dG·K·v0, K the cells' coupling | `output_noise_density`, `output_noise` |
 
-The comparator's trip error e is taken as zero. Its bench is too slow to run beside the trim at every corner, and the comparator_trip row bounds it to 1%. The CI run of commit 85bbf04 measured 0.06, 0.03 and 0.03% at tt, ss and ff with 20 ns time steps, as in the trim search, and 0.34, 0.53 and 0.18% with 2 ns steps, which would move the predicted cutoff by as much.
+The transcapacitance Ct is the imaginary part of a cell's short-circuit transadmittance over ω, positive when the output current leads the input voltage as it would through a capacitor from each input to its own output. It puts a lead of Ct/C1 into every cell of the ladder. For the ideal 1:2:1 ladder at 225 nS with C1 = 1.79 pF, the cell bench's 12.1 fF lowers the cutoff by 1.12%. The cell bench gives 12.1, 13.2 and 11.3 fF at tt, ss and ff with Gd at 225 nS. Along the model's sweep at tt, Ct falls from 14.1 fF at the lowest vtune that the codes reach to 8.0 fF at the highest, so the model takes it at each vtune, like A.
+
+The chop edge term e_chop is the ramp at the strobe with the replica chopped at mid-integration against the same ramp without the chop, at one code, as a fraction. The chop edge adds charge to Crep, so e_chop is positive and the trim ends on a lower Gd. e_trip is the comparator's signed trip error at the trim search's 2 ns time step. Both come from the comparator bench's deck, run as one of the model's block simulations at the corner.
+
+The count search (fultune/ratios.py) uses the same ladder and crossing with the design's values (fultune/design.toml): Ct from the cell bench at tt, and e_trip and e_chop in its `[crossing]` section. Until the comparator bench prints its chop figure, these are estimates, 0 for the trip error and +1.1% for the chop edge.
+
+The comparator bench does not print its chop figure yet, so `make model` stops at that deck and the model has not run with measured values of e_trip and e_chop.
 
 ## Parameters
 
-`python3 -m fultune.model params` runs four block decks at the corner that signoff gives it, on the configured netlists ($SIGNOFF_HEADER and $SIGNOFF_NETLIST), and writes model_params.json in the run folder:
+`python3 -m fultune.model params` runs five block decks at the corner that signoff gives it, on the configured netlists ($SIGNOFF_HEADER and $SIGNOFF_NETLIST), and writes model_params.json in the run folder:
 
 - benches/model_bias.sp: the bias generator at all 64 codes with the half step off and on, giving Vref, Vth, vcm and vtune(code, half).
-- benches/model_cell.sp: one cell's Gd and A over the span of vtune that the codes reach (41 points, two DC sweeps), and its input and output pin capacitances at 20 kHz with its common-mode loop closed.
+- benches/model_cell.sp: one cell's Gd and A over the span of vtune that the codes reach (41 points, two DC sweeps), its Ct at each of those points (an .ac at 20 kHz on a copy with its outputs held at vcm and ±0.5 V on its inputs), and its input and output pin capacitances at 20 kHz with its common-mode loop closed.
 - benches/array.sp: the array's four groups as configured (the extracted array in the sign-off configuration). The pin capacitances, the wiring estimates and the grounded MIM caps outside the array are added as in the count search, the MIM caps scaled with the corner.
+- benches/comparator.sp: the comparator bench's own deck, with the real bias generator, replica and comparator on the configured array. The model reads its `trip_error_signed_pct` and `chop_error_pct` lines. Either line missing, repeated or not a number, or a trip point not found, stops the model with an error naming the log. This deck takes 3 to 9 minutes a corner, most of the block simulations' time.
 - benches/model_noise.sp: at the predicted code, with seven cells on the bias lines as in the channel, the short-circuit noise current of one cell at no input, the noise that reaches a cell with a full-scale input (0.28 V) from outside it, and the mirror's output noise at half and full scale. Every device's contribution is written, and `split_noise` splits them into those inside the cell and the rest. The rest, less its value at no input and divided by the input, is the density of dG: the noise of vtune, vbn and vcm together, with their correlation and the cell's compression at that input.
 
-A parameter file that is missing, is not JSON, lacks a section or holds a value of the wrong kind fails with an error naming the file and the entry. tests/test_model.py checks those cases, the noise split on a small table (and a table that lacks the total, does not add up or lacks the cell), and a hand-worked case. An ideal 1:2:1 ladder with the design's 225 nS and C1 = Gd / (2π·20 kHz) cuts off at 20 kHz. The replica of 0.9 pF crosses Vth at that Gd. The half step halves the worst quantisation error, from one step to half a step.
+The parameter file holds these entries among others:
+
+| Entry | Content | From |
+|---|---|---|
+| `cell.vtune_v`, `cell.gd_s`, `cell.ct_f`, `cell.gain` | the cell's sweep, in V, S, F and V/V | benches/model_cell.sp |
+| `capacitance.node_f`, `capacitance.replica_f` | differential node and replica capacitance, F | benches/array.sp and the cell's pins |
+| `trim.trip_error_pct`, `trim.chop_error_pct` | e_trip and e_chop, in percent | benches/comparator.sp |
+
+A parameter file that is missing, is not JSON, lacks a section or holds a value of the wrong kind fails with an error naming the file and the entry. tests/test_model.py checks those cases, the noise split on a small table (and a table that lacks the total, does not add up or lacks the cell), and hand-worked cases:
+
+- An ideal 1:2:1 ladder with the design's 225 nS and C1 = Gd / (2π·20 kHz) cuts off at 20 kHz. The replica of 0.9 pF crosses Vth at that Gd. The half step halves the worst quantisation error, from one step to half a step.
+- With Ct = 12.1 fF in every cell the same ladder cuts off 1.12% lower, as the closed form Y² / (2·(sC1 + Y)·(s²C1² + sC1·Y + Y²)) gives, and the noise transfer from node 1 equals that closed form.
+- A trip error of +0.5% and a chop term of +1.4% move the crossing to 225 nS·1.005/1.014 and the search from code 30 to code 28.
+- Stubs of the comparator bench's output (tests/cases/comparator_*.log) are read, and one without the chop line, with a garbled or repeated figure, or with no trip point fails.
 
 ## Agreement with the transistors
 
-The `model` bench (signoff/fultune.toml) runs the block decks, predicts, then runs the channel on transistors at the same corner: the trim search of benches/trim.spice, `.ac` and `.noise` at half and full scale (benches/model_chain.sp). It prints cutoff_error_pct, the model's calibrated cutoff against the transistors', which the model_agreement row holds to 3%. The bench takes about 6 minutes a corner, and CI runs it at tt, ss and ff.
+The `model` bench (signoff/fultune.toml) runs the block decks, predicts, then runs the channel on transistors at the same corner: the trim search of benches/trim.spice, `.ac` and `.noise` at half and full scale (benches/model_chain.sp). It prints cutoff_error_pct, the model's calibrated cutoff against the transistors', which the model_agreement row holds to 3%. The bench took about 6 minutes a corner before the comparator deck joined the block simulations, which adds 3 to 9 minutes, and CI runs it at tt, ss and ff.
 
 From `signoff run signoff/fultune.toml --release` on commit c955723, schematic cells and the extracted array:
 
@@ -42,13 +63,13 @@ From `signoff run signoff/fultune.toml --release` on commit c955723, schematic c
 | ss | 42 / 41 | 19.847 / 19.408 | 2.26 | 191.6 / 189.8 | 273.5 / 262.5 |
 | ff | 14 / 14 | 20.239 / 20.392 | 0.75 | 297.4 / 297.2 | 326.9 / 308.3 |
 
-The model reads 1.4% high at tt and 2.3% at ss, where it finds the next code up, and 0.75% low at ff. Its half-scale noise is within 1% of the transistors' and its full-scale noise 4 to 6% high. At full scale it gives the bias lines 38% of the noise power at tt, 51% at ss and 18% at ff. The first version of the noise model took the noise of vtune alone through the cells' small-signal dGd/dvtune, and read 20 to 28% high at full scale (Design failures, "Model's full-scale noise read high"). The noise row is judged on transistors only.
+The model reads 1.4% high at tt and 2.3% at ss, where it finds the next code up, and 0.75% low at ff. These figures come from the unchopped replica, before the model carried Ct, e_trip and e_chop. The bench has not been run since. Its half-scale noise is within 1% of the transistors' and its full-scale noise 4 to 6% high. At full scale it gives the bias lines 38% of the noise power at tt, 51% at ss and 18% at ff. The first version of the noise model took the noise of vtune alone through the cells' small-signal dGd/dvtune, and read 20 to 28% high at full scale (Design failures, "Model's full-scale noise read high"). The noise row is judged on transistors only.
 
 ## Records
 
 These take too long for CI and are make targets. Their results below name the run that made them.
 
-`make model-sweep` on commit fbe1f14 runs the block decks at tt, ss and ff (each with its own resistor and capacitor corner) over 0, 27 and 70 C and 1.62, 1.8 and 1.98 V, 27 runs, and writes build/model/cutoff_sweep.csv. Model only; code and calibrated cutoff in kHz:
+`make model-sweep` on commit fbe1f14, before the model carried Ct, e_trip and e_chop, runs the block decks at tt, ss and ff (each with its own resistor and capacitor corner) over 0, 27 and 70 C and 1.62, 1.8 and 1.98 V, 27 runs, and writes build/model/cutoff_sweep.csv. Model only; code and calibrated cutoff in kHz:
 
 | Process | Temperature | 1.62 V | 1.8 V | 1.98 V |
 |---|---|---|---|---|
