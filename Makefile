@@ -1,5 +1,8 @@
 CORNER ?= tt
 TEMP ?=
+# TEMP is the corner temperature of `make startup`, not a folder: iverilog would take
+# it from the environment as its temporary folder.
+unexport TEMP
 PYTHON ?= python3
 CONFIG = signoff/fultune.toml
 
@@ -7,7 +10,7 @@ CONFIG = signoff/fultune.toml
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 .PHONY: all sar ratios array gds startup crossings test signoff check lvs pex model clean
-.PHONY: model-agreement model-sweep trim-curve plots plot-files plot-ac plot-noise plot-startup
+.PHONY: model-agreement model-sweep trim-curve plots plot-files plot-ac plot-noise plot-startup mismatch mismatch-blocks
 
 all: sar
 
@@ -37,6 +40,20 @@ CROSSING_BENCHES = headroom biasstart stability comparator powerdown ac
 
 crossings: sar gds
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+
+# The 20 mismatch samples of the ac bench at tt, one line a sample, outside CI
+JOBS ?= 4
+MISMATCH = build/mismatch
+
+mismatch: sar gds
+	signoff sim $(CONFIG) ac --corner tt --samples 20 -j $(JOBS) --out $(MISMATCH)
+	$(PYTHON) -m fultune.mismatch $(MISMATCH)/spec/ac
+
+# The comparator's trip point and the replica's offset with Vref = 0, 20 samples at tt
+# each (benches/mismatch.toml), outside CI; about 40 minutes on three cores
+mismatch-blocks: sar gds
+	signoff sim benches/mismatch.toml comparator replica_offset --corner tt --samples 20 -j 3 \
+		--out build/mismatch_blocks
 
 test: sar
 	$(PYTHON) -m pytest -q tests

@@ -86,6 +86,7 @@ On a fresh machine, the main job and the tests each take one command:
 
 ```
 make startup CORNER=tt        # whole chain, enable to settled, with the SAR in Icarus
+make startup CORNER=ss TEMP=0 # the same at the slow corner and 0 C
 bash .ci/run                  # installs pytest and matplotlib, runs make check: the tests, then signoff run on both configurations
 ```
 
