@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was read against the requirements before any circuit was drawn, a second reading followed once the first cut existed (F1 to F7), and a third took the changed plan (G1 to G5). Each case below was worked through by hand or by the shortest simulation that shows it. The table gives the failing case, how serious it is, what was done, and the run that covers it. Figures name their run and come from the schematic.
+The first plan was read against the requirements before any circuit was drawn, a second reading followed once the first cut existed (F1 to F7), a third took the changed plan (G1 to G5), and a fourth the chopped replica and the stored comparator offset (K1 to K6). Each case below was worked through by hand or by the shortest simulation that shows it. The table gives the failing case, how serious it is, what was done, and the run that covers it. Figures name their run and come from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,8 @@ The first plan was read against the requirements before any circuit was drawn, a
    * - H1
      - Under mismatch the replica cell's output offset current, under 1% of its branch currents, integrates on Crep into a ramp offset of -23 to +49 mV at every code, against a 200 mV threshold. The cutoff spreads to 23.6% worst of 20 samples at tt.
      - Cutoff under mismatch, own row
-     - Not fixed in the product. The replica needs chopping (input and output swapped halfway through the integration) or auto-zero during the reset, which changes the replica, the SAR's timing and this plan. A chopped replica in a scratch copy read 4.58% worst of the same 20 samples on the ac bench (Design failures, "Replica output offset under mismatch").
-     - The ``cutoff_mismatch`` row (``ac`` bench, 20 samples at tt), pending.
+     - The replica is chopped: lvt transmission gates swap its cell's inputs and outputs halfway through the integration, on the SAR's chop output. With the stored comparator offset and the transcapacitance in the counts, the worst of the 20 samples is 3.21% (Design failures, "Replica output offset under mismatch", K1 to K6).
+     - The ``cutoff_mismatch`` row (``ac`` bench, 20 samples at tt) and ``make mismatch``.
    * - H2
      - The SAR's sequence must survive a stopped-clock sleep, an en-low pulse shorter than one period, and a search interrupted by en low followed by a retained wake.
      - Calibration, logic
@@ -162,3 +162,33 @@ The first plan was read against the requirements before any circuit was drawn, a
      - Model, noise
      - The model takes the density of dG from the noise that reaches a cell with a full-scale input from outside it, split per device from the cell's own noise. At tt the model gives 299.0 uV against the transistors' 281.7 uV.
      - The ``model`` bench's printed noise figures, which no row judges; ``signoff sim benches/model.toml model_params --corner tt`` (as ``make model CORNER=tt``) on commit c955723.
+   * - K1
+     - The chop edge moves charge onto Crep: the cell-side drains swap half-ramps, and the input chopper's step of twice Vref reaches Crep through the pair and the cells' transcapacitance. The plan's first estimate had the wrong sign and left the spread across corners out of the corner sum.
+     - Cutoff, binding
+     - The comparator bench prints chop_error_pct, the ramp at the strobe chopped against unchopped at one code: +0.76% at tt, +1.03% at ss and +0.52% at ff in the CI run of commit 7a8c1ef. The count search takes the tt figure as a term of the replica's crossing (+0.74% from an earlier run of the same bench), and the model takes each corner's.
+     - ``comparator`` bench at tt, ss and ff (``signoff sim ... comparator``); the ``cutoff`` rows and ``model_agreement`` at every corner.
+   * - K2
+     - A StrongARM pair behind 0.3 pF series capacitors cannot reach the comparator's share of the mismatch budget: its trip error measured 0.82% of Vth at one sigma over 20 samples at tt, worst 1.74%.
+     - Cutoff under mismatch, own row
+     - A preamplifier of gain about 11 ahead of the StrongARM is closed in unity feedback during the reset, so the series capacitors store its offset and the StrongARM's is divided by its gain. Its feedback switches' PMOS are standard-Vt, and the replica is released 40 ns after the series capacitors move (Design failures). Trip error under mismatch 0.25% at one sigma, worst 0.60%; comparator_trip 0.07, 0.30 and 0.19% at tt, ss and ff at 2 ns (CI run of commit 7a8c1ef).
+     - ``make mismatch-blocks`` (``comparator_trip_mismatch``, outside CI); ``comparator_trip`` row at every corner; the planted fault on the feedback switches.
+   * - K3
+     - The random budget left out quantisation, the input pairs and the measured node common modes, and summed to 1.0% against the 2.4% at one sigma that the first chopper showed.
+     - Cutoff under mismatch, own row
+     - The table carries every term, and the 20 samples are broken down term by term (Design failures, "Cutoff error under mismatch, by term"): 1.71% at one sigma in all, with the nodes' common modes at 1.03% and the unseparated input pairs, degeneration and string at 1.22% over their shares.
+     - ``make mismatch`` and ``make mismatch-blocks`` on the circuits of commit 2b97ace; the node common modes are sized next.
+   * - K4
+     - Two sigma does not budget the worst of 20 samples.
+     - Cutoff under mismatch, own row
+     - The row is budgeted at three sigma of the random terms beside the typical corner's own error. Measured: mean -0.42%, 1.71% at one sigma, worst 3.21% of the 20 samples at tt, under the row's 6%.
+     - ``cutoff_mismatch`` row (``ac`` bench, 20 samples at tt).
+   * - K5
+     - A ramp read at a fixed code also moves with every shared change of Gd, so it cannot separate the replica's own offset. The ramp at code 32 spreads 14.4 mV at one sigma over the 20 samples.
+     - Minor
+     - A replica bench with both inputs on one tap (Vref = 0) reads the offset alone: 18.6 mV at one sigma unchopped and 0.31 mV chopped over 20 samples at tt, 0.16% of Vth.
+     - ``replica_offset`` bench in ``make mismatch-blocks`` (rows ``replica_offset_chopped`` and ``replica_offset_unchopped``, outside CI).
+   * - K6
+     - Each cell's short-circuit transadmittance is Gd + jωCt, with Ct = 12.1 fF at tt, 13.2 fF at ss and 11.3 fF at ff, and a ladder with that lead in all six cells cuts off about 1.1% low. The count search and the model left it out.
+     - Cutoff, passband, model agreement
+     - The cell bench prints ct_ff at each corner. The count search carries the tt value in every cell and now picks 24/46/24/10 units at 5.47 um, redrawn; the model's cell deck measures Ct at each corner. The scripted trim's cutoff error at tt fell from 1.98% to 1.20% and its passband deviation from 0.063 to 0.027 dB.
+     - ``cell`` bench at tt, ss and ff; ``ac`` bench at tt; ``signoff run signoff/cap_array.toml`` on the redrawn array.

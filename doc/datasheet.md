@@ -8,10 +8,11 @@ Fultune is the average-power monitor channel of a laser driver on SKY130. It con
                                     │ C1, C2, C3 from cap_array   │
  biasgen ─ vtune, biases, Vref, Vth ┴──────────────┬──────────────┘
    ▲ code[5:0], half                               │ vtune
- sar ◄─ cmp ─ comparator ◄─ replica (transconductor + Crep, reset)
+ sar ◄─ cmp ─ comparator ◄─ replica (choppers, transconductor, Crep, reset)
+   └─ rst_int, strobe, chop ─► comparator, replica
 ```
 
-The mirror sinks a hundredth of the photocurrent from one side of node 1 against a 250 nA reference leg on the other, so the input is ±250 nA differential over the photocurrent range. The doubly terminated ladder gives (Ipd/100 − 250 nA)/(4 Gd) at its output, which is 11.1 kOhm from photocurrent to output at Gd = 225 nS and ±278 mV at full scale. Every resistor and the gyrator of the ladder are equal triode-degenerated transconductors with their own common-mode feedback. Their degeneration gate voltage vtune comes from a tuning loop whose master conducts the current of a 6-bit DAC. The replica is one more transconductor on Crep, and it is calibrated against the same resistor string that sets Vref and Vth, so the cutoff follows only Crep/C1, a resistor ratio and the clock period.
+The mirror sinks a hundredth of the photocurrent from one side of node 1 against a 250 nA reference leg on the other, so the input is ±250 nA differential over the photocurrent range. The doubly terminated ladder gives (Ipd/100 − 250 nA)/(4 Gd) at its output, which is 11.1 kOhm from photocurrent to output at Gd = 225 nS and ±278 mV at full scale. Every resistor and the gyrator of the ladder are equal triode-degenerated transconductors with their own common-mode feedback. Their degeneration gate voltage vtune comes from a tuning loop whose master conducts the current of a 6-bit DAC. The replica is one more transconductor on Crep, chopped halfway through each integration so that its own offset cancels, and it is calibrated against the same resistor string that sets Vref and Vth, so the cutoff follows only Crep/C1, a resistor ratio and the clock period.
 
 ## Pins
 
@@ -44,53 +45,57 @@ The benches drive en, clk and the code lines through 1 kOhm with 2 ns edges, and
 
 Every analog block is simulated as transistors from its schematic, with junction areas and estimated wire loads. The extracted column has the capacitor array as drawn and extracted, and the schematic column has the array's schematic, which carries no wiring. The columns come from these runs:
 
-- Extracted: the CI run of `signoff run signoff/fultune.toml` on commit 85bbf04, whose circuits are those of this release. The mismatch column is its 20 fixed-seed samples at tt. `signoff run signoff/fultune.toml --release` on commit c955723 gave the same figures for every row.
-- Schematic: `signoff sim signoff/fultune.toml ac noise supply powerdown stability biasstart headroom --corner tt,ss,ff --schematic --samples 0`, on the same circuits. The slower benches (thd, startup, wake, comparator) were not run on the array's schematic.
-- Array: the CI run of `signoff run signoff/cap_array.toml` on the same commit.
-- Logic: `signoff sim signoff/fultune.toml sar_sim` and `sar_flow` on the commit that added them.
-- Model: the `model` bench in `signoff run signoff/fultune.toml --release` on commit c955723, which also runs the channel on transistors beside it ("Model of the trim and the calibrated ladder"). It takes the comparator's trip error as zero, which its own row bounds to 1%.
+- Extracted: a clean-clone run of `.ci/run` on commit 7a8c1ef, which ran `signoff run` whole on both configurations (SIGNOFF PASS for each). The mismatch column is its 20 fixed-seed samples at tt.
+- Schematic: `signoff sim signoff/fultune.toml ac noise supply powerdown stability biasstart headroom --corner tt,ss,ff --schematic --samples 0` on the same commit. The slower benches (thd, startup, wake, comparator) were not run on the array's schematic.
+- Array: `signoff run signoff/cap_array.toml` in the same CI run.
+- Logic: `sar_sim` and `sar_flow` in the same CI run.
+- Model: the `model` bench in the same CI run, which also runs the channel on transistors beside it ("Model of the trim and the calibrated ladder"). It takes the comparator's trip error and the chop edge's term from the comparator deck at each corner.
 
 | Row | Limit | Netlist | tt | ss | ff | Mismatch worst |
 |---|---|---|---|---|---|---|
-| Cutoff error after trim (ac) | 6% | extracted | 1.98% | 2.96% | 1.96% | 23.6% (open) |
-| | | model | 0.61% | 0.77% | 1.19% | |
-| | | schematic | 5.96% | 4.72% | 3.70% | not run |
-| Trim code (ac) | | extracted | 27 | 41 | 14 | 12 to 33 |
-| | | model | 27 | 42 | 14 | |
+| Cutoff error after trim (ac) | 6% | extracted | 1.20% | 0.37% | 0.67% | 3.21% (median 1.05%) |
+| | | model | 0.98% | 0.86% | 0.54% | |
+| | | schematic | 5.04% | 3.78% | 2.78% | not run |
+| Trim code (ac) | | extracted | 27 | 42 | 13 | 22 to 35 |
+| | | model | 28 | 42 | 14 | |
 | | | schematic | 21 | 36 | 7 | not run |
-| Cutoff error with the SAR's code (startup) | 6% | extracted | 0.97% | 1.12% | 1.67% | not run |
-| Passband deviation from Butterworth | 0.3 dB | extracted | 0.063 | 0.068 | 0.059 | 0.099 |
-| | | schematic | 0.090 | 0.091 | 0.084 | not run |
-| THD at 1 kHz, 200 mV peak | -34 dB | extracted | -48.6 | -51.5 | -38.6 | not run |
-| Output noise, 100 Hz to 100 kHz, half / full scale | 300 uV (tt) | extracted | 232.9 / 281.7 | | | not run |
-| | | model | 234.3 / 299.0 | 191.6 / 273.5 | 297.4 / 326.9 | |
-| | | schematic | 257.5 / 308.4 | 205.5 / 281.2 | 336.4 / 347.1 | not run |
-| Active supply current | 65 uA (tt) | extracted | 41.8 | | | not run |
-| | | schematic | 41.8 | 35.7 | 52.3 | not run |
-| Power-down current | 200 nA (ff, 70 C) | extracted | | | 40.3 | not run |
-| Enable to calibrated and settled within 1% | 200 us | extracted | 96.5 | 96.5 | 98.1 | not run |
-| Wake with the retained code (stretch) | 120 us | extracted | 87.0 | 92.6 | 83.4 | not run |
+| Cutoff error with the SAR's code (startup) | 6% | extracted | 1.42% | 1.54% | 1.19% | not run |
+| Passband deviation from Butterworth | 0.3 dB | extracted | 0.027 | 0.025 | 0.030 | 0.051 |
+| | | schematic | 0.040 | 0.036 | 0.041 | not run |
+| THD at 1 kHz, 200 mV peak | -34 dB | extracted | -48.6 | -52.5 | -38.1 | not run |
+| Output noise, 100 Hz to 100 kHz, half / full scale | 300 uV (tt) | extracted | 229.2 / 279.5 | | | not run |
+| | | model | 226.7 / 290.7 | 187.7 / 270.5 | 291.0 / 320.9 | |
+| | | schematic | 253.8 / 306.7 | 202.5 / 280.6 | 332.2 / 343.9 | not run |
+| Active supply current | 65 uA (tt) | extracted | 44.1 | | | not run |
+| | | schematic | 44.1 | 37.7 | 55.1 | not run |
+| Power-down current | 200 nA (ff, 70 C) | extracted | | | 40.4 | not run |
+| Enable to calibrated and settled within 1% | 200 us | extracted | 96.5 | 97.0 | 97.1 | not run |
+| Wake with the retained code (stretch) | 120 us | extracted | 88.1 | 93.7 | 84.5 | not run |
 | Transimpedance error against 11.1 kOhm | 25% | extracted | 5.6% | 15.9% | 5.6% | not run |
-| Least phase margin, common-mode and tuning loops | 45 deg | extracted | 71.2 | 74.4 | 68.4 | not run |
-| | | schematic | 62.8 | 67.9 | 57.7 | not run |
-| Reference start-up | 20 us | extracted | 8.2 | 13.7 | 8.3 | not run |
+| Least phase margin, common-mode and tuning loops | 45 deg | extracted | 70.8 | 73.9 | 67.9 | not run |
+| | | schematic | 62.3 | 67.5 | 57.3 | not run |
+| Reference start-up | 20 us | extracted | 7.7 | 8.2 | 8.3 | not run |
 | Cell saturation margin, ±0.15 V, top code | 0 mV (ss) | extracted | | 35.6 | | not run |
-| Comparator trip against Vth, 20 ns / 2 ns steps | 1% | extracted | 0.06 / 0.34 | 0.03 / 0.53 | 0.03 / 0.18 | not run |
-| Array response error | 1% | extracted | 0.22% | 0.41% | 0.61% | not run |
-| Model against transistors, calibrated cutoff | 3% | model | 1.39% | 2.26% | 0.75% | |
+| Comparator trip against Vth, 20 ns / 2 ns steps | 1% | extracted | 0.10 / 0.07 | 0.33 / 0.30 | 0.06 / 0.19 | 0.60 (0.25 at one sigma, `make mismatch-blocks`) |
+| Chop edge's term on the ramp | | extracted | +0.76% | +1.03% | +0.52% | |
+| Output offset in the dark | | extracted | | | | 27.5 mV at one sigma (`make mismatch`) |
+| Array response error | 1% | extracted | 0.32% | 0.31% | 0.34% | not run |
+| Model against transistors, calibrated cutoff | 3% | model | 2.20% | 0.49% | 0.13% | |
 | SAR bench failures, unknown outputs after reset | 0, 0 | RTL | 0, 0 | | | |
-| Setup / hold slack, slow and fast corners, 5% derate | 0 ns | routed | 797.2 / 0.11 | | | |
+| Setup / hold slack, slow and fast corners, 5% derate | 0 ns | routed | 797.2 / 0.13 | | | |
 | Route violations | 0 | routed | 0 | | | |
 
-The model predicts 19.88 kHz at tt against the transistors' 19.60 kHz, from Vref = 100.36 mV and Vth = 200.72 mV read off the string, Gd = 223.9 nS and A = 78.4. At ss it finds code 42 where the transistors' search finds 41. Its half-scale noise is within 1% of the transistors' and its full-scale noise 4 to 6% high. The noise row of the specification holds at tt, where the extracted channel gives 281.7 uV at full scale. The array's schematic lacks the wiring that the counts were searched with, so its cutoff reads 4 to 6% low, its Gd is higher after trim and its noise and phase margin read worse. The mismatch samples show a one-sided cutoff spread. The trim ramps of each sample carry a constant offset of -23 to +49 mV at every code, the replica cell's output offset current integrated on Crep, so the replica needs chopping or auto-zero, which is not built. A replica chopped halfway through the integration, tried in a scratch copy on the ac bench alone, read 0.42 to 4.58% over the same 20 samples; it needs a chop output from the SAR. The tuning loop settles to a tenth of a code step in 5.5 us at tt, not in the two reset periods.
+The model predicts 20.20 kHz at tt against the transistors' 19.76 kHz, from Vref = 100.36 mV and Vth = 200.72 mV read off the string, Gd = 228.2 nS, Ct = 12.0 fF and A = 79.0; it lands one code above the transistors' trim at tt and ff. Its half-scale noise is within 2% of the transistors' and its full-scale noise 4 to 4.5% high. The noise row of the specification holds at tt, where the extracted channel gives 279.5 uV at full scale. The array's schematic lacks the wiring that the counts were searched with, so its Gd is higher after trim.
+
+Under mismatch the calibrated cutoff spreads 1.71% at one sigma over the 20 samples at tt, with a worst of 3.21% and a median of 1.05%. The chop cancels the replica's own offset (0.31 mV of ramp at one sigma against 18.6 mV unchopped) and the preamplifier the comparator's (0.25% of Vth against 0.82%), and the largest term left is the nodes' common mode (Design failures, "Cutoff error under mismatch, by term"). The ladder's cells are not chopped, so their offset currents shift the output's DC level. The channel's output offset is therefore the spread of the dark output, 27.5 mV at one sigma and 82 mV at worst from the -258.3 mV of the typical corner over the 20 samples at tt (`make mismatch` on the circuits of commit 2b97ace). A dark reading removes it. The tuning loop settles to a tenth of a code step in 5.5 us at tt, not in the two reset periods.
 
 ## Plots
 
-The plots are drawn by fultune/plots.py from the run folders of `make plots` (transistors with the extracted array), and `make plot-files` redraws them without simulating.
+The plots are drawn by fultune/plots.py from run folders of the channel's benches (transistors with the extracted array), and `make plot-files` redraws them without simulating. `make plots` runs those benches into build/plots. The response, start-up and noise plots below were drawn from the run folders of the CI run of commit 7a8c1ef, copied into build/plots.
 
 ![Frequency response at tt, ss and ff](response.png)
 
-The frequency response after the trim search at each corner (ac bench). The cutoffs are 19.60, 19.41 and 20.39 kHz at tt, ss and ff.
+The frequency response after the trim search at each corner (ac bench). The cutoffs are 19.76, 19.93 and 20.13 kHz at tt, ss and ff.
 
 ![Start-up at tt](startup.png)
 
@@ -98,11 +103,11 @@ Start-up at tt with the photodiode at full scale, then steps to 25, 20 and 5 uA 
 
 ![Output noise density](noise.png)
 
-Output noise density at half and full scale from `.noise` at tt, with the code held after the trim search and the replica in reset. ngspice has no periodic noise analysis, so the clocked parts are left out of this estimate. At full scale the cells give 51% of the noise power, the tuning line 25%, the rest of the bias generator 17%, the mirror 5% and the node 1 feed 2%.
+Output noise density at half and full scale from `.noise` at tt, with the code held after the trim search and the replica in reset. ngspice has no periodic noise analysis, so the clocked parts are left out of this estimate. At full scale the cells give 49% of the noise power, the tuning line 25%, the rest of the bias generator 18%, the mirror 5% and the node 1 feed 2%.
 
 ![Calibrated cutoff against temperature and supply](cutoff_sweep.png)
 
-The model's calibrated cutoff at tt, ss and ff over 0, 27 and 70 C and 1.62, 1.8 and 1.98 V (`make model-sweep` on commit fbe1f14), with the ac bench's cutoff on transistors at the three sign-off corners (`make plot-ac`). The model stays within 19.75 to 20.42 kHz over the 27 combinations. At the sign-off corners it reads 0.75 to 2.3% away from the transistors, so the lines are the model's, not the channel's. "Model of the trim and the calibrated ladder" lists every point and the trim curve.
+The model's calibrated cutoff at tt, ss and ff over 0, 27 and 70 C and 1.62, 1.8 and 1.98 V (`make model-sweep` on commit fbe1f14), with the ac bench's cutoff on transistors at the three sign-off corners (`make plot-ac`). The model stays within 19.75 to 20.42 kHz over the 27 combinations. At the sign-off corners it read 0.75 to 2.3% away from the transistors then, so the lines are the model's, not the channel's. This plot predates the replica's chop, the stored comparator offset and the transcapacitance in the model and the counts, and neither the sweep nor its transistor points have been rerun since. "Model of the trim and the calibrated ladder" lists every point and the trim curve.
 
 ## Calibration sequence
 
@@ -111,14 +116,14 @@ The SAR counts clock periods from the first rising edge at which the synchronise
 | Phase | Periods | Ends at |
 |---|---|---|
 | wait for the bias and the tuning loop | 28 | 28 us |
-| six bits, each of 2 reset, 8 integrate and 1 compare periods | 66 | 94 us |
+| six bits, each of 2 reset, 4 integrate, 4 integrate chopped and 1 compare periods | 66 | 94 us |
 | done and half asserted, replica held in reset | | 94 us |
 
-The search starts at code 100000 and tries each bit from the top. For each bit the code is changed at the start of the reset, the replica is reset for two periods, integrates Vref = 100 mV for eight periods, and the comparator decides whether the ramp passed Vth = 200 mV. A ramp above Vth means that Gd/Crep is too high, so the bit is cleared. The search ends on the largest code with Gd·T/Crep at most Vth/Vref = 2 (T = 8 us), which sets ωc = (Crep/C1)·2/T. A plain search stops up to one step low, so once done is high the half-step DAC cell rounds the result, and the quantisation error is at most half a step.
+The search starts at code 100000 and tries each bit from the top. For each bit the code is changed at the start of the reset, the replica is reset for two periods, integrates Vref = 100 mV for eight periods, and the comparator decides whether the ramp passed Vth = 200 mV. The SAR raises chop after the first four integrate periods and lowers it at the next reset, and the replica's input and output choppers then swap its cell's inputs and outputs, so the signal keeps its sign on Crep and the cell's offset current cancels over the two halves. A ramp above Vth means that Gd/Crep is too high, so the bit is cleared. The search ends on the largest code with Gd·T/Crep at most Vth/Vref = 2 (T = 8 us), which sets ωc = (Crep/C1)·2/T. A plain search stops up to one step low, so once done is high the half-step DAC cell rounds the result, and the quantisation error is at most half a step.
 
 With retain high and a finished code held, done and half follow the 28-period wait and the search is skipped. en low powers the analog blocks down and resets the sequencer, and the held code is kept. A search interrupted by en low clears the held code's valid flag, so the next enable runs a full search. rst_n low clears the held code.
 
-The comparator subtracts Vth through series capacitors charged from the threshold taps during the reset, so a single StrongARM pair decides at one common mode, whatever the replica's common-mode offset from the string.
+The comparator subtracts Vth through series capacitors charged from the threshold taps during the reset, so it decides at one common mode, whatever the replica's common-mode offset from the string. A preamplifier of gain about 11 ahead of the StrongARM is closed in unity feedback during the reset, so the series capacitors also store its offset and the StrongARM's offset is divided by its gain.
 
 ## Capacitor array
 
@@ -127,12 +132,12 @@ The technique that sets this design apart is the capacitor array. The ladder's n
 | Group | Units | Placed as |
 |---|---|---|
 | C1 | 24 | two anti-parallel halves of 12 |
-| C2 | 48 | two halves of 24 |
-| C3 | 22 | two halves of 11 |
+| C2 | 46 | two halves of 23 |
+| C3 | 24 | two halves of 12 |
 | Crep | 10 | two halves of 5 |
 | dummies | 61 | the outer ring and the gaps |
 
-The units are 5.46 um on a side in an array of 11 rows by 15 columns. `make ratios` finds the counts by an exhaustive search. For each count of C1, counting up from 24, the unit value follows from C1 less the node's own capacitance (cell inputs and outputs, grounded common-mode caps and the measured wiring per unit), and the other counts are the nearest even integers. The first set whose response error is within 1% wins. The response error is the worse of the calibrated cutoff's error and the passband deviation from a Butterworth at that cutoff, computed with the measured cell gain (A = 78.5 at tt), for which the ladder ratios are refitted instead of the ideal 1:2:1.
+The units are 5.47 um on a side in an array of 11 rows by 15 columns. `make ratios` finds the counts by an exhaustive search. For each count of C1, counting up from 24, the unit value follows from C1 less the node's own capacitance (cell inputs and outputs, grounded common-mode caps and the measured wiring per unit), and the other counts are the nearest even integers. The first set whose response error is within 1% wins. The response error is the worse of the calibrated cutoff's error and the passband deviation from a Butterworth at that cutoff, computed with the measured cell gain (A = 78.5 at tt) and transcapacitance (each cell is Gd + sCt, Ct = 12.1 fF at tt), for which the ladder ratios are refitted instead of the ideal 1:2:1. The replica's crossing carries the comparator's trip error and the chop edge's term from the comparator bench at tt (+0.057% and +0.74%), and the replica's grounded caps (10.66 um a side) take up the rest of Crep that its even count leaves. The search gives a response error of 0.315%.
 
 `make array` places the eight half-groups and the dummies by constrained simulated annealing. The cost is the moment of inertia about the array centre with each unit weighted by the inverse of its group's count, and the constraint is zero ratio error under a unit gradient along the rows and along the columns, so every group shares the centroid. The method follows C. F. T. Soares, "Methods to improve the design and layout of analog filters in CMOS integrated circuits" (D.Sc. thesis, COPPE, Federal University of Rio de Janeiro, 2009, in Portuguese), sections I.1, II.2 and III.2. The same placement is drawn with klayout.db, with straight buses in the channels, grounded shield tracks between groups and equal wiring on every unit. The drawing is DRC and LVS clean and is extracted with Magic (capacitance only) for every channel bench.
 

@@ -63,7 +63,9 @@ At 5.51 um the top-plate strip no longer enclosed the first via3, and at 4.31 um
 The first cut's 0.19 fF/um perimeter term gave 60.65 fF for a unit where the kit's model gives 59.84 fF. The search now takes the kit model's own terms: 2.0 fF/um2 over the side plus 0.15 um, and 0.152 fF/um.
 
 ## Count search against the drawn array
-With the array's wiring measured per unit on one drawing, the search and the drawing did not agree: a smaller array carries more wiring per unit, up to 40% more on Crep's bus, so the sets from 14 and 20 C1 units, which passed the search, missed 1% once drawn and extracted with their own wiring (1.3% and 4.5%). The search now starts at 24 C1 units, whose drawing gives back the wiring it was searched with, and the replica's grounded caps (11.5 um) take up the rest of Crep that its even count leaves.
+With the array's wiring measured per unit on one drawing, the search and the drawing did not agree: a smaller array carries more wiring per unit, up to 40% more on Crep's bus, so the sets from 14 and 20 C1 units, which passed the search, missed 1% once drawn and extracted with their own wiring (1.3% and 4.5%). The search now starts at 24 C1 units, whose drawing gives back the wiring it was searched with, and the replica's grounded caps take up the rest of Crep that its even count leaves (11.5 um then, 11.92 um since the transcapacitance entered the search).
+
+Once the cells' transcapacitance was in the search, the raw C2 count fell almost exactly between 44 and 46 units (44.9 and 45.4 for the two drawings), and C1's wiring per unit moved by about 10% with the placement. With the annealer's seed 1 the search and the drawing alternated between 24/44/24/10 at 5.51 um and 24/46/24/10 at 5.47 um for three redraws. Of seeds 2 to 9 at 24/46/24/10, every drawing but seed 2's passed DRC and LVS, and only seed 3's wiring gives back the same counts and side, so the array is placed with seed 3.
 
 ## Array row missed at ss and ff
 The array bench first held every capacitance outside the array at its typical value, but the grounded MIM caps on nodes 1 and 2 and on the replica follow the cap corner as the array does. The response error read 3.9% at ss and 3.5% at ff. The bench now measures a 12 um MIM cap at the same corner and scales those caps by its value against the typical model.
@@ -73,8 +75,35 @@ The cutoff_mismatch row reads 23.6% worst of 20 samples at tt, and the spread is
 
 Attempt 1, chopping, in a scratch copy that is not committed: eight lvt transmission gates (NMOS 0.42/0.15 um, PMOS 0.42/0.35 um) swap the replica cell's inputs between refp and refn and its outputs between rp and rn, driven by a chop line that rises 4 us into the 8 us integration (6.1 us into each trial of benches/trim.spice) and stays high until the next trial. In the channel it comes through a kit buffer like the other logic lines. Only the ac bench was run: `signoff sim signoff/fultune.toml ac --corner tt --samples 20` on that copy. The cutoff_mismatch row read 4.58% worst (sample 6), 0.42 to 4.58% over the 20 samples with a median of 1.6%, against 23.6% worst and 7.4% median unchopped. Without mismatch the cutoff error was 0.04% at code 28. The ramps at a fixed code did not all move toward the nominal one. Sample 2's difference at code 32 fell from -18.6 to -2.9 mV, sample 1's stayed at +25 mV, and sample 3's went from +5.6 to -15.4 mV. A sample's own ladder needs another code than the nominal one, so the difference of the ramps alone does not measure the error. The chopper is not built into the product: the SAR has no chop output yet, the startup and wake benches were not run with it, and the switches carry no junction areas or wire loads in that copy.
 
+Attempt 2, the chopper in the product: the SAR drives chop (low through the reset and the first four integrate periods, high for the last four and the compare), a kit buffer on vddd carries it to the replica, and the same eight lvt transmission gates sit at the cell's pins with junction areas and wire loads. The trim search of benches/trim.spice drives chop with the SAR's timing, and the startup and wake decks run with the SAR's own chop (codes 27, 42 and 13 at tt, ss and ff, as before). `make mismatch` on that tree, with the unchanged comparator, the old array and no transcapacitance in the counts, gave a worst cutoff error of 5.68% (sample 12) and a median of 2.30%, 0 of 20 samples over 6%. The mean was -2.02%, which is the typical corner's own error, and the spread 2.34% at one sigma. The nodes' common modes spread 2.9 to 4.3 mV at one sigma at half scale and the replica's 5.0 mV, and the ramp at code 32 spread 14.4 mV, so the chop takes out the replica's offset but leaves the terms that the mismatch table below breaks down.
+
 ## Model's cell deck: output pin capacitance with its common-mode loop open
 The model's cell deck first held the pin copy's outputs on DC sources. That opens the cell's common-mode loop, so its amplifier sits at a rail and the output pin reads a different capacitance: 28.4 fF at ff against 22.9 fF with the loop closed. The outputs are now driven through 1 F at 20 kHz only, so the cell sets their DC as in the ladder. The same deck took 3 to 5 minutes a corner, because each of its 81 operating points was solved from scratch with gmin stepping. Gd and the gain now come from two DC sweeps of vtune, and the sweeps take 41 points, which moved Gd by at most 0.03% against 81. With the HSPICE compatibility mode that the sign-off's start-up file sets, every sweep point still falls back to gmin stepping (without it, 5 of 162 did), so the sweeps save less than they could. Against the 0.1 Hz .ac of the first deck, Gd moved by 0.01 to 0.08% and the gain by 0.3 to 1.1% at ff.
 
 ## Model's full-scale noise read high
 The model first took the noise of vtune alone and moved each cell's Gd by its small-signal slope dGd/dvtune. Its full-scale noise read 359.4 uV at tt against 281.7 uV on transistors, and 20 to 24% high at ss and ff (model bench on commit fbe1f14). Two things were left out: vbn and vcm come from the same bias generator as vtune, so their noise is correlated with it, and a cell with 0.28 V across its input gives 7% less current change per volt of vtune than its slope at a few millivolts (operating points of one cell at tt, in a scratch deck that is not committed). The noise deck now gives one cell a full-scale input and writes every device's contribution to its output. What comes from outside the cell, less the same at no input, gives the density of the cells' common dG. At tt the model then gives 299.0 uV at full scale.
+
+The chopped residual is not zero. With Vref = 0 the replica's ramp at the strobe reads 18.6 mV at one sigma unchopped and 0.31 mV chopped over 20 samples at tt (`make mismatch-blocks` on commit 7a8c1ef), and in every sample of an earlier run of the same bench the chopped residual was about -1.7% of the unchopped offset. The first half of the integration is about 130 ns shorter than the second, because the comparator releases the replica 40 ns after its series capacitors reach rp and rn and the chop edge comes from the SAR's clock. The residual is 0.16% of Vth at one sigma, under the 0.2% that the plan gives this term, so the chop edge stays on the clock.
+
+## Cutoff error under mismatch, by term
+`make mismatch` with the chopped replica, the offset-storing comparator and the counts that carry the cells' transcapacitance (the circuits of commit 2b97ace) gave a worst cutoff error of 3.21% over the 20 samples at tt (sample 20), a median of 1.05%, a mean of -0.42% and 1.71% at one sigma. The ramp at code 32 still spreads 14.4 mV at one sigma, because it also moves with every shared change of Gd. Each term's one-sigma share of the cutoff, against the plan's:
+
+| Term | Plan | Measured | From |
+|---|---|---|---|
+| Quantisation within the half step | 0.43% | 0.53% | a step of 1.84% at code 27 (ac bench's trial ramps at tt), over the square root of 12 |
+| Replica offset after chopping | 0.2% | 0.16% | 0.31 mV of ramp with Vref = 0, 20 samples (`make mismatch-blocks` on commit 7a8c1ef) |
+| Comparator offset, stored | 0.3% | 0.25% | trip error of 20 samples (`make mismatch-blocks` on commit 7a8c1ef), against 0.82% before the preamplifier |
+| Nodes' common mode | 0.5% | 1.03% | the 20 samples' cutoff error against their mean node common mode: -0.56% per mV (the cells' -1% per 1.8 mV gives -0.56%), with the nodes at 2.9, 2.9 and 4.3 mV at one sigma |
+| Input pairs, degeneration and string | 0.6%, 0.4% and 0.25% | 1.22% together | what is left of the 1.71% once the four terms above are taken out; not separated by a run |
+| Sum (root of squares) | 1.07% | 1.71% | |
+
+Two terms are over their shares. The nodes' common modes sit at about twice the plan's 1.5 mV, so their sizing is the next step. The remainder that no run separates is about 1.6 times the plan's three lines together, and it takes a run with mismatch on one device group at a time to split it. Twenty samples give each sigma to about 16%.
+
+## Comparator feedback switch leaked into the inner plate
+The preamplifier's feedback switches first had lvt PMOS devices like the other switches. During the integration one preamplifier output rises to within 10 mV of vdda, and an lvt PMOS with its gate at vdda then leaks about 1.3 nA into the floating inner plate at tt (0.13 uA at ff), which moved the trip point by about 7% at tt. The feedback switches' PMOS devices are standard-Vt. The same slip is the comparator's planted fault, because the preamplifier absorbs the first fault's 1.2 um input device (its trip error stayed within 1% at tt and ff on a scratch copy).
+
+## Replica released before the threshold charge drained
+When the series capacitors move from the taps to rp and rn, they bring the taps' difference onto the replica's plates, and that charge drains through the replica's reset switch. With the replica released a few ns after the move, about 1.7 mV stayed on Crep at tt with the first comparator and 3.3 mV with the preamplifier, and the ramp carried it at every code. The release now comes about 40 ns later, and the residue is 0.01 to 0.05 mV at tt, ss and ff.
+
+## Comparator's Miller capacitance on the replica node
+Without neutralisation, the preamplifier pair's gate-drain capacitance added about 10 fF across the replica node as the preamplifier left saturation near the trip point, so Crep's fixed part followed the preamplifier's gain. Two cross-connected dummies cancel it to about 2.7 fF. The replica node outside the array now reads 197.9 fF at tt with 11.92 um grounded caps (comparator bench), 52.1 fF of it devices and wiring against 27.1 fF before the choppers and the preamplifier, and the replica's grounded caps went to 10.66 um to keep Crep. The model takes this node from the comparator bench at each corner.

@@ -22,9 +22,7 @@ The transcapacitance Ct is the imaginary part of a cell's short-circuit transadm
 
 The chop edge term e_chop is the ramp at the strobe with the replica chopped at mid-integration against the same ramp without the chop, at one code, as a fraction. The chop edge adds charge to Crep, so e_chop is positive and the trim ends on a lower Gd. e_trip is the comparator's signed trip error at the trim search's 2 ns time step. Both come from the comparator bench's deck, run as one of the model's block simulations at the corner.
 
-The count search (fultune/ratios.py) uses the same ladder and crossing with the design's values (fultune/design.toml): Ct from the cell bench at tt, and e_trip and e_chop in its `[crossing]` section. Until the comparator bench prints its chop figure, these are estimates, 0 for the trip error and +1.1% for the chop edge.
-
-The comparator bench does not print its chop figure yet, so `make model` stops at that deck and the model has not run with measured values of e_trip and e_chop.
+The count search (fultune/ratios.py) uses the same ladder and crossing with the design's values (fultune/design.toml): Ct from the cell bench at tt, and e_trip and e_chop in its `[crossing]` section from the comparator bench at tt (+0.057% and +0.74%).
 
 ## Parameters
 
@@ -33,7 +31,7 @@ The comparator bench does not print its chop figure yet, so `make model` stops a
 - benches/model_bias.sp: the bias generator at all 64 codes with the half step off and on, giving Vref, Vth, vcm and vtune(code, half).
 - benches/model_cell.sp: one cell's Gd and A over the span of vtune that the codes reach (41 points, two DC sweeps), its Ct at each of those points (an .ac at 20 kHz on a copy with its outputs held at vcm and ±0.5 V on its inputs), and its input and output pin capacitances at 20 kHz with its common-mode loop closed.
 - benches/array.sp: the array's four groups as configured (the extracted array in the sign-off configuration). The pin capacitances, the wiring estimates and the grounded MIM caps outside the array are added as in the count search, the MIM caps scaled with the corner.
-- benches/comparator.sp: the comparator bench's own deck, with the real bias generator, replica and comparator on the configured array. The model reads its `trip_error_signed_pct` and `chop_error_pct` lines. Either line missing, repeated or not a number, or a trip point not found, stops the model with an error naming the log. This deck takes 3 to 9 minutes a corner, most of the block simulations' time.
+- benches/comparator.sp: the comparator bench's own deck, with the real bias generator, replica and comparator on the configured array. The model reads its `trip_error_signed_pct` and `chop_error_pct` lines, and its `replica_node_ff`, the replica node outside the array (grounded caps, choppers, reset switch, comparator and wiring) by .ac at the corner. Either line missing, repeated or not a number, or a trip point not found, stops the model with an error naming the log. This deck takes 3 to 9 minutes a corner, most of the block simulations' time.
 - benches/model_noise.sp: at the predicted code, with seven cells on the bias lines as in the channel, the short-circuit noise current of one cell at no input, the noise that reaches a cell with a full-scale input (0.28 V) from outside it, and the mirror's output noise at half and full scale. Every device's contribution is written, and `split_noise` splits them into those inside the cell and the rest. The rest, less its value at no input and divided by the input, is the density of dG: the noise of vtune, vbn and vcm together, with their correlation and the cell's compression at that input.
 
 The parameter file holds these entries among others:
@@ -41,7 +39,7 @@ The parameter file holds these entries among others:
 | Entry | Content | From |
 |---|---|---|
 | `cell.vtune_v`, `cell.gd_s`, `cell.ct_f`, `cell.gain` | the cell's sweep, in V, S, F and V/V | benches/model_cell.sp |
-| `capacitance.node_f`, `capacitance.replica_f` | differential node and replica capacitance, F | benches/array.sp and the cell's pins |
+| `capacitance.node_f`, `capacitance.replica_f` | differential node and replica capacitance, F | benches/array.sp with the cell's pins, and the comparator bench's replica node |
 | `trim.trip_error_pct`, `trim.chop_error_pct` | e_trip and e_chop, in percent | benches/comparator.sp |
 
 A parameter file that is missing, is not JSON, lacks a section or holds a value of the wrong kind fails with an error naming the file and the entry. tests/test_model.py checks those cases, the noise split on a small table (and a table that lacks the total, does not add up or lacks the cell), and hand-worked cases:
@@ -53,17 +51,19 @@ A parameter file that is missing, is not JSON, lacks a section or holds a value 
 
 ## Agreement with the transistors
 
-The `model` bench (signoff/fultune.toml) runs the block decks, predicts, then runs the channel on transistors at the same corner: the trim search of benches/trim.spice, `.ac` and `.noise` at half and full scale (benches/model_chain.sp). It prints cutoff_error_pct, the model's calibrated cutoff against the transistors', which the model_agreement row holds to 3%. The bench took about 6 minutes a corner before the comparator deck joined the block simulations, which adds 3 to 9 minutes, and CI runs it at tt, ss and ff.
+The `model` bench (signoff/fultune.toml) runs the block decks, predicts, then runs the channel on transistors at the same corner: the trim search of benches/trim.spice, `.ac` and `.noise` at half and full scale (benches/model_chain.sp). It prints cutoff_error_pct, the model's calibrated cutoff against the transistors', which the model_agreement row holds to 3%. CI runs it at tt, ss and ff, and with the comparator deck among its block simulations it takes about 8 minutes a corner.
 
-From `signoff run signoff/fultune.toml --release` on commit c955723, schematic cells and the extracted array:
+From the CI run of `signoff run signoff/fultune.toml` on commit 7a8c1ef, schematic cells and the extracted array:
 
 | Corner | Code, model / transistors | Cutoff, model / transistors (kHz) | cutoff_error_pct | Noise at half scale, model / transistors (uV) | Noise at full scale (uV) |
 |---|---|---|---|---|---|
-| tt | 27 / 27 | 19.877 / 19.605 | 1.39 | 234.3 / 232.9 | 299.0 / 281.7 |
-| ss | 42 / 41 | 19.847 / 19.408 | 2.26 | 191.6 / 189.8 | 273.5 / 262.5 |
-| ff | 14 / 14 | 20.239 / 20.392 | 0.75 | 297.4 / 297.2 | 326.9 / 308.3 |
+| tt | 28 / 27 | 20.195 / 19.760 | 2.20 | 226.7 / 229.2 | 290.7 / 279.5 |
+| ss | 42 / 42 | 19.829 / 19.927 | 0.49 | 187.7 / 184.8 | 270.5 / 259.2 |
+| ff | 14 / 13 | 20.107 / 20.134 | 0.13 | 291.0 / 296.6 | 320.9 / 308.4 |
 
-The model reads 1.4% high at tt and 2.3% at ss, where it finds the next code up, and 0.75% low at ff. These figures come from the unchopped replica, before the model carried Ct, e_trip and e_chop. The bench has not been run since. Its half-scale noise is within 1% of the transistors' and its full-scale noise 4 to 6% high. At full scale it gives the bias lines 38% of the noise power at tt, 51% at ss and 18% at ff. The first version of the noise model took the noise of vtune alone through the cells' small-signal dGd/dvtune, and read 20 to 28% high at full scale (Design failures, "Model's full-scale noise read high"). The noise row is judged on transistors only.
+The model takes e_trip and e_chop from the comparator deck at each corner (+0.068, -0.297 and +0.194% of trip error and +0.76, +1.03 and +0.52% of chop term at tt, ss and ff) and Ct from its cell deck (12.0, 11.2 and 12.9 fF at the predicted code's vtune). At tt it finds the next code up, which puts it 2.2% high. Its half-scale noise is within 2% of the transistors' and its full-scale noise 4 to 4.5% high.
+
+Before the chop, Ct and the crossing terms, the release run of commit c955723 gave 1.39, 2.26 and 0.75% at tt, ss and ff (codes 27, 42 and 14 against the transistors' 27, 41 and 14). Carrying Ct and the measured crossing terms moved the ss agreement from 2.26 to 0.49% and ff from 0.75 to 0.13%, and tt from 1.39 to 2.20%, where the model's and the transistors' trims now land one code apart. At full scale the model gives the bias lines 38% of the noise power at tt. The first version of the noise model took the noise of vtune alone through the cells' small-signal dGd/dvtune, and read 20 to 28% high at full scale (Design failures, "Model's full-scale noise read high"). The noise row is judged on transistors only.
 
 ## Records
 
