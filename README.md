@@ -59,7 +59,7 @@ Every block is simulated as its schematic, and the capacitor array as drawn and 
 | SAR route violations | 0 | 0 | | | met |
 | Model against transistors on calibrated cutoff | 3% | 2.20% | 0.49% | 0.13% | met |
 
-The trim search found code 27 at tt, 42 at ss and 13 at ff, and the SAR found the same codes, with the highest ipd over the whole start-up at 0.95, 1.01 and 0.88 V. Every node's common mode and the replica's sit within 1 mV of vcm from dark to full scale at every corner (ac bench, `cm_*_mv`, 0.95 mV worst, node 1 at ss and full scale). At full scale the noise splits as 49% cells, 25% tuning line, 18% rest of the bias generator, 5% mirror and 2% node 1 feed. The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate. The tuning loop settles to a tenth of a code step in 5.5 us at tt (stability bench), not 2 us. The crossings of the supply, temperature and passive ranges are in doc/crossings.md; they were run on the unchopped replica and the first comparator and have not been rerun. The SAR bench checks chop in every slot of every search, and the flow routes the SAR with its chop output.
+The trim search found code 27 at tt, 42 at ss and 13 at ff, and the SAR found the same codes, with the highest ipd over the whole start-up at 0.95, 1.01 and 0.88 V. Every node's common mode and the replica's sit within 1 mV of vcm from dark to full scale at every corner (ac bench, `cm_*_mv`, 0.95 mV worst, node 1 at ss and full scale). At full scale the noise splits as 49% cells, 25% tuning line, 18% rest of the bias generator, 5% mirror and 2% node 1 feed. The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate. The tuning loop settles to a tenth of a code step in 5.5 us at tt (stability bench), not 2 us. The crossings of the supply, temperature and passive ranges are in doc/crossings.md, rerun with the chopped replica, the stored comparator offset and the redrawn array (`make crossings` on commit cb8d218): every figure is within its limit, and the largest cutoff error is 2.83% at ff, 70 C and 1.62 V. The SAR bench checks chop in every slot of every search, and the flow routes the SAR with its chop output.
 
 Three changes moved the cutoff. The replica is chopped halfway through each integration, and the chop edge adds +0.76, +1.03 and +0.52% to the ramp at the strobe at tt, ss and ff (comparator bench, chop_error_pct). The comparator stores its offset in a preamplifier closed in unity feedback during the reset. The count search and the model carry each cell's transcapacitance (12.1 fF at tt, cell bench) and the crossing's trip and chop terms, so the array was redrawn at 24/46/24/10 units. Against the release run of commit c955723, the scripted trim's cutoff error went from 1.98, 2.96 and 1.96% to 1.20, 0.37 and 0.67%, the passband from 0.063 to 0.027 dB at tt, and the model's agreement from 1.39, 2.26 and 0.75% to 2.20, 0.49 and 0.13% (model code 28 against the transistors' 27 at tt). Active current rose from 41.8 to 44.1 uA with the preamplifier.
 
