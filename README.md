@@ -107,4 +107,4 @@ bash .ci/run                  # installs pytest and matplotlib, runs make check:
 - Node 1 is fed on each side with half of what the output unit and the reference leg sink, and nodes 1 and 2 carry 0.3 pF to vss on each side for the common-mode loops' margin.
 - The trim search of the ac, thd and noise benches runs its trials at a 20 ns step limit, not 2 ns, which takes a fifth of the time.
 - The bench photodiode's junction is a plain 5 pF, because the kit junction diode stops the transient.
-- The tuning loop settles to a tenth of a step in 5.7 us at tt, not 2 us.
+- The tuning loop settles to a tenth of a step in 5.5 us at tt, not 2 us.
