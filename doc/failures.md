@@ -71,7 +71,7 @@ Once the cells' transcapacitance was in the search, the raw C2 count fell almost
 The array bench first held every capacitance outside the array at its typical value, but the grounded MIM caps on nodes 1 and 2 and on the replica follow the cap corner as the array does. The response error read 3.9% at ss and 3.5% at ff. The bench now measures a 12 um MIM cap at the same corner and scales those caps by its value against the typical model.
 
 ## Replica output offset under mismatch
-The cutoff_mismatch row reads 23.6% worst of 20 samples at tt, and the spread is one-sided toward low cutoffs. The trim search's logged ramps show why. In every sample the ramp at each trial code is the nominal ramp plus one constant, from -23 mV to +49 mV (samples 6 and 19 of the CI run of commit 85bbf04), so the error adds to the ramp and does not scale with Gd. It is the replica cell's output offset current integrated on Crep. About 5.5 nA, under 1% of the cell's branch currents, gives 49 mV in 8 us on 0.9 pF, while the signal current Gd·Vref is only 22.5 nA. In the ladder the same offset only shifts the nodes' DC levels. Device sizing cannot bring the branch currents to the 0.05% match that a 1% error would need. The fix is to cancel the offset in time, by chopping the replica (swapping its input and its output halfway through the integration, so the signal adds and the offset cancels), or by auto-zeroing it during the reset. Either changes the replica, the SAR's timing and the plan, and is not built yet.
+The cutoff_mismatch row reads 23.6% worst of 20 samples at tt, and the spread is one-sided toward low cutoffs. The trim search's logged ramps show why. In every sample the ramp at each trial code is the nominal ramp plus one constant, from -23 mV to +49 mV (samples 6 and 19 of the CI run of commit 85bbf04), so the error adds to the ramp and does not scale with Gd. It is the replica cell's output offset current integrated on Crep. About 5.5 nA, under 1% of the cell's branch currents, gives 49 mV in 8 us on 0.9 pF, while the signal current Gd·Vref is only 22.5 nA. In the ladder the same offset only shifts the nodes' DC levels. Device sizing cannot bring the branch currents to the 0.05% match that a 1% error would need. The fix is to cancel the offset in time, by chopping the replica (swapping its input and its output halfway through the integration, so the signal adds and the offset cancels), or by auto-zeroing it during the reset. Either changes the replica, the SAR's timing and the plan. Attempt 2 below builds the chop.
 
 Attempt 1, chopping, in a scratch copy that is not committed: eight lvt transmission gates (NMOS 0.42/0.15 um, PMOS 0.42/0.35 um) swap the replica cell's inputs between refp and refn and its outputs between rp and rn, driven by a chop line that rises 4 us into the 8 us integration (6.1 us into each trial of benches/trim.spice) and stays high until the next trial. In the channel it comes through a kit buffer like the other logic lines. Only the ac bench was run: `signoff sim signoff/fultune.toml ac --corner tt --samples 20` on that copy. The cutoff_mismatch row read 4.58% worst (sample 6), 0.42 to 4.58% over the 20 samples with a median of 1.6%, against 23.6% worst and 7.4% median unchopped. Without mismatch the cutoff error was 0.04% at code 28. The ramps at a fixed code did not all move toward the nominal one. Sample 2's difference at code 32 fell from -18.6 to -2.9 mV, sample 1's stayed at +25 mV, and sample 3's went from +5.6 to -15.4 mV. A sample's own ladder needs another code than the nominal one, so the difference of the ramps alone does not measure the error. The chopper is not built into the product: the SAR has no chop output yet, the startup and wake benches were not run with it, and the switches carry no junction areas or wire loads in that copy.
 
