@@ -11,6 +11,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 .PHONY: all sar ratios array gds startup crossings test signoff check lvs pex model clean
 .PHONY: model-agreement model-sweep trim-curve plots plot-files plot-ac plot-noise plot-startup mismatch mismatch-blocks
+.PHONY: cm-offset
 
 all: sar
 
@@ -54,6 +55,11 @@ mismatch: sar gds
 mismatch-blocks: sar gds
 	signoff sim benches/mismatch.toml comparator replica_offset --corner tt --samples 20 -j 3 \
 		--out build/mismatch_blocks
+
+# Each device group's share of one cell's common-mode offset at one sigma, at tt
+# (benches/mismatch.toml), outside CI; about 6 minutes on one core
+cm-offset: sar gds
+	signoff sim benches/mismatch.toml cm_offset --corner tt --samples 0 --out build/cm_offset
 
 test: sar
 	$(PYTHON) -m pytest -q tests

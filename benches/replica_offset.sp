@@ -34,7 +34,7 @@ vlo lo vss 0
 
 * BLOCKS
 xbias lo lo hi hi hi lo lo en vtune vtune vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
-xrep vcm vcm rp rn rrep ch vtune vbn vcm en vdda vss replica
+xrep vcm vcm rp rn rp rn rrep ch vtune vbn vcm en vdda vss replica
 xcmp rp rn thp thn st rs rrep cmp vbn en vdda vss comparator
 xcap vss vss vss vss vss vss rp rn vss cap_array
 

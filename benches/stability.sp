@@ -5,10 +5,11 @@ fultune stability: common-mode loops of the ladder nodes and the tuning loop
 .include $ROOT/benches/photodiode.spice
 
 * The channel's blocks are wired as in the channel, with the common-mode sensing of
-* each ladder node and the masters' gate line brought out through probe sources.
-* Both cells of a node sense it together, so breaking the sense line breaks both loops.
+* each ladder node, of the replica and the masters' gate line brought out through probe
+* sources. Both cells of a node sense it together, so breaking the sense line breaks
+* both loops.
 
-.param cm1=0 cm2=0 cm3=0 tl=0
+.param cm1=0 cm2=0 cm3=0 cmr=0 tl=0
 
 * SUPPLIES
 vdda vdda vss {vdd}
@@ -35,7 +36,7 @@ xpd ipd pdk level photodiode
 xbias lo lo lo lo code4 code5 lo en vtune vtsense vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
 xmir ipd n1p n1n vbn vbp vbc en vdda vss mirror
 xlad n1p n1n n2p n2n outp outn s1p s1n s2p s2n s3p s3n vtune vbn vcm en vdda vss ladder
-xrep refp refn rp rn rrep lo vtune vbn vcm en vdda vss replica
+xrep refp refn rp rn srp srn rrep lo vtune vbn vcm en vdda vss replica
 xcmp rp rn thp thn lo rst rrep cmp vbn en vdda vss comparator
 xcap n1p n1n n2p n2n outp outn rp rn vss cap_array
 cloadp outp vss 0.5p
@@ -49,6 +50,8 @@ vp2p s2p n2p dc 0 ac {cm2}
 vp2n s2n n2n dc 0 ac {cm2}
 vp3p s3p outp dc 0 ac {cm3}
 vp3n s3n outn dc 0 ac {cm3}
+vprp srp rp dc 0 ac {cmr}
+vprn srn rn dc 0 ac {cmr}
 vpt vtsense vtune dc 0 ac {tl}
 
 .control
@@ -79,6 +82,14 @@ let loop_mag = mag(loop)
 let loop_deg = 180/pi*cph(loop)
 wrdata loop_cm3.dat loop_mag loop_deg
 alterparam cm3=0
+alterparam cmr=1
+reset
+ac dec 20 1k 1g
+let loop = -(v(rp) + v(rn)) / (v(srp) + v(srn))
+let loop_mag = mag(loop)
+let loop_deg = 180/pi*cph(loop)
+wrdata loop_cmr.dat loop_mag loop_deg
+alterparam cmr=0
 alterparam tl=1
 reset
 ac dec 20 100 1g

@@ -256,6 +256,55 @@ def noise_shares(path, groups):
     return [(group, 100.0 * share / total**2) for group, share in power.items()]
 
 
+OFFSET_LINE = re.compile(r"^offset\s+(\w+)\s+([\w.]+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def offset_shares(path, groups):
+    """One sigma of a cell's common-mode offset from each group of devices, in mV, by node.
+
+    The file is the cm offset deck's log. Each "offset NODE DEVICE SLOPE SIGMA" line gives
+    the millivolts the node's common mode moves per millivolt of the device's threshold
+    (or per percent of its poly body) and the device's own sigma in the same unit. The
+    devices are independent, so shares and totals add as squares. A device goes to the
+    group with the longest matching name prefix, and every device must have a group. A
+    node's figures name only the groups that it has devices in.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    power = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.startswith("offset"):
+            continue
+        match = OFFSET_LINE.match(line)
+        if not match:
+            raise MeasureError(f"{path}:{number}: not an offset line: '{line.strip()}'")
+        node, device = match.group(1), match.group(2)
+        try:
+            slope, sigma = float(match.group(3)), float(match.group(4))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not (math.isfinite(slope) and math.isfinite(sigma)) or sigma <= 0.0:
+            raise MeasureError(f"{path}:{number}: not a slope and a sigma in '{line.strip()}'")
+        best, length = None, -1
+        for group, prefixes in groups.items():
+            for prefix in prefixes:
+                if device.startswith(prefix) and len(prefix) > length:
+                    best, length = group, len(prefix)
+        if best is None:
+            raise MeasureError(f"{path}:{number}: device {device} is in no group")
+        shares = power.setdefault(node, {})
+        shares[best] = shares.get(best, 0.0) + (slope * sigma) ** 2
+    if not power:
+        raise MeasureError(f"{path}: no offset lines")
+    figures = []
+    for node, shares in power.items():
+        figures += [(f"cm_{node}_{group}_mv", math.sqrt(shares[group])) for group in groups if group in shares]
+        figures.append((f"cm_{node}_total_mv", math.sqrt(sum(shares.values()))))
+    return figures
+
+
 def phase_margin(frequency, magnitude, degrees):
     """Phase margin in degrees and crossover in Hz of a loop gain, at its first unity crossing."""
     if magnitude[0] <= 1.0:
@@ -355,7 +404,8 @@ def measure_noise(path, arguments):
     return [("noise_uv", rms * 1e6)]
 
 
-def measure_noise_share(path, arguments):
+def groups_of(arguments):
+    """The --group NAME=PREFIX[,PREFIX] options as a dict of prefix lists."""
     groups = {}
     for item in arguments.group or []:
         name, _, prefixes = item.partition("=")
@@ -364,7 +414,16 @@ def measure_noise_share(path, arguments):
         groups[name] = prefixes.split(",")
     if not groups:
         raise MeasureError("give at least one --group")
-    return [(f"share_{name}_pct", share) for name, share in noise_shares(path, groups)]
+    return groups
+
+
+def measure_noise_share(path, arguments):
+    return [(f"share_{name}_pct", share) for name, share in noise_shares(path, groups_of(arguments))]
+
+
+def measure_offset_share(path, arguments):
+    return offset_shares(path, groups_of(arguments))
+
 
 def measure_settle(path, arguments):
     time, value = read_columns(path, "time", arguments.column)
@@ -444,6 +503,7 @@ COMMANDS = {
     "thd": (measure_thd, "thd.dat"),
     "noise": (measure_noise, "noise.dat"),
     "noiseshare": (measure_noise_share, "noise_devices.txt"),
+    "offsetshare": (measure_offset_share, "run.log"),
     "settle": (measure_settle, "settle.dat"),
     "worst": (measure_worst, "run.log"),
     "loop": (measure_loop, "loop.dat"),
@@ -483,6 +543,10 @@ def parser():
     share = commands.add_parser("noiseshare", parents=[common], help="shares of the output noise power")
     share.add_argument("--group", action="append", metavar="NAME=PREFIX[,PREFIX]",
                        help="instance path prefixes of one group, repeated for each group")
+
+    offset = commands.add_parser("offsetshare", parents=[common], help="shares of a cell's common-mode offset")
+    offset.add_argument("--group", action="append", metavar="NAME=PREFIX[,PREFIX]",
+                        help="device name prefixes of one group, repeated for each group")
 
     settle = commands.add_parser("settle", parents=[common], help="settling time of a transient")
     settle.add_argument("--column", help="signal, the second column by default")

@@ -99,7 +99,23 @@ def table(run_folder, nominal_hz):
     errors = [abs(sample["cutoff_pct"]) for sample in samples]
     lines.append(f"cutoff error: worst {max(errors):.2f}%, median {statistics.median(errors):.2f}%, "
                  f"{sum(error > 6.0 for error in errors)} of {len(errors)} over 6%")
+    lines.append(node_term(samples))
     return "\n".join(lines)
+
+
+def node_term(samples):
+    """The cutoff's least-squares slope on the mean of the three nodes' common modes, and
+    that slope times the mean's one sigma: the node common-mode term of the cutoff."""
+    means = [(sample["cm_n1_mv"] + sample["cm_n2_mv"] + sample["cm_n3_mv"]) / 3.0 for sample in samples]
+    cutoffs = [sample["cutoff_pct"] for sample in samples]
+    if len(samples) < 3:
+        return "node common-mode term: not computed, a slope needs three samples or more"
+    sigma = statistics.stdev(means)
+    if sigma == 0.0:
+        return "node common-mode term: not computed, the nodes' mean common mode does not spread"
+    slope = statistics.linear_regression(means, cutoffs).slope
+    return (f"node common-mode term: {slope:+.2f}% of cutoff per mV of the nodes' mean common mode, "
+            f"whose one sigma of {sigma:.2f} mV makes {abs(slope) * sigma:.2f}%")
 
 
 def main(argv=None):

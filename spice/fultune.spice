@@ -23,7 +23,7 @@ xmir ipd n1p n1n vbn vbp vbc ena vdda vss mirror
 xlad n1p n1n n2p n2n outp outn n1p n1n n2p n2n outp outn vtune vbn vcm ena vdda vss ladder
 * The comparator releases the replica's reset (rrep) after its series capacitors
 * have moved from the threshold taps to rp and rn.
-xrep refp refn rp rn rrep ch vtune vbn vcm ena vdda vss replica
+xrep refp refn rp rn rp rn rrep ch vtune vbn vcm ena vdda vss replica
 xcmp rp rn thp thn st rs rrep cmpa vbn ena vdda vss comparator
 xcap n1p n1n n2p n2n outp outn rp rn vss cap_array
 

@@ -18,13 +18,15 @@ x5 n2p n2n outp outn s3p s3n vtune vbn vcm en vdda vss ota
 x6 outn outp outp outn s3p s3n vtune vbn vcm en vdda vss ota
 
 * COMMON-MODE COMPENSATION
-* Nodes 1 and 2 carry 0.3 pF from each side to vss, because with only their wiring the
-* two cells' common-mode loops on node 2 had 17 degrees of margin. Node 3 has the load.
+* Nodes 1 and 2 carry 0.6 pF from each side to vss, because with only their wiring the
+* two cells' common-mode loops on node 2 had 17 degrees of margin. With 0.3 pF they kept
+* 68 degrees at ff until the cells' detector mirror, sense pairs and pg devices grew for
+* their match; with 0.6 pF the least margin at ff is 48 degrees. Node 3 has the load.
 * The ratio search counts half of each as differential node capacitance.
-xcc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcc2p n2p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcc2n n2n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcc2p n2p vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcc2n n2n vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 cw1p n1p vss 8f   $ wire load estimate
 cw1n n1n vss 8f   $ wire load estimate

@@ -47,8 +47,10 @@ cw  m   vss 2f  $ wire load estimate
 .ends mirror_ref
 
 * FEED UNIT
+* 2 by 16 um: the four units' match moved node 1's common mode 1.1 mV at one sigma at
+* 1 by 8 um (make cm-offset), and 0.55 mV at this area and the same w/l.
 .subckt mirror_pmos d g s vdda
-xm d g s vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm d g s vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr vdda s vdda sky130_fd_pr__res_high_po_0p35 l=200  ; 0.2 MOhm keeps pd2 above the feed cascodes at ss
 .ends mirror_pmos
 

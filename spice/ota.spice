@@ -24,18 +24,30 @@ xtail_n_r2 tail_n2 vdda tail_n3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 
 xtail_n_r3 tail_n3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * LOADS
-xload_p outp pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; lvt keeps pg above the NMOS drains at ss
-xload_n outn pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; gm/I near 6 for noise
+* Shares of one cell's common-mode offset at one sigma (make cm-offset, tt, every
+* device's threshold or poly body in turn): detector mirror 1.12 mV, sense and reference
+* pairs 0.68 mV, loads with their poly 0.68 mV, load diode 0.47 mV, tails 0.24 mV,
+* detector tails 0.24 mV, sinks 0.17 mV; 1.59 mV for a cell on its own (the replica),
+* 0.80 mV a cell at a ladder node, which two cells hold. Each pg load and diode has
+* 330 kOhm of poly under its source (gm Rs near 0.5): the pg current that a load's
+* threshold costs falls by half again while pg keeps its pole, which more area alone
+* would pull down into the common-mode crossover. At 2.5 by 15 um the loads' vsg and
+* the poly's drop put pg within 10 mV of cm_load, so the mirror's copy and the
+* reference devices work at the diode's and the sense devices' drain voltages.
+xload_p outp pg load_p_s vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; lvt keeps pg above the NMOS drains at ss
+xload_p_rs load_p_s vdda vdda sky130_fd_pr__res_high_po_0p35 l=330  ; 82 mV at 250 nA, 136 mV of load margin left at ss
+xload_n outn pg load_n_s vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; 37.5 um2
+xload_n_rs load_n_s vdda vdda sky130_fd_pr__res_high_po_0p35 l=330
 
 * COMMON-MODE DETECTOR
 * Two pairs compare each output with vcm. Poly between the sources of each pair keeps
 * it linear over the node's whole swing, so the summed currents follow the common mode
 * alone and common-mode noise stays common mode at full scale.
-xsense_p cm_load senp cs_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; w=4 leaves the tail below in saturation at ss and -0.15 V
-xref_p pg vcm cr_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsense_p cm_load senp cs_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 64 um2: 0.68 mV for the four, through 0.5 of each threshold
+xref_p pg vcm cr_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; w/l of 1 leaves the tail below in saturation at ss and -0.15 V
 xcm_res_p cs_p cr_p vss sky130_fd_pr__res_high_po_0p35 l=400  ; 0.4 MOhm, steers fully at about 0.3 V
-xsense_n cm_load senn cs_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref_n pg vcm cr_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsense_n cm_load senn cs_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref_n pg vcm cr_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcm_res_n cs_n cr_n vss sky130_fd_pr__res_high_po_0p35 l=400
 
 * DETECTOR TAILS
@@ -61,20 +73,27 @@ xcm_tail_rn_r3 cm_rn3 vdda vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 a
 * SENSE CURRENT INTO PG
 * The sense side's current is mirrored into pg against the reference side's, so the
 * detector's standing current cancels at pg and both halves of each pair drive the loop.
-* Both devices run at the load diode's current density, so the copy sees the diode's vds.
-xcm_diode cm_load cm_load vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcm_copy pg cm_load vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The mirror carries the detector's standing 1.67 uA, so its match sets the largest share.
+* At l=20 a wider device only raises gm/I, and its vsg leaves the sense device 35 mV of
+* margin at ss, so 12 by 20 um is the mirror's limit: 0.60% at one sigma against 2.3% at
+* 3 by 5 um. Its pole on cm_load, near 0.6 MHz, slows half of the detector's path.
+xcm_diode cm_load cm_load vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 1.12 mV share, the largest
+xcm_copy pg cm_load vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * LOAD GATE
-* The diode is four load copies on four fixed sinks, which divides the common-mode
+* The diode is four load copies, poly included, on four fixed sinks, which divides the common-mode
 * loop gain by four and keeps the pg pole well above the node's crossover; with three,
 * node 2 kept only 46 degrees of margin at ff. Each sink sits under a copy of an input
 * device on vcm, so it works at the pair tails' vds and the sinks match the loads'
 * current to a few tenths of a nA.
-xdiode1 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode2 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode3 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode4 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode1 pg pg diode1_s vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdiode1_rs diode1_s vdda vdda sky130_fd_pr__res_high_po_0p35 l=330
+xdiode2 pg pg diode2_s vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdiode2_rs diode2_s vdda vdda sky130_fd_pr__res_high_po_0p35 l=330
+xdiode3 pg pg diode3_s vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdiode3_rs diode3_s vdda vdda sky130_fd_pr__res_high_po_0p35 l=330
+xdiode4 pg pg diode4_s vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdiode4_rs diode4_s vdda vdda sky130_fd_pr__res_high_po_0p35 l=330
 
 xsink1_c pg vcm sinkc1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink1 sinkc1 vbn sink1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -104,6 +123,6 @@ xsleep pg en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 cw_pg pg vss 4f  ; wire load estimate, pg runs to both loads and the diode
 cw_src_p src_p vss 2f  ; wire load estimate
 cw_src_n src_n vss 2f  ; wire load estimate
-cw_cm_load cm_load vss 3f  ; wire load estimate
+cw_cm_load cm_load vss 5f  ; wire load estimate, the mirror's gates span 12 um
 
 .ends ota

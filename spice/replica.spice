@@ -1,10 +1,11 @@
 * Replica integrator: one chopped transconductor cell on Crep, reset across Crep
-.subckt replica refp refn rp rn rst chop vtune vbn vcm en vdda vss
+.subckt replica refp refn rp rn senp senn rst chop vtune vbn vcm en vdda vss
 
 * INTEGRATOR
 * Crep sits in the array between rp and rn; this cell charges it with Gd*Vref. Its
-* common-mode sense stays on rp and rn, which keep their common mode through the chop.
-xota ip in op on rp rn vtune vbn vcm en vdda vss ota
+* common-mode sense comes in on senp and senn, which the channel ties to rp and rn, the
+* plates that keep their common mode through the chop, so a testbench can break the loop.
+xota ip in op on senp senn vtune vbn vcm en vdda vss ota
 
 * CHOP PHASES
 xci chopb chop vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -46,12 +47,12 @@ xmi  rstb rst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xmip rstb rst vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn rp rst  rn vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp rp rstb rn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Grounded caps of 0.23 pF a side hold the replica's common-mode loop like the ladder's
-* 12 um caps on nodes 1 and 2. They add half their value to Crep, and their side of
-* 10.66 um takes up the rest of Crep that the array's even count of units leaves, which
-* the ratio search counts.
-xcgp rp vss sky130_fd_pr__cap_mim_m3_1 w=10.66 l=10.66
-xcgn rn vss sky130_fd_pr__cap_mim_m3_1 w=10.66 l=10.66
+* Grounded caps of 0.44 pF a side hold the replica's common-mode loop like the ladder's
+* 17 um caps on nodes 1 and 2, for one cell instead of two. They add half their value
+* to Crep, and their side of 14.6 um takes up the rest of Crep that the array's even
+* count of units leaves, which the ratio search counts.
+xcgp rp vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
+xcgn rn vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 cwp rp vss 5f  $ wire load estimate, to the comparator
 cwn rn vss 5f  $ wire load estimate, to the comparator
 .ends replica

@@ -137,6 +137,42 @@ def test_noise_share_bad_summary_fails(tmp_path, text):
     assert "error" in result.stderr
 
 
+OFFSET_LOG = """base_rep_mv = -0.64
+offset rep xload_p 0.2 3.0
+offset rep xload_n 0.2 4.0
+offset rep xcm_diode 0.5 2.0
+Note: a line that is not an offset line is skipped
+offset n1 xpsp.xm 0.1 3.0
+"""
+
+
+def test_offset_shares_add_as_squares(tmp_path):
+    (tmp_path / "run.log").write_text(OFFSET_LOG)
+    result = run("offsetshare", str(tmp_path), "--group", "loads=xload_", "--group", "mirror=xcm_diode",
+                 "--group", "feed=xps")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["cm_rep_loads_mv"] == pytest.approx(1.0)
+    assert values["cm_rep_mirror_mv"] == pytest.approx(1.0)
+    assert values["cm_rep_total_mv"] == pytest.approx(math.sqrt(2.0), rel=1e-5)
+    assert values["cm_n1_feed_mv"] == pytest.approx(0.3)
+    # a node names only the groups it has devices in
+    assert "cm_n1_loads_mv" not in values
+    assert "cm_rep_feed_mv" not in values
+
+
+@pytest.mark.parametrize("text, complaint", [(OFFSET_LOG, "xcm_diode"),
+                                             ("offset rep xload_p 0.2\n", "not an offset line"),
+                                             ("offset rep xload_p nan 3.0\n", "not a slope"),
+                                             ("offset rep xload_p 0.2 0\n", "not a slope"),
+                                             ("base_rep_mv = -0.64\n", "no offset lines")])
+def test_offset_shares_refuse_what_they_cannot_place(tmp_path, text, complaint):
+    (tmp_path / "run.log").write_text(text)
+    result = run("offsetshare", str(tmp_path), "--group", "loads=xload_", "--group", "feed=xps")
+    assert result.returncode != 0
+    assert complaint in result.stderr
+
+
 def test_settle_of_an_exponential():
     time = np.arange(0.0, 400e-6, 0.1e-6)
     value = np.where(time < 20e-6, 0.5, 1.5 - np.exp(-(time - 20e-6) / 10e-6))

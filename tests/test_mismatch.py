@@ -47,3 +47,26 @@ def test_garbled_number_fails(tmp_path):
 def test_folder_without_samples_fails(tmp_path):
     with pytest.raises(mismatch.MismatchError, match="no sample folders"):
         mismatch.table(tmp_path, 20.0e3)
+
+
+def test_node_term_is_the_slope_on_the_mean_common_mode(tmp_path):
+    # three samples whose cutoff falls 0.5% per mV of the nodes' mean common mode
+    for index, mean in enumerate((-2.0, 0.0, 2.0), start=1):
+        folder = tmp_path / f"tt_sample_{index}"
+        shutil.copytree(CASES / "tt_sample_1", folder)
+        run = folder / "run.log"
+        text = run.read_text()
+        for node in ("n1", "n2", "n3"):
+            old = next(line for line in text.splitlines() if line.startswith(f"cm_{node}_half_mv"))
+            text = text.replace(old, f"cm_{node}_half_mv = {mean}")
+        run.write_text(text)
+        (folder / "post.log").write_text(f"cutoff_khz = {20.0 * (1.0 - 0.005 * mean)}\n")
+    text = mismatch.table(tmp_path, 20.0e3)
+    assert "node common-mode term: -0.50% of cutoff per mV" in text
+    assert "one sigma of 2.00 mV makes 1.00%" in text
+
+
+def test_node_term_needs_three_samples(tmp_path):
+    for name in ("tt_sample_1", "tt_sample_2"):
+        shutil.copytree(CASES / name, tmp_path / name)
+    assert "not computed, a slope needs three samples" in mismatch.table(tmp_path, 20.0e3)
