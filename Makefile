@@ -24,8 +24,10 @@ build/sar/sar_cosim.vvp: rtl/sar_cosim.sv rtl/sar.sv
 ratios:
 	$(PYTHON) -m fultune.ratios
 
+# The placement and its netlist, then the drawing from that netlist, which needs klayout.db
 array:
-	$(LAYOUT_PYTHON) -m fultune.array
+	$(PYTHON) -m fultune.array
+	$(LAYOUT_PYTHON) -m fultune.layout
 
 gds:
 	$(LAYOUT_PYTHON) -m fultune.layout

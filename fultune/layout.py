@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from fultune import array
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "spice/cap_array.spice"
 GDS = ROOT / "build/gds/cap_array.gds"
@@ -207,8 +209,6 @@ def draw(matrix, side, halves):
 
 def read_placement(path):
     """Placement matrix, unit side and halves from the comment block and instances that fultune.array writes."""
-    from fultune import array
-
     labels = {"--": 0}
     labels.update({half[3]: index for index, half in enumerate(array.HALVES, start=1)})
     matrix, side = [], None

@@ -165,44 +165,6 @@ def response_error(capacitances, replica_capacitance, design):
 # 1% allowance, so the ratios C2/C1 and C3/C1 are refitted for the least passband
 # deviation at the design's A and Ct. Crep then follows from the trim equation.
 
-def _nelder_mead(function, start, step, iterations):
-    simplex = [np.asarray(start, dtype=float)]
-    for axis in range(len(start)):
-        point = simplex[0].copy()
-        point[axis] += step
-        simplex.append(point)
-    values = [function(point) for point in simplex]
-
-    for _ in range(iterations):
-        order = np.argsort(values)
-        simplex = [simplex[k] for k in order]
-        values = [values[k] for k in order]
-        centre = np.mean(simplex[:-1], axis=0)
-
-        reflected = centre + (centre - simplex[-1])
-        reflected_value = function(reflected)
-        if reflected_value < values[0]:
-            expanded = centre + 2.0 * (centre - simplex[-1])
-            expanded_value = function(expanded)
-            if expanded_value < reflected_value:
-                simplex[-1], values[-1] = expanded, expanded_value
-            else:
-                simplex[-1], values[-1] = reflected, reflected_value
-        elif reflected_value < values[-2]:
-            simplex[-1], values[-1] = reflected, reflected_value
-        else:
-            contracted = centre + 0.5 * (simplex[-1] - centre)
-            contracted_value = function(contracted)
-            if contracted_value < values[-1]:
-                simplex[-1], values[-1] = contracted, contracted_value
-            else:
-                simplex = [simplex[0] + 0.5 * (point - simplex[0]) for point in simplex]
-                values = [function(point) for point in simplex]
-
-    best = int(np.argmin(values))
-    return simplex[best], values[best]
-
-
 @dataclass
 class Targets:
     c1: float
@@ -223,7 +185,17 @@ def ladder_targets(design):
         cutoff = cutoff_frequency(capacitances, *cell, nominal)
         return passband_deviation_db(capacitances, *cell, cutoff)
 
-    shape, residual = _nelder_mead(deviation, (2.0, 1.0), 0.05, design["search"]["fit_iterations"])
+    # Nelder-Mead from C2/C1 = 2 and C3/C1 = 1 on a simplex of 0.05 steps, for exactly
+    # fit_iterations steps: no tolerance ends it early
+    # scipy only here: the drawing imports this module under the EDA Python, which has no scipy
+    from scipy.optimize import minimize
+
+    start = np.array((2.0, 1.0))
+    simplex = np.array([start, start + (0.05, 0.0), start + (0.0, 0.05)])
+    fit = minimize(deviation, start, method="Nelder-Mead",
+                   options={"initial_simplex": simplex, "maxiter": design["search"]["fit_iterations"],
+                            "maxfev": 100 * design["search"]["fit_iterations"], "xatol": 0.0, "fatol": 0.0})
+    shape, residual = fit.x, fit.fun
     capacitances = np.array((1.0, shape[0], shape[1])) * c1
     # Ct stays put while the nodes scale, so the scaling is repeated
     for _ in range(3):
