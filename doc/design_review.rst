@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was read against the requirements before any circuit was drawn, a second reading followed once the first cut existed (F1 to F7), a third took the changed plan (G1 to G5), and a fourth the chopped replica and the stored comparator offset (K1 to K6). Each case below was worked through by hand or by the shortest simulation that shows it. The table gives the failing case, how serious it is, what was done, and the run that covers it. Figures name their run and come from the schematic.
+The first plan was read against the requirements before any circuit was drawn, a second reading followed once the first cut existed (F1 to F7), a third took the changed plan (G1 to G5), and a fourth the chopped replica and the stored comparator offset (K1 to K7). Each case below was worked through by hand or by the shortest simulation that shows it. The table gives the failing case, how serious it is, what was done, and the run that covers it. Figures name their run and come from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The first plan was read against the requirements before any circuit was drawn, a
      - A truncating SAR leaves up to a whole step of error, 2.2% at code 6.
      - Cutoff at risk
      - Half-step DAC cell, off during the comparisons and on once done.
-     - ``cutoff`` row at every corner. The SAR's self-checking bench and the model's quantisation record are not built yet (pending).
+     - ``cutoff`` row at every corner; the SAR's self-checking bench (``sar_sim``, rows ``logic_bench`` and ``logic_reset``, 0 failures and 0 unknown outputs in the CI run named in the README); the model's trim curve (``make trim-curve`` on commit fbe1f14, model only: one code moves the cutoff 1.8 to 3.0% and the half step 1.0 to 1.6%); and the quantisation line of the mismatch breakdown, 0.53% at one sigma (``make mismatch`` on commit 4b75ff6).
    * - R3
      - Finite cell gain A = Gd·Ro loads every node and shortens the replica ramp.
      - Passband and cutoff at risk
@@ -50,18 +50,18 @@ The first plan was read against the requirements before any circuit was drawn, a
    * - R8
      - Planted faults rerun their rows at every corner, about 40 minutes for a whole-chain row.
      - CI time, minor
-     - The circuit fault is aimed at the comparator bench and the layout fault at LVS. A clean-clone run of .ci/run took 4094 s with other simulations sharing the machine, of which the comparator fault took 1374 s.
-     - The CI wall time that ``.ci/run`` prints.
+     - The circuit fault is aimed at the comparator bench and the layout fault at LVS. The clean-clone run of .ci/run on commit b1e4de6, on an otherwise idle 8-core machine, took 2518 s: 1249 s for the spec check and 1230 s for the planted faults, of which the comparator fault's bench at ff took 1020 s in 14 trials. That fault keeps CI above its 30 minutes (README, "CI time").
+     - The CI wall time that ``.ci/run`` prints: 2518 s on commit b1e4de6.
    * - S1
      - en low with the clock stopped leaves the synchroniser at 1, so the next enable skips the wait and the search with done high.
      - Cutoff and start-up
      - en low resets the synchroniser, the sequencer, done, half and strobe asynchronously. Only the finished code and its valid flag are kept.
-     - The SAR's self-checking bench with a stopped-clock sleep is not built yet (pending); the rule is written into its pending row.
+     - The SAR's self-checking bench (``sar_sim``, rows ``logic_bench`` and ``logic_reset``) runs a stopped-clock sleep and checks every output at each clock edge: 0 failures and 0 unknown outputs in the CI run named in the README.
    * - S2
      - A search interrupted by en low leaves a trial code that a retained wake then uses.
      - Cutoff
      - The valid flag is cleared when a search starts and set only when it finishes, and retain with the flag clear runs a full search.
-     - Self-checking bench with an interrupted search, pending.
+     - The SAR's self-checking bench (``sar_sim``, row ``logic_bench``) interrupts a search with en low and then wakes with retain high, and checks that a full search runs: 0 failures in the CI run named in the README.
    * - S3
      - The cutoff row judged only the scripted search, so a SAR that integrated for 7.5 us would pass every row.
      - Cutoff
@@ -176,7 +176,7 @@ The first plan was read against the requirements before any circuit was drawn, a
      - The random budget left out quantisation, the input pairs and the measured node common modes, and summed to 1.0% against the 2.4% at one sigma that the first chopper showed.
      - Cutoff under mismatch, own row
      - The table carries every term, and the 20 samples are broken down term by term (Design failures, "Cutoff error under mismatch, by term"): 1.71% at one sigma in all, with the nodes' common modes at 1.03% and the unseparated input pairs, degeneration and string at 1.22% over their shares.
-     - ``make mismatch`` and ``make mismatch-blocks`` on the circuits of commit 2b97ace; the node common modes are sized next.
+     - ``make mismatch`` and ``make mismatch-blocks`` on the circuits of commit 2b97ace; the node common modes are sized in K7.
    * - K4
      - Two sigma does not budget the worst of 20 samples.
      - Cutoff under mismatch, own row
@@ -192,3 +192,8 @@ The first plan was read against the requirements before any circuit was drawn, a
      - Cutoff, passband, model agreement
      - The cell bench prints ct_ff at each corner. The count search carries the tt value in every cell and now picks 24/46/24/10 units at 5.47 um, redrawn; the model's cell deck measures Ct at each corner. The scripted trim's cutoff error at tt fell from 1.98% to 1.20% and its passband deviation from 0.063 to 0.027 dB.
      - ``cell`` bench at tt, ss and ff; ``ac`` bench at tt; ``signoff run signoff/cap_array.toml`` on the redrawn array.
+   * - K7
+     - The nodes' common modes spread 2.9 to 4.3 mV at one sigma and the replica's 5.0 mV over the 20 samples at tt, against the 1.5 mV that the node term's share of the cutoff needs. A common-mode shift moves the pg current by about 7.5 uS per volt, so every nanoampere of mismatch at pg costs about 0.13 mV, and the detector's lvt PMOS mirror (3 by 5 um at 1.67 uA) and the loads against the load diode carry most of it.
+     - Cutoff under mismatch, own row
+     - Each device's share was computed from its threshold's slope and its own sigma, and the groups that dominate were grown: the mirror to 12 by 20 um, the loads and load diode to 2.5 by 15 um over 330 kOhm of poly each, the sense and reference pairs to 8 by 8 um, and the node 1 feed's PMOS to 2 by 16 um. Nodes 1 and 2 carry 17 um compensation caps for the common-mode loops, which the larger pg devices had slowed, and the counts moved to 26/52/28/10 at 4.91 um. Measured: 1.41, 1.44 and 1.04 mV at the nodes and 1.45 mV at the replica, one sigma of 20 samples (Design failures, "Node common modes under mismatch"); the replica's computed 1.59 mV is over the limit, and its largest share is the mirror's 1.12 mV, at its size limit in the sense devices' headroom at ss.
+     - ``make mismatch`` and ``make cm-offset`` on this change; the ``cutoff_mismatch``, ``stability`` (with the replica's own common-mode loop) and ``headroom`` rows.

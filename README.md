@@ -33,41 +33,68 @@ The technique is the capacitor array. `make ratios` searches the unit counts of 
 
 ## Results
 
-Every block is simulated as its schematic, and the capacitor array as drawn and extracted (Magic, capacitance only), because signoff/fultune.toml gives cap_array its layout. The figures come from a clean-clone run of `.ci/run` on commit 7a8c1ef, which ran `signoff run` whole on both configurations and printed SIGNOFF PASS cap_array and SIGNOFF PASS fultune (spec 22 of 22, faults 3 of 3, lock not applicable in the clone) with a wall time of 1803 s on 8 cores. The datasheet repeats them. CI reruns every row with `signoff run`.
+Every block is simulated as its schematic, and the capacitor array as drawn and extracted (Magic, capacitance only), because signoff/fultune.toml gives cap_array its layout. The figures come from a clean-clone run of `.ci/run` on commit b1e4de6 with an empty HOME on an otherwise idle 8-core machine, which ran `signoff run` whole on both configurations and printed SIGNOFF PASS cap_array and SIGNOFF PASS fultune (spec 22 of 22, faults 3 of 3, lock not applicable in the clone) with a wall time of 2518 s. The datasheet repeats them. CI reruns every row with `signoff run`.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Cutoff error after the scripted trim (ac), extracted array | 6% | 1.20% | 0.37% | 0.67% | met (stretch 3% met) |
-| Cutoff error, 20 mismatch samples at tt | 6% (own row) | 3.21% worst, 1.05% median | | | met |
-| Cutoff error with the SAR's code (startup) | 6% (own row) | 1.42% | 1.54% | 1.19% | met |
-| Passband deviation, extracted array | 0.3 dB | 0.027 | 0.025 | 0.030 | met |
-| Passband deviation, 20 mismatch samples at tt | 0.3 dB | 0.051 worst | | | met |
-| Comparator trip point against Vth, 20 ns / 2 ns steps | 1% (own row) | 0.10 / 0.07 | 0.33 / 0.30 | 0.06 / 0.19 | met |
-| THD at 1 kHz, 200 mV peak | -34 dB | -48.6 | -52.5 | -38.1 | met |
-| Output noise, half / full scale | 300 uV | 229.2 / 279.5 | | | met |
+| Cutoff error after the scripted trim (ac), extracted array | 6% | 1.05% | 0.17% | 0.65% | met (stretch 3% met) |
+| Cutoff error, 20 mismatch samples at tt | 6% (own row) | 2.74% worst, 1.03% median | | | met |
+| Cutoff error with the SAR's code (startup) | 6% (own row) | 1.29% | 1.27% | 1.07% | met |
+| Passband deviation, extracted array | 0.3 dB | 0.029 | 0.030 | 0.030 | met |
+| Passband deviation, 20 mismatch samples at tt | 0.3 dB | 0.043 worst | | | met |
+| Comparator trip point against Vth, 20 ns / 2 ns steps | 1% (own row) | 0.11 / 0.03 | 0.33 / 0.32 | 0.23 / 0.19 | met |
+| THD at 1 kHz, 200 mV peak | -34 dB | -48.4 | -50.1 | -38.1 | met |
+| Output noise, half / full scale | 300 uV | 218.6 / 272.4 | | | met |
 | Active supply current | 65 uA | 44.1 | | | met |
 | Power-down current, photodiode at 50 uA | 200 nA | | | 40.4 | met |
-| Enable to calibrated and settled | 200 us | 96.5 | 97.0 | 97.1 | met |
-| Wake with the retained code (stretch) | 120 us | 88.1 | 93.7 | 84.5 | met |
-| Transimpedance error against 11.1 kOhm | 25% | 5.6% | 15.9% | 5.6% | met |
-| Common-mode and tuning loop phase margin | 45 deg | 70.8 least | 73.9 least | 67.9 least | met |
-| Reference start-up | 20 us | 7.7 | 8.2 | 8.3 | met |
-| Cell saturation margin, +-0.15 V, top code | 0 mV | | 35.6 | | met |
-| Array response error (signoff/cap_array.toml, extracted) | 1% | 0.32% | 0.31% | 0.34% | met |
+| Enable to calibrated and settled | 200 us | 96.5 | 97.0 | 97.2 | met |
+| Wake with the retained code (stretch) | 120 us | 88.2 | 93.7 | 84.9 | met |
+| Transimpedance error against 11.1 kOhm | 25% | 6.2% | 16.6% | 5.1% | met |
+| Common-mode (ladder nodes and replica) and tuning loop phase margin | 45 deg | 52.6 least | 56.3 least | 48.3 least | met |
+| Reference start-up | 20 us | 8.4 | 7.8 | 8.2 | met |
+| Cell saturation margin, +-0.15 V, top code | 0 mV | | 35.5 | | met |
+| Array response error (signoff/cap_array.toml, extracted) | 1% | 0.33% | 0.93% | 0.49% | met |
 | SAR bench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | | | met |
 | SAR setup / hold slack, slow and fast Liberty, 5% derate | 0 ns | 797.2 / 0.13 | | | met |
 | SAR route violations | 0 | 0 | | | met |
-| Model against transistors on calibrated cutoff | 3% | 2.20% | 0.49% | 0.13% | met |
+| Model against transistors on calibrated cutoff | 3% | 0.43% | 0.65% | 0.67% | met |
 
-The trim search found code 27 at tt, 42 at ss and 13 at ff, and the SAR found the same codes, with the highest ipd over the whole start-up at 0.95, 1.01 and 0.88 V. Every node's common mode and the replica's sit within 1 mV of vcm from dark to full scale at every corner (ac bench, `cm_*_mv`, 0.95 mV worst, node 1 at ss and full scale). At full scale the noise splits as 49% cells, 25% tuning line, 18% rest of the bias generator, 5% mirror and 2% node 1 feed. The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate. The tuning loop settles to a tenth of a code step in 5.5 us at tt (stability bench), not 2 us. The crossings of the supply, temperature and passive ranges are in doc/crossings.md, rerun with the chopped replica, the stored comparator offset and the redrawn array (`make crossings` on commit cb8d218): every figure is within its limit, and the largest cutoff error is 2.83% at ff, 70 C and 1.62 V. The SAR bench checks chop in every slot of every search, and the flow routes the SAR with its chop output.
+The trim search found code 27 at tt, 42 at ss and 13 at ff, and the SAR found the same codes, with the highest ipd over the whole start-up at 0.95, 1.01 and 0.88 V. The nodes' and the replica's common modes sit within 0.64 mV of vcm from dark to full scale at tt (ac bench, `cm_*_mv`, worst at node 1 and full scale), but node 1 reaches 1.65 mV at ss and full scale, over the 1.3 mV that the plan allows there, and that stands in signoff/pending. At full scale the noise splits as 46% cells, 26% tuning line, 21% rest of the bias generator, 5% mirror and 1% node 1 feed. The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate. The tuning loop settles to a tenth of a code step in 5.4 us at tt (stability bench), not 2 us, and a search with each trial's reset held for 20 us made the same decisions at tt and ss. The array's response error at the ss cap corner rose from 0.31 to 0.93%, because the nodes' MOS capacitance, now larger with the 8 by 8 um sense devices, does not follow the MIM corner. The crossings of the supply, temperature and passive ranges are in doc/crossings.md, rerun on commit 4b75ff6: the cutoff error reaches 4.19% at ff, 70 C and 1.62 V, within the 6% limit but over the 3% stretch, and the comparator bench did not finish at the ff_passives_high crossing (pending).
 
-Three changes moved the cutoff. The replica is chopped halfway through each integration, and the chop edge adds +0.76, +1.03 and +0.52% to the ramp at the strobe at tt, ss and ff (comparator bench, chop_error_pct). The comparator stores its offset in a preamplifier closed in unity feedback during the reset. The count search and the model carry each cell's transcapacitance (12.1 fF at tt, cell bench) and the crossing's trip and chop terms, so the array was redrawn at 24/46/24/10 units. Against the release run of commit c955723, the scripted trim's cutoff error went from 1.98, 2.96 and 1.96% to 1.20, 0.37 and 0.67%, the passband from 0.063 to 0.027 dB at tt, and the model's agreement from 1.39, 2.26 and 0.75% to 2.20, 0.49 and 0.13% (model code 28 against the transistors' 27 at tt). Active current rose from 41.8 to 44.1 uA with the preamplifier.
-
-Under mismatch the worst of the 20 samples at tt went from 23.6% to 3.21% (median 7.4% to 1.05%, one sigma 1.71%). The comparator's own trip error under mismatch is 0.25% of Vth at one sigma (0.82% before the preamplifier) and the chopped replica's offset 0.31 mV against 18.6 mV unchopped (`make mismatch-blocks` on commit 7a8c1ef, 20 samples at tt). The nodes' common modes spread 2.9 to 4.3 mV at one sigma at half scale and carry about 1.0% of the cutoff at one sigma, the largest term left (doc/failures.md, "Cutoff error under mismatch, by term"). The output in the dark, -258.3 mV at tt without mismatch, spreads 27.5 mV at one sigma over the same samples (`make mismatch` on the circuits of commit 2b97ace).
+The cells' common-mode detectors, loads and load diodes were sized for their match (doc/failures.md, "Node common modes under mismatch"). Over the 20 mismatch samples at tt the nodes' common modes went from 2.9 to 4.3 mV at one sigma to 1.04 to 1.44 mV, and the replica's from 5.0 to 1.45 mV, all within the plan's 1.5 mV. The worst calibrated cutoff went from 3.21 to 2.74% (median 1.05 to 1.03%, one sigma 1.71 to 1.30%), and the dark output's spread, the channel's output offset, from 27.5 to 14.9 mV at one sigma (`make mismatch` on commit 4b75ff6, the same samples as the CI run's). The comparator's trip error under mismatch is 0.18% of Vth at one sigma and the chopped replica's offset 0.20 mV against 12.5 mV unchopped (`make mismatch-blocks` on commit 4b75ff6). `make cm-offset` gives each device group's share: the detector's mirror is the largest, 1.12 mV of the 1.59 mV that a cell on its own shows. The least common-mode margin fell from 67.9 to 48.3 degrees at ff, and the array moved to 26/52/28/10 units at 4.91 um.
 
 The trim search's decisions do not depend on its step limit at tt: at 20 ns and at 2 ns the six trials made the same decisions on ramps that differed by at most 1.2 mV, and both ended on code 27 (`signoff sim` of the ac bench at tt with the trials at each limit, on the unchopped replica). The same comparison for the startup deck, at its own 50 ns limit and at 10 ns, did not finish within 20 minutes and was not made.
 
-No `--release` run was made on commit 7a8c1ef. The last ones were `signoff run signoff/cap_array.toml --release` on commit d1c5403 (SIGNOFF PASS cap_array, on the previous array) and `signoff run signoff/fultune.toml --release` on commit c955723 (SIGNOFF FAIL fultune, spec 21 of 22 with cutoff_mismatch failing at 23.6%), both before the changes above.
+### CI time
+
+A second clean-clone run, on commit fb11c87 (the same circuits and benches, with measure.py's option parsing shared and the docs above), printed SIGNOFF PASS for both configurations with the same figures and a wall time of 2770 s (spec 1631 s, faults 1094 s). The CI run above took 2518 s: 31 s of tests, about 10 s for cap_array, 1249 s for the fultune spec check and 1230 s for its planted faults. Minutes a corner of each bench in that run, from its run folders, with up to eight runs side by side:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| startup | 9.6 | 9.2 | 9.5 |
+| model (block decks and the channel beside them) | 4.6 | 4.2 | 10.5 |
+| wake | 5.9 | 6.0 | 5.3 |
+| comparator | 2.0 | 1.8 | 5.8 |
+| thd | 1.9 | 1.8 | 1.6 |
+| biasstart | 1.5 | 1.5 | 1.5 |
+| ac (and each of its 20 samples at tt) | 1.3 | 1.2 | 1.4 |
+| noise | 1.5 | | |
+| stability | 0.6 | 0.6 | 0.6 |
+| supply | 0.7 | | |
+| powerdown | | | 0.2 |
+| headroom | | 0.0 | |
+| sar_flow, sar_sim (no corner) | 2.2, 0.0 | | |
+
+The planted comparator fault keeps the run above 30 minutes: under it the comparator bench at ff takes 14 trials, 1020 s, because the trip point lies about 180 mV (76% of Vth) below the first trial's ramp and it walks there in doubling steps from 0.2 mV; the fault on the string took 257 s and the SAR fault 3 s. No deck was shortened in this run, so no figure moved for time.
+
+### Release runs
+
+Both configurations were run with `--release` on a clean clone of commit 47ba41a (the CI commit above with one comment changed in spice/mirror.spice), one after the other on the same idle machine:
+
+- `signoff run signoff/cap_array.toml --release`: `SIGNOFF PASS cap_array: 5 passed; not applicable: lock, lef, rebuilt, goals`. Nothing failed; the array's response error was 0.33, 0.93 and 0.49% at tt, ss and ff.
+- `signoff run signoff/fultune.toml --release`: `PASS spec 22 of 22 items passed, 1721 s`, `PASS faults 3 of 3 items passed, 1121 s`, `SIGNOFF PASS fultune: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. Nothing failed, and every row's figure equals the CI run's.
+
+The lock is not applicable in a clone, which has no ../shared/lock; `signoff lock` in the project printed LOCK PASS. The two rows of signoff/pending are the project's own, not rows of the specification: node 1's common mode at ss and full scale (1.65 mV against the plan's 1.3 mV, with +7.55 and -3.10 mV at two crossings), and the comparator bench's stall at the ff_passives_high crossing; neither is judged by either configuration.
 
 ## Files
 
@@ -84,27 +111,30 @@ No `--release` run was made on commit 7a8c1ef. The last ones were `signoff run s
 
 ## Use
 
-The project needs the `signoff` command, ngspice 45 with XSPICE and Icarus Verilog support, Icarus Verilog, Python 3.11 with numpy and matplotlib, KLayout's Python module (klayout.db), and the sky130A kit under PDK_ROOT. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on signoff/pending.
+The project needs the `signoff` command, ngspice 45 with XSPICE and Icarus Verilog support, Icarus Verilog, Python 3.11 with numpy, scipy and matplotlib, KLayout's Python module (klayout.db), and the sky130A kit under PDK_ROOT. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on signoff/pending.
 
 On a fresh machine, the main job and the tests each take one command:
 
 ```
 make startup CORNER=tt        # whole chain, enable to settled, with the SAR in Icarus
 make startup CORNER=ss TEMP=0 # the same at the slow corner and 0 C
-bash .ci/run                  # installs pytest and matplotlib, runs make check: the tests, then signoff run on both configurations
+bash .ci/run                  # installs pytest, numpy, scipy and matplotlib, runs make check: the tests, then signoff run on both configurations
 ```
 
-`make check` is the test command: `pytest` on tests/, then `signoff run` whole on signoff/cap_array.toml and signoff/fultune.toml. `make ratios` prints the counts, `make array` anneals the placement, writes spice/cap_array.spice and draws build/gds/cap_array.gds, `make lvs` checks the drawing (DRC and LVS) and `make pex` extracts it. `make crossings` runs each block's shortest bench at the crossing corners of benches/crossings.toml, outside CI. `make model CORNER=ff` runs the model's block simulations through benches/model.toml and prints its predicted code, cutoff and noise, and `make model-agreement CORNER=ff` runs the `model` bench of signoff/fultune.toml, which also runs the channel on transistors at that corner. `make model-sweep` runs the block simulations at the three process corners over 0 to 70 C and 1.62 to 1.98 V and writes build/model/cutoff_sweep.csv, and `make trim-curve` writes the cutoff at every code from the sweep's typical run ("Model of the trim and the calibrated ladder", under Records). `make mismatch` runs the ac bench's 20 mismatch samples at tt and prints each sample's code, cutoff error, ramp at code 32, node and replica common modes and dark output, and `make mismatch-blocks` runs the comparator's and the replica's own 20-sample records of benches/mismatch.toml (about 40 minutes), both outside CI. `make plots` runs the benches behind the datasheet's plots and `make plot-files` redraws them. The SAR's bench and reset test are benches/sar_sim.sh, and flow/run.sh runs the stock OpenROAD flow on rtl/sar.sv.
+`make check` is the test command: `pytest` on tests/, then `signoff run` whole on signoff/cap_array.toml and signoff/fultune.toml. `make ratios` prints the counts, `make array` anneals the placement, writes spice/cap_array.spice and draws build/gds/cap_array.gds, `make lvs` checks the drawing (DRC and LVS) and `make pex` extracts it. `make crossings` runs each block's shortest bench at the crossing corners of benches/crossings.toml, outside CI. `make model CORNER=ff` runs the model's block simulations through benches/model.toml and prints its predicted code, cutoff and noise, and `make model-agreement CORNER=ff` runs the `model` bench of signoff/fultune.toml, which also runs the channel on transistors at that corner. `make model-sweep` runs the block simulations at the three process corners over 0 to 70 C and 1.62 to 1.98 V and writes build/model/cutoff_sweep.csv, and `make trim-curve` writes the cutoff at every code from the sweep's typical run ("Model of the trim and the calibrated ladder", under Records). `make mismatch` runs the ac bench's 20 mismatch samples at tt and prints each sample's code, cutoff error, ramp at code 32, node and replica common modes and dark output, with the node common-mode term of the cutoff, `make mismatch-blocks` runs the comparator's and the replica's own 20-sample records of benches/mismatch.toml (about 40 minutes), and `make cm-offset` prints each device group's share of a cell's common-mode offset at one sigma, from every device's threshold in turn at tt (about 6 minutes), all outside CI. `make plots` runs the benches behind the datasheet's plots and `make plot-files` redraws them. The SAR's bench and reset test are benches/sar_sim.sh, and flow/run.sh runs the stock OpenROAD flow on rtl/sar.sv.
 
 `make plots` runs the ac bench at tt, ss and ff and the noise and startup benches at tt into build/plots, then draws the datasheet plots in doc/ from those run folders. `make plot-files` only redraws them. Every plot says in its caption which bench, corner and netlist it comes from. The cutoff plot also needs the model's sweep, so `make model-sweep` comes first.
 
 ## Departures from the plan
 
-- The array units are 5.47 um on a side, not at least 8 um. The exhaustive search for the fewest units within 1% response error, with the drawn array's own wiring, finds no set with larger units.
-- The count search starts at 24 C1 units, because smaller sets that passed it missed 1% once drawn and extracted (doc/failures.md), and the replica's grounded caps (10.66 um, 0.23 pF a side) are sized with Crep's count.
+- The array units are 4.91 um on a side, not at least 8 um. The exhaustive search for the fewest units within 1% response error, with the drawn array's own wiring, finds no set with larger units.
+- The count search starts at 24 C1 units, because smaller sets that passed it missed 1% once drawn and extracted (doc/failures.md), and the replica's grounded caps (14.6 um, 0.44 pF a side) are sized with Crep's count.
 - The ratio search fits the ladder ratios for the measured cell gain and transcapacitance instead of keeping the ideal 1:2:1, because at A = 79 the plain ratios leave 0.08 dB of passband error, most of the 1% allowance.
 - The tuning master's followers take their gates from a second string on the same bias, so the comparator's sampling never reaches the master. The replica's Vref and the comparator's Vth share the first string.
-- Node 1 is fed on each side with half of what the output unit and the reference leg sink, and nodes 1 and 2 carry 0.3 pF to vss on each side for the common-mode loops' margin.
+- Node 1 is fed on each side with half of what the output unit and the reference leg sink, and nodes 1 and 2 carry 0.6 pF to vss on each side for the common-mode loops' margin.
 - The trim search of the ac, thd and noise benches runs its trials at a 20 ns step limit, not 2 ns, which takes a fifth of the time.
-- The bench photodiode's junction is a plain 5 pF, because the kit junction diode stops the transient.
-- The tuning loop settles to a tenth of a step in 5.5 us at tt, not 2 us.
+- The tuning loop settles to a tenth of a step in 5.5 us at tt, not 2 us. With each trial's reset held for 20 us instead, the scripted search made the same six decisions and found the same code at tt and ss (Design failures, "Tuning loop lag against the trim decisions").
+
+## Departures from the kit
+
+- The bench photodiode's junction is a linear 5 pF capacitor, as the plan takes it (Fultune architecture, "Signal path"), not the kit's pw2nd junction diode, which stops ngspice's transient with a too-small time step when the ipd clamp releases (Design failures, "Kit junction diode stops the transient"). The photodiode is the bench's source, not part of the IP.

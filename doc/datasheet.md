@@ -43,59 +43,55 @@ The benches drive en, clk and the code lines through 1 kOhm with 2 ns edges, and
 
 ## Results
 
-Every analog block is simulated as transistors from its schematic, with junction areas and estimated wire loads. The extracted column has the capacitor array as drawn and extracted, and the schematic column has the array's schematic, which carries no wiring. The columns come from these runs:
+Every analog block is simulated as transistors from its schematic, with junction areas and estimated wire loads, and the capacitor array as drawn and extracted. The columns come from these runs:
 
-- Extracted: a clean-clone run of `.ci/run` on commit 7a8c1ef, which ran `signoff run` whole on both configurations (SIGNOFF PASS for each). The mismatch column is its 20 fixed-seed samples at tt.
-- Schematic: `signoff sim signoff/fultune.toml ac noise supply powerdown stability biasstart headroom --corner tt,ss,ff --schematic --samples 0` on the same commit. The slower benches (thd, startup, wake, comparator) were not run on the array's schematic.
+- Extracted: a clean-clone run of `.ci/run` on commit b1e4de6, which ran `signoff run` whole on both configurations (SIGNOFF PASS for each). The mismatch column is its 20 fixed-seed samples at tt.
 - Array: `signoff run signoff/cap_array.toml` in the same CI run.
 - Logic: `sar_sim` and `sar_flow` in the same CI run.
 - Model: the `model` bench in the same CI run, which also runs the channel on transistors beside it ("Model of the trim and the calibrated ladder"). It takes the comparator's trip error and the chop edge's term from the comparator deck at each corner.
 
+The earlier datasheet also had a column with the array's schematic, which carries no wiring; it was not rerun after the node common-mode sizing, so it is left out.
+
 | Row | Limit | Netlist | tt | ss | ff | Mismatch worst |
 |---|---|---|---|---|---|---|
-| Cutoff error after trim (ac) | 6% | extracted | 1.20% | 0.37% | 0.67% | 3.21% (median 1.05%) |
-| | | model | 0.98% | 0.86% | 0.54% | |
-| | | schematic | 5.04% | 3.78% | 2.78% | not run |
-| Trim code (ac) | | extracted | 27 | 42 | 13 | 22 to 35 |
-| | | model | 28 | 42 | 14 | |
-| | | schematic | 21 | 36 | 7 | not run |
-| Cutoff error with the SAR's code (startup) | 6% | extracted | 1.42% | 1.54% | 1.19% | not run |
-| Passband deviation from Butterworth | 0.3 dB | extracted | 0.027 | 0.025 | 0.030 | 0.051 |
-| | | schematic | 0.040 | 0.036 | 0.041 | not run |
-| THD at 1 kHz, 200 mV peak | -34 dB | extracted | -48.6 | -52.5 | -38.1 | not run |
-| Output noise, 100 Hz to 100 kHz, half / full scale | 300 uV (tt) | extracted | 229.2 / 279.5 | | | not run |
-| | | model | 226.7 / 290.7 | 187.7 / 270.5 | 291.0 / 320.9 | |
-| | | schematic | 253.8 / 306.7 | 202.5 / 280.6 | 332.2 / 343.9 | not run |
+| Cutoff error after trim (ac) | 6% | extracted | 1.05% | 0.17% | 0.65% | 2.74% (median 1.03%) |
+| | | model | 0.63% | 0.81% | 1.32% | |
+| Trim code (ac) | | extracted | 27 | 42 | 13 | 21 to 35 |
+| | | model | 27 | 42 | 14 | |
+| Cutoff error with the SAR's code (startup) | 6% | extracted | 1.29% | 1.27% | 1.07% | not run |
+| Passband deviation from Butterworth | 0.3 dB | extracted | 0.029 | 0.030 | 0.030 | 0.043 |
+| THD at 1 kHz, 200 mV peak | -34 dB | extracted | -48.4 | -50.1 | -38.1 | not run |
+| Output noise, 100 Hz to 100 kHz, half / full scale | 300 uV (tt) | extracted | 218.6 / 272.4 | 176.0 / 252.2 | 283.5 / 298.3 | not run |
+| | | model | 219.2 / 287.0 | 178.8 / 263.8 | 279.7 / 310.8 | |
 | Active supply current | 65 uA (tt) | extracted | 44.1 | | | not run |
-| | | schematic | 44.1 | 37.7 | 55.1 | not run |
 | Power-down current | 200 nA (ff, 70 C) | extracted | | | 40.4 | not run |
-| Enable to calibrated and settled within 1% | 200 us | extracted | 96.5 | 97.0 | 97.1 | not run |
-| Wake with the retained code (stretch) | 120 us | extracted | 88.1 | 93.7 | 84.5 | not run |
-| Transimpedance error against 11.1 kOhm | 25% | extracted | 5.6% | 15.9% | 5.6% | not run |
-| Least phase margin, common-mode and tuning loops | 45 deg | extracted | 70.8 | 73.9 | 67.9 | not run |
-| | | schematic | 62.3 | 67.5 | 57.3 | not run |
-| Reference start-up | 20 us | extracted | 7.7 | 8.2 | 8.3 | not run |
-| Cell saturation margin, ±0.15 V, top code | 0 mV (ss) | extracted | | 35.6 | | not run |
-| Comparator trip against Vth, 20 ns / 2 ns steps | 1% | extracted | 0.10 / 0.07 | 0.33 / 0.30 | 0.06 / 0.19 | 0.60 (0.25 at one sigma, `make mismatch-blocks`) |
-| Chop edge's term on the ramp | | extracted | +0.76% | +1.03% | +0.52% | |
-| Output offset in the dark | | extracted | | | | 27.5 mV at one sigma (`make mismatch`) |
-| Array response error | 1% | extracted | 0.32% | 0.31% | 0.34% | not run |
-| Model against transistors, calibrated cutoff | 3% | model | 2.20% | 0.49% | 0.13% | |
+| Enable to calibrated and settled within 1% | 200 us | extracted | 96.5 | 97.0 | 97.2 | not run |
+| Wake with the retained code (stretch) | 120 us | extracted | 88.2 | 93.7 | 84.9 | not run |
+| Transimpedance error against 11.1 kOhm | 25% | extracted | 6.2% | 16.6% | 5.1% | not run |
+| Least phase margin, common-mode (ladder nodes, replica) and tuning loops | 45 deg | extracted | 52.6 | 56.3 | 48.3 | not run |
+| Reference start-up | 20 us | extracted | 8.4 | 7.8 | 8.2 | not run |
+| Cell saturation margin, ±0.15 V, top code | 0 mV (ss) | extracted | | 35.5 | | not run |
+| Comparator trip against Vth, 20 ns / 2 ns steps | 1% | extracted | 0.11 / 0.03 | 0.33 / 0.32 | 0.23 / 0.19 | 0.18 at one sigma (`make mismatch-blocks` on commit 4b75ff6) |
+| Chop edge's term on the ramp | | extracted | +0.67% | +0.99% | +0.48% | |
+| Output offset in the dark | | extracted | | | | 14.9 mV at one sigma (`make mismatch` on commit 4b75ff6) |
+| Nodes' and replica's common mode from vcm | | extracted | 0.64 mV worst | 1.65 mV worst | 0.43 mV worst | 1.45 mV at one sigma, worst of the four |
+| Array response error | 1% | extracted | 0.33% | 0.93% | 0.49% | not run |
+| Model against transistors, calibrated cutoff | 3% | model | 0.43% | 0.65% | 0.67% | |
 | SAR bench failures, unknown outputs after reset | 0, 0 | RTL | 0, 0 | | | |
 | Setup / hold slack, slow and fast corners, 5% derate | 0 ns | routed | 797.2 / 0.13 | | | |
 | Route violations | 0 | routed | 0 | | | |
 
-The model predicts 20.20 kHz at tt against the transistors' 19.76 kHz, from Vref = 100.36 mV and Vth = 200.72 mV read off the string, Gd = 228.2 nS, Ct = 12.0 fF and A = 79.0; it lands one code above the transistors' trim at tt and ff. Its half-scale noise is within 2% of the transistors' and its full-scale noise 4 to 4.5% high. The noise row of the specification holds at tt, where the extracted channel gives 279.5 uV at full scale. The array's schematic lacks the wiring that the counts were searched with, so its Gd is higher after trim.
+The model predicts 19.87 kHz at tt against the transistors' 19.79 kHz, from Vref = 100.36 mV and Vth = 200.72 mV read off the string, Gd = 223.9 nS, Ct = 12.1 fF and A = 72.6; it lands on the transistors' code at tt and ss and one code above at ff. Its half-scale noise is within 2% of the transistors' and its full-scale noise 4 to 5.4% high. The array's response error at ss is 0.93% against 0.31% before the node common-mode sizing: the nodes' MOS capacitance, larger with the 8 by 8 um sense devices, does not follow the MIM corner as the array does. The nodes' common-mode row gives the worst node at each corner from dark to full scale without mismatch (ac bench), against the plan's 1 mV at tt and 1.3 mV at ss; node 1 at ss and full scale is over it and stands in the pending list.
 
-Under mismatch the calibrated cutoff spreads 1.71% at one sigma over the 20 samples at tt, with a worst of 3.21% and a median of 1.05%. The chop cancels the replica's own offset (0.31 mV of ramp at one sigma against 18.6 mV unchopped) and the preamplifier the comparator's (0.25% of Vth against 0.82%), and the largest term left is the nodes' common mode (Design failures, "Cutoff error under mismatch, by term"). The ladder's cells are not chopped, so their offset currents shift the output's DC level. The channel's output offset is therefore the spread of the dark output, 27.5 mV at one sigma and 82 mV at worst from the -258.3 mV of the typical corner over the 20 samples at tt (`make mismatch` on the circuits of commit 2b97ace). A dark reading removes it. The tuning loop settles to a tenth of a code step in 5.5 us at tt, not in the two reset periods.
+Under mismatch the calibrated cutoff spreads 1.30% at one sigma over the 20 samples at tt, with a worst of 2.74% and a median of 1.03% (`make mismatch` on commit 4b75ff6). The chop cancels the replica's own offset (0.20 mV of ramp at one sigma against 12.5 mV unchopped) and the preamplifier the comparator's (0.18% of Vth at one sigma), both from `make mismatch-blocks` on the same commit. The nodes' and the replica's common modes spread 1.04 to 1.45 mV at one sigma, and the largest term left is the input pairs, degeneration and string together, which no run has separated (Design failures, "Cutoff error under mismatch, by term"). The ladder's cells are not chopped, so their offset currents shift the output's DC level. The channel's output offset is therefore the spread of the dark output, 14.9 mV at one sigma and 34.6 mV at worst from the -256.9 mV of the typical corner over the same 20 samples. A dark reading removes it. The tuning loop settles to a tenth of a code step in 5.5 us at tt, not in the two reset periods.
 
 ## Plots
 
-The plots are drawn by fultune/plots.py from run folders of the channel's benches (transistors with the extracted array), and `make plot-files` redraws them without simulating. `make plots` runs those benches into build/plots. The response, start-up and noise plots below were drawn from the run folders of the CI run of commit 7a8c1ef, copied into build/plots.
+The plots are drawn by fultune/plots.py from run folders of the channel's benches (transistors with the extracted array), and `make plot-files` redraws them without simulating. `make plots` runs those benches into build/plots. The response, start-up and noise plots below were drawn from the run folders of the CI run of commit b1e4de6, copied into build/plots.
 
 ![Frequency response at tt, ss and ff](response.png)
 
-The frequency response after the trim search at each corner (ac bench). The cutoffs are 19.76, 19.93 and 20.13 kHz at tt, ss and ff.
+The frequency response after the trim search at each corner (ac bench). The cutoffs are 19.79, 19.97 and 20.13 kHz at tt, ss and ff.
 
 ![Start-up at tt](startup.png)
 
@@ -103,7 +99,7 @@ Start-up at tt with the photodiode at full scale, then steps to 25, 20 and 5 uA 
 
 ![Output noise density](noise.png)
 
-Output noise density at half and full scale from `.noise` at tt, with the code held after the trim search and the replica in reset. ngspice has no periodic noise analysis, so the clocked parts are left out of this estimate. At full scale the cells give 49% of the noise power, the tuning line 25%, the rest of the bias generator 18%, the mirror 5% and the node 1 feed 2%.
+Output noise density at half and full scale from `.noise` at tt, with the code held after the trim search and the replica in reset. ngspice has no periodic noise analysis, so the clocked parts are left out of this estimate. At full scale the cells give 46% of the noise power, the tuning line 26%, the rest of the bias generator 21%, the mirror 5% and the node 1 feed 1%.
 
 ![Calibrated cutoff against temperature and supply](cutoff_sweep.png)
 
@@ -131,13 +127,13 @@ The technique that sets this design apart is the capacitor array. The ladder's n
 
 | Group | Units | Placed as |
 |---|---|---|
-| C1 | 24 | two anti-parallel halves of 12 |
-| C2 | 46 | two halves of 23 |
-| C3 | 24 | two halves of 12 |
+| C1 | 26 | two anti-parallel halves of 13 |
+| C2 | 52 | two halves of 26 |
+| C3 | 28 | two halves of 14 |
 | Crep | 10 | two halves of 5 |
-| dummies | 61 | the outer ring and the gaps |
+| dummies | 49 | the outer ring and the gaps |
 
-The units are 5.47 um on a side in an array of 11 rows by 15 columns. `make ratios` finds the counts by an exhaustive search. For each count of C1, counting up from 24, the unit value follows from C1 less the node's own capacitance (cell inputs and outputs, grounded common-mode caps and the measured wiring per unit), and the other counts are the nearest even integers. The first set whose response error is within 1% wins. The response error is the worse of the calibrated cutoff's error and the passband deviation from a Butterworth at that cutoff, computed with the measured cell gain (A = 78.5 at tt) and transcapacitance (each cell is Gd + sCt, Ct = 12.1 fF at tt), for which the ladder ratios are refitted instead of the ideal 1:2:1. The replica's crossing carries the comparator's trip error and the chop edge's term from the comparator bench at tt (+0.057% and +0.74%), and the replica's grounded caps (10.66 um a side) take up the rest of Crep that its even count leaves. The search gives a response error of 0.315%.
+The units are 4.91 um on a side in an array of 11 rows by 15 columns. `make ratios` finds the counts by an exhaustive search. For each count of C1, counting up from 24, the unit value follows from C1 less the node's own capacitance (cell inputs and outputs, grounded common-mode caps and the measured wiring per unit), and the other counts are the nearest even integers. The first set whose response error is within 1% wins. The response error is the worse of the calibrated cutoff's error and the passband deviation from a Butterworth at that cutoff, computed with the measured cell gain (A = 72.7 at tt) and transcapacitance (each cell is Gd + sCt, Ct = 12.1 fF at tt), for which the ladder ratios are refitted instead of the ideal 1:2:1. The replica's crossing carries the comparator's trip error and the chop edge's term from the comparator bench at tt (+0.057% and +0.74%), and the replica's grounded caps (14.6 um a side) take up the rest of Crep that its even count leaves. The search gives a response error of 0.333%.
 
 `make array` places the eight half-groups and the dummies by constrained simulated annealing. The cost is the moment of inertia about the array centre with each unit weighted by the inverse of its group's count, and the constraint is zero ratio error under a unit gradient along the rows and along the columns, so every group shares the centroid. The method follows C. F. T. Soares, "Methods to improve the design and layout of analog filters in CMOS integrated circuits" (D.Sc. thesis, COPPE, Federal University of Rio de Janeiro, 2009, in Portuguese), sections I.1, II.2 and III.2. The same placement is drawn with klayout.db, with straight buses in the channels, grounded shield tracks between groups and equal wiring on every unit. The drawing is DRC and LVS clean and is extracted with Magic (capacitance only) for every channel bench.
 

@@ -51,19 +51,19 @@ A parameter file that is missing, is not JSON, lacks a section or holds a value 
 
 ## Agreement with the transistors
 
-The `model` bench (signoff/fultune.toml) runs the block decks, predicts, then runs the channel on transistors at the same corner: the trim search of benches/trim.spice, `.ac` and `.noise` at half and full scale (benches/model_chain.sp). It prints cutoff_error_pct, the model's calibrated cutoff against the transistors', which the model_agreement row holds to 3%. CI runs it at tt, ss and ff, and with the comparator deck among its block simulations it takes about 8 minutes a corner.
+The `model` bench (signoff/fultune.toml) runs the block decks, predicts, then runs the channel on transistors at the same corner: the trim search of benches/trim.spice, `.ac` and `.noise` at half and full scale (benches/model_chain.sp). It prints cutoff_error_pct, the model's calibrated cutoff against the transistors', which the model_agreement row holds to 3%. CI runs it at tt, ss and ff, and with the comparator deck among its block simulations it took 4.6, 4.2 and 10.5 minutes in the CI run of commit b1e4de6.
 
-From the CI run of `signoff run signoff/fultune.toml` on commit 7a8c1ef, schematic cells and the extracted array:
+From the CI run of `signoff run signoff/fultune.toml` on commit b1e4de6, schematic cells and the extracted array, after the cells' common-mode detectors and loads were sized for their match:
 
 | Corner | Code, model / transistors | Cutoff, model / transistors (kHz) | cutoff_error_pct | Noise at half scale, model / transistors (uV) | Noise at full scale (uV) |
 |---|---|---|---|---|---|
-| tt | 28 / 27 | 20.195 / 19.760 | 2.20 | 226.7 / 229.2 | 290.7 / 279.5 |
-| ss | 42 / 42 | 19.829 / 19.927 | 0.49 | 187.7 / 184.8 | 270.5 / 259.2 |
-| ff | 14 / 13 | 20.107 / 20.134 | 0.13 | 291.0 / 296.6 | 320.9 / 308.4 |
+| tt | 27 / 27 | 19.875 / 19.790 | 0.43 | 219.2 / 218.6 | 287.0 / 272.4 |
+| ss | 42 / 42 | 19.838 / 19.967 | 0.65 | 178.8 / 176.0 | 263.8 / 252.2 |
+| ff | 14 / 13 | 20.264 / 20.130 | 0.67 | 279.7 / 283.5 | 310.8 / 298.3 |
 
-The model takes e_trip and e_chop from the comparator deck at each corner (+0.068, -0.297 and +0.194% of trip error and +0.76, +1.03 and +0.52% of chop term at tt, ss and ff) and Ct from its cell deck (12.0, 11.2 and 12.9 fF at the predicted code's vtune). At tt it finds the next code up, which puts it 2.2% high. Its half-scale noise is within 2% of the transistors' and its full-scale noise 4 to 4.5% high.
+The model takes e_trip and e_chop from the comparator deck at each corner (+0.032, -0.317 and +0.187% of trip error and +0.67, +0.99 and +0.48% of chop term at tt, ss and ff) and Ct from its cell deck (12.1, 11.2 and 12.9 fF at the predicted code's vtune). Its half-scale noise is within 2% of the transistors' and its full-scale noise 4 to 5.4% high. The CI run of commit 7a8c1ef, before that sizing, gave 2.20, 0.49 and 0.13% at tt, ss and ff, with the model one code above the transistors at tt and ff.
 
-Before the chop, Ct and the crossing terms, the release run of commit c955723 gave 1.39, 2.26 and 0.75% at tt, ss and ff (codes 27, 42 and 14 against the transistors' 27, 41 and 14). Carrying Ct and the measured crossing terms moved the ss agreement from 2.26 to 0.49% and ff from 0.75 to 0.13%, and tt from 1.39 to 2.20%, where the model's and the transistors' trims now land one code apart. At full scale the model gives the bias lines 38% of the noise power at tt. The first version of the noise model took the noise of vtune alone through the cells' small-signal dGd/dvtune, and read 20 to 28% high at full scale (Design failures, "Model's full-scale noise read high"). The noise row is judged on transistors only.
+Before the chop, Ct and the crossing terms, the release run of commit c955723 gave 1.39, 2.26 and 0.75% at tt, ss and ff (codes 27, 42 and 14 against the transistors' 27, 41 and 14). Carrying Ct and the measured crossing terms moved the ss agreement from 2.26 to 0.49% and ff from 0.75 to 0.13%, and tt from 1.39 to 2.20%, where the model's and the transistors' trims then landed one code apart. At full scale the model gives the bias lines 41% of the noise power at tt. The first version of the noise model took the noise of vtune alone through the cells' small-signal dGd/dvtune, and read 20 to 28% high at full scale (Design failures, "Model's full-scale noise read high"). The noise row is judged on transistors only.
 
 ## Records
 
