@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -533,9 +534,12 @@ def corner_label():
 
 
 def blocks(folder, design):
-    string, tuning = bias_block(folder)
-    cell = cell_block(folder, tuning)
-    crossing, replica_node = comparator_block(folder)
+    # The comparator deck is the longest and needs nothing from the others
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        comparator = pool.submit(comparator_block, folder)
+        string, tuning = bias_block(folder)
+        cell = cell_block(folder, tuning)
+        crossing, replica_node = comparator.result()
     params = {"corner": corner_label(), "string": string, "tuning": tuning, "cell": cell,
               "capacitance": array_block(folder, design, cell, replica_node),
               "trim": {"integration_s": design["filter"]["integration_s"], **crossing}}
@@ -588,9 +592,11 @@ def command_params(arguments):
 
 def command_bench(arguments):
     folder = run_folder()
-    params = blocks(folder, ratios.load_design(arguments.design))
-    code, _, figures = predict(params)
-    simulated_code, simulated_cutoff, simulated_noise = chain(folder)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistors = pool.submit(chain, folder)
+        params = blocks(folder, ratios.load_design(arguments.design))
+        code, _, figures = predict(params)
+        simulated_code, simulated_cutoff, simulated_noise = transistors.result()
     model_cutoff = calibrated_cutoff(params, code)
     print_figures(figures, "model_")
     print_figures([("sim_code", simulated_code),
