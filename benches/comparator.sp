@@ -102,9 +102,10 @@ save v(rp) v(rn) v(thp) v(thn) v(cmp) v(vddd) v(vcm) v(xcmp.ip) v(xcmp.in)
 * 2 mV apart, because at 2 ns the ramp scatters by a few tenths of a mV. The trip point
 * is the middle of that gap. The second pass starts on the first pass's two ends. A
 * pass with no crossing in 12 trials ends the search, and its huge error fails the row.
-* So does a pass whose comparator input, by its slope against the ramp over the last
-* two trials, would cross below zero or above twice Vth: such a trip point is a
-* 100% error, and walking out to it took 13 trials.
+* The first pass covers trip points within 25% of Vth. If its aimed trials have not
+* crossed and the comparator input is still 2 mV from its aim, the next trial goes to
+* 0.7 or 1.3 Vth, and a first pass with no crossing beyond 0.75 or 1.25 Vth ends the
+* search: its trip point is more than 25% from Vth.
 let tmaxes = vector(2)
 let tmaxes[0] = 20e-9
 let tmaxes[1] = 2e-9
@@ -131,8 +132,6 @@ while pass lt 2
   let ib = 0
   let rb = 0
   let step = 0.2e-3
-  let gain = 0.95
-  let dinb = 0
   let ishift = 0
   if pass eq 1
     let ishift = ilo0
@@ -176,12 +175,10 @@ while pass lt 2
     if count gt 1
       if abs(rampm - rb) gt 2e-3
         let slope = (rampm - rb) / (ishift - ib)
-        let gain = (dinm - dinb) / (rampm - rb)
       end
     end
     let ib = ishift
     let rb = rampm
-    let dinb = dinm
     if decm eq 1
       if rampm lt firsthi
         let firsthi = rampm
@@ -233,18 +230,27 @@ while pass lt 2
       end
     end
     if stage eq 0
-      if count gt 1
-        let reach = rampm - (dinm - dresm)/gain
-        let reachmv = reach*1e3
-        if reach lt 0
-          echo "no crossing found: the comparator input's slope puts it at a ramp of $&reachmv mV"
-          let stage = 2
-          let nocross = 1
-        end
-        if reach gt 2*vthc
-          echo "no crossing found: the comparator input's slope puts it at a ramp of $&reachmv mV"
-          let stage = 2
-          let nocross = 1
+      if pass eq 0
+        if count ge 3
+          if decm eq 1
+            if abs(dinm - dresm) gt 2e-3
+              let target = 0.7*vthc
+            end
+            if rampm lt 0.75*vthc
+              echo "no crossing found: decision high at a ramp of $&rampmv mV, 25% under Vth"
+              let stage = 2
+              let nocross = 1
+            end
+          else
+            if abs(dinm - dresm) gt 2e-3
+              let target = 1.3*vthc
+            end
+            if rampm gt 1.25*vthc
+              echo "no crossing found: decision low at a ramp of $&rampmv mV, 25% over Vth"
+              let stage = 2
+              let nocross = 1
+            end
+          end
         end
       end
     end

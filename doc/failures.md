@@ -112,6 +112,15 @@ After the node common modes were sized (next entry), the same run on the new cir
 
 The remainder that no run separates is now the only term over its share, the largest left.
 
+## Comparator feedback switch leaked into the inner plate
+The preamplifier's feedback switches first had lvt PMOS devices like the other switches. During the integration one preamplifier output rises to within 10 mV of vdda, and an lvt PMOS with its gate at vdda then leaks about 1.3 nA into the floating inner plate at tt (0.13 uA at ff), which moved the trip point by about 7% at tt. The feedback switches' PMOS devices are standard-Vt. The same slip is the comparator's planted fault, because the preamplifier absorbs the first fault's 1.2 um input device (its trip error stayed within 1% at tt and ff on a scratch copy).
+
+## Replica released before the threshold charge drained
+When the series capacitors move from the taps to rp and rn, they bring the taps' difference onto the replica's plates, and that charge drains through the replica's reset switch. With the replica released a few ns after the move, about 1.7 mV stayed on Crep at tt with the first comparator and 3.3 mV with the preamplifier, and the ramp carried it at every code. The release now comes about 40 ns later, and the residue is 0.01 to 0.05 mV at tt, ss and ff.
+
+## Comparator's Miller capacitance on the replica node
+Without neutralisation, the preamplifier pair's gate-drain capacitance added about 10 fF across the replica node as the preamplifier left saturation near the trip point, so Crep's fixed part followed the preamplifier's gain. Two cross-connected dummies cancel it to about 2.7 fF. The replica node outside the array now reads 197.9 fF at tt with 11.92 um grounded caps (comparator bench), 52.1 fF of it devices and wiring against 27.1 fF before the choppers and the preamplifier, and the replica's grounded caps went to 10.66 um to keep Crep. The model takes this node from the comparator bench at each corner.
+
 ## Node common modes under mismatch
 The 20 samples of `make mismatch` on the circuits of commit 2b97ace put the nodes' common modes 2.9 to 4.3 mV from vcm at one sigma at half scale and the replica's 5.0 mV, against the plan's 1.5 mV. The cm offset deck (`make cm-offset`, benches/cm_offset.sp) raises each device's threshold by 1 mV in turn at tt, or its poly body by 1%, and multiplies the common-mode slope by the device's own sigma from the kit's matching constants. A scratch version of it on the old cell gave 5.0 mV for a cell on its own (the replica): the detector's mirror 4.4 mV (cm_diode and cm_copy, 3 by 5 um lvt at 1.67 uA, 2.3% current match), the loads 1.7 mV, the sense and reference pairs 1.4 mV and the load diode 1.2 mV. A ladder node, held by two cells, gets half the square, 3.5 mV. That is the spread that the samples showed, and it agrees with the hand estimate of the review's K7.
 
@@ -144,3 +153,26 @@ The tuning loop settles to a tenth of a code step in 5.5 us at tt, 6.1 us at ss 
 
 ## The drawing's Python had no scipy
 When the count search's refit moved to scipy's Nelder-Mead, fultune/ratios.py imported scipy at the top, and the drawing, which now takes the half-groups from fultune/array.py, imports it through that module. The clean-clone CI run of commit 6bce3dd stopped at `make gds`, because the EDA Python that has klayout has no scipy. scipy is now imported inside the refit only, and `make array` places the units with python3 and draws with the EDA Python.
+
+## CI time over 30 minutes
+The clean-clone CI runs of the sized common modes took 2518 and 2770 s. The planted comparator fault alone kept the faults check running for about 17 minutes: at ff the leaking feedback switch holds the preamplifier's input near 50 mV over the first 117 mV of ramp below the start (9 mV of input), so the bench walked down in doubling steps from 0.2 mV for 13 trials, found the crossing between 31 and 82 mV of ramp and stopped there on its 12-trial limit, at 75.8%. The start-up deck was the longest in the spec check, and the model bench ran its comparator deck, about 7 minutes at ff, after the other block decks and before the channel.
+
+Fixes, each run before and after on the same circuits with `signoff sim` at tt, ss and ff, one run at a time in each folder and up to ten side by side:
+- The comparator bench's first pass now covers trip points within 25% of Vth. When the aimed trials have not crossed and the comparator input is still more than 2 mV from its aim, the next trial goes to 0.7 Vth (or 1.3 Vth), and a first pass that is still on the same side beyond 0.75 Vth (or 1.25 Vth) ends the search. Without the fault, and with it at tt and ss, every pass crossed within its aimed trials or one step after, and the trials and figures were the same as before. With the fault at ff the search ends after 4 trials, on a high decision at a ramp of 164 mV (0.70 Vth), and the bench took 3.7 minutes beside six other runs. The trip error that it then prints (278%) comes from the search's empty ends and is not a measured trip point; it fails the row as the old 12-trial limit did.
+- A first try ended the pass where the slope of the comparator input against the ramp over the last two trials put the crossing outside 0 to 2 Vth. At ff with the fault it put the crossing at -512 mV, but the old bench's walk found it between 31 and 82 mV, because the leak falls as the ramp falls. That rule claimed more than it measured and was dropped.
+- The start-up deck's step limit went from 50 to 200 ns and the wake deck's from 50 to 100 ns. The clock edges set most of the steps, so the points fell by a fifth and a seventh.
+- The model bench runs the comparator deck and the channel beside the bias, cell and array decks. Its figures did not change, and it took 405 s at ff instead of 599 s.
+
+| Deck, figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| comparator, trip error 20 ns / 2 ns (%) | 0.1096 / 0.0321 | same | 0.3288 / 0.3174 | same | 0.2301 / 0.1875 | same |
+| comparator with the planted fault, trip error 20 ns / 2 ns (%) | 7.020 / 7.120 | same | 0.354 / 0.364 | same | 75.8, 20 ns only | no crossing within 25% |
+| comparator with the planted fault, trials | 11 | 11 | 8 | 8 | 14 | 5 |
+| startup, settle (us), 50 / 200 ns | 96.502 | 96.502 | 97.049 | 97.042 | 97.185 | 97.169 |
+| startup, cutoff error (%) | 1.2947 | 1.2923 | 1.2747 | 1.2754 | 1.0707 | 1.0710 |
+| startup, transimpedance (kOhm) | 10.413 | 10.413 | 9.2541 | 9.2541 | 11.661 | 11.661 |
+| startup, points / wall time (s) | 36131 / 1023 | 29326 / 770 | 36145 / 966 | 29228 / 746 | 36709 / 993 | 29499 / 812 |
+| wake, settle (us), 50 / 100 ns | 88.208 | 88.186 | 93.711 | 93.650 | 84.922 | 84.991 |
+| wake, points / wall time (s) | 22281 / 735 | 19475 / 478 | 22131 / 788 | 18983 / 443 | 22685 / 742 | 19243 / 490 |
+
+Each move is within the deck's new step limit, and the cutoff error moved by at most 0.0024 points. At 200 ns the wake's settling time moved by -0.12, -0.23 and +0.01 us at tt, ss and ff, which is more than that step at ss, so the wake deck stays at 100 ns. The wall times depend on what ran beside them and compare only within a row.
