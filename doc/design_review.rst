@@ -21,7 +21,7 @@ The first plan was read against the requirements before any circuit was drawn, a
      - A truncating SAR leaves up to a whole step of error, 2.2% at code 6.
      - Cutoff at risk
      - Half-step DAC cell, off during the comparisons and on once done.
-     - ``cutoff`` row at every corner; the SAR's self-checking bench (``sar_sim``, rows ``logic_bench`` and ``logic_reset``, 0 failures and 0 unknown outputs in the CI run named in the README); the model's trim curve (``make trim-curve`` on commit fbe1f14, model only: one code moves the cutoff 1.8 to 3.0% and the half step 1.0 to 1.6%); and the quantisation line of the mismatch breakdown, 0.53% at one sigma (``make mismatch`` on commit 4b75ff6).
+     - ``cutoff`` row at every corner; the SAR's self-checking bench (``sar_sim``, rows ``logic_bench`` and ``logic_reset``, 0 failures and 0 unknown outputs in the CI run named in the README); the model's trim curve (``make trim-curve`` on commit fbe1f14, model only: one code moves the cutoff 1.8 to 3.0% and the half step 1.0 to 1.6%); and the quantisation line of the mismatch breakdown, 0.53% at one sigma (``make mismatch`` on commit d75b3d7).
    * - R3
      - Finite cell gain A = Gd·Ro loads every node and shortens the replica ramp.
      - Passband and cutoff at risk
@@ -50,8 +50,8 @@ The first plan was read against the requirements before any circuit was drawn, a
    * - R8
      - Planted faults rerun their rows at every corner, about 40 minutes for a whole-chain row.
      - CI time, minor
-     - The circuit fault is aimed at the comparator bench and the layout fault at LVS. The clean-clone run of .ci/run on commit b1e4de6, on an otherwise idle 8-core machine, took 2518 s: 1249 s for the spec check and 1230 s for the planted faults, of which the comparator fault's bench at ff took 1020 s in 14 trials. That fault keeps CI above its 30 minutes (README, "CI time").
-     - The CI wall time that ``.ci/run`` prints: 2518 s on commit b1e4de6.
+     - The circuit fault is aimed at the comparator bench and the layout fault at LVS. The comparator bench's first pass ends once a trial beyond 25% of Vth still has no crossing, so under its fault at ff it stops after 5 trials where it took 14 (Design failures, "CI time over 30 minutes"). The clean-clone run of .ci/run on commit 318baed, on an otherwise idle 8-core machine, took 1826 s: 1385 s for the spec check and 398 s for the planted faults.
+     - The CI wall time that ``.ci/run`` prints: 1826 s on commit 318baed.
    * - S1
      - en low with the clock stopped leaves the synchroniser at 1, so the next enable skips the wait and the search with done high.
      - Cutoff and start-up

@@ -33,13 +33,13 @@ The technique is the capacitor array. `make ratios` searches the unit counts of 
 
 ## Results
 
-Every block is simulated as its schematic, and the capacitor array as drawn and extracted (Magic, capacitance only), because signoff/fultune.toml gives cap_array its layout. The figures come from a clean-clone run of `.ci/run` on commit b1e4de6 with an empty HOME on an otherwise idle 8-core machine, which ran `signoff run` whole on both configurations and printed SIGNOFF PASS cap_array and SIGNOFF PASS fultune (spec 22 of 22, faults 3 of 3, lock not applicable in the clone) with a wall time of 2518 s. The datasheet repeats them. CI reruns every row with `signoff run`.
+Every block is simulated as its schematic, and the capacitor array as drawn and extracted (Magic, capacitance only), because signoff/fultune.toml gives cap_array its layout. The figures come from a clean-clone run of `.ci/run` on commit 318baed with an empty HOME on an otherwise idle 8-core machine, which ran `signoff run` whole on both configurations and printed SIGNOFF PASS cap_array and SIGNOFF PASS fultune (spec 22 of 22, faults 3 of 3, lock not applicable in the clone) with a wall time of 1826 s. The datasheet repeats them. CI reruns every row with `signoff run`.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | Cutoff error after the scripted trim (ac), extracted array | 6% | 1.05% | 0.17% | 0.65% | met (stretch 3% met) |
 | Cutoff error, 20 mismatch samples at tt | 6% (own row) | 2.74% worst, 1.03% median | | | met |
-| Cutoff error with the SAR's code (startup) | 6% (own row) | 1.29% | 1.27% | 1.07% | met |
+| Cutoff error with the SAR's code (startup) | 6% (own row) | 1.29% | 1.28% | 1.07% | met |
 | Passband deviation, extracted array | 0.3 dB | 0.029 | 0.030 | 0.030 | met |
 | Passband deviation, 20 mismatch samples at tt | 0.3 dB | 0.043 worst | | | met |
 | Comparator trip point against Vth, 20 ns / 2 ns steps | 1% (own row) | 0.11 / 0.03 | 0.33 / 0.32 | 0.23 / 0.19 | met |
@@ -48,51 +48,53 @@ Every block is simulated as its schematic, and the capacitor array as drawn and 
 | Active supply current | 65 uA | 44.1 | | | met |
 | Power-down current, photodiode at 50 uA | 200 nA | | | 40.4 | met |
 | Enable to calibrated and settled | 200 us | 96.5 | 97.0 | 97.2 | met |
-| Wake with the retained code (stretch) | 120 us | 88.2 | 93.7 | 84.9 | met |
+| Wake with the retained code (stretch) | 120 us | 88.2 | 93.6 | 85.0 | met |
 | Transimpedance error against 11.1 kOhm | 25% | 6.2% | 16.6% | 5.1% | met |
 | Common-mode (ladder nodes and replica) and tuning loop phase margin | 45 deg | 52.6 least | 56.3 least | 48.3 least | met |
 | Reference start-up | 20 us | 8.4 | 7.8 | 8.2 | met |
 | Cell saturation margin, +-0.15 V, top code | 0 mV | | 35.5 | | met |
-| Array response error (signoff/cap_array.toml, extracted) | 1% | 0.33% | 0.93% | 0.49% | met |
+| Array response error (signoff/cap_array.toml, extracted) | 1% | 0.33% | 0.88% | 0.54% | met |
 | SAR bench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | | | met |
 | SAR setup / hold slack, slow and fast Liberty, 5% derate | 0 ns | 797.2 / 0.13 | | | met |
 | SAR route violations | 0 | 0 | | | met |
 | Model against transistors on calibrated cutoff | 3% | 0.43% | 0.65% | 0.67% | met |
 
-The trim search found code 27 at tt, 42 at ss and 13 at ff, and the SAR found the same codes, with the highest ipd over the whole start-up at 0.95, 1.01 and 0.88 V. The nodes' and the replica's common modes sit within 0.64 mV of vcm from dark to full scale at tt (ac bench, `cm_*_mv`, worst at node 1 and full scale), but node 1 reaches 1.65 mV at ss and full scale, over the 1.3 mV that the plan allows there, and that stands in signoff/pending. At full scale the noise splits as 46% cells, 26% tuning line, 21% rest of the bias generator, 5% mirror and 1% node 1 feed. The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate. The tuning loop settles to a tenth of a code step in 5.4 us at tt (stability bench), not 2 us, and a search with each trial's reset held for 20 us made the same decisions at tt and ss. The array's response error at the ss cap corner rose from 0.31 to 0.93%, because the nodes' MOS capacitance, now larger with the 8 by 8 um sense devices, does not follow the MIM corner. The crossings of the supply, temperature and passive ranges are in doc/crossings.md, rerun on commit 4b75ff6: the cutoff error reaches 4.19% at ff, 70 C and 1.62 V, within the 6% limit but over the 3% stretch, and the comparator bench did not finish at the ff_passives_high crossing (pending).
+The trim search found code 27 at tt, 42 at ss and 13 at ff, and the SAR found the same codes, with the highest ipd over the whole start-up at 0.95, 1.01 and 0.88 V. The nodes' and the replica's common modes sit within 0.64 mV of vcm from dark to full scale at tt (ac bench, `cm_*_mv`, worst at node 1 and full scale), but node 1 reaches 1.65 mV at ss and full scale, over the 1.3 mV that the plan allows there, and that stands in signoff/pending. At full scale the noise splits as 46% cells, 26% tuning line, 21% rest of the bias generator, 5% mirror and 1% node 1 feed. The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate. The tuning loop settles to a tenth of a code step in 5.4 us at tt (stability bench), not 2 us, and a search with each trial's reset held for 20 us made the same decisions at tt and ss. The array's response error at the ss cap corner rose from 0.31 to 0.88%, because the nodes' MOS capacitance, now larger with the 8 by 8 um sense devices, does not follow the MIM corner. With the comparator's present trip and chop terms in the count search (0.032 and 0.667% at tt against 0.057 and 0.74%) the counts stayed at 26/52/28/10, and the array's response error moved from 0.33, 0.93 and 0.49% to 0.33, 0.88 and 0.54% at tt, ss and ff. The crossings of the supply, temperature and passive ranges are in doc/crossings.md, rerun on commit d75b3d7: the cutoff error reaches 4.19% at ff, 70 C and 1.62 V, within the 6% limit but over the 3% stretch, and the comparator bench did not finish at the ff_passives_high crossing (pending).
 
-The cells' common-mode detectors, loads and load diodes were sized for their match (doc/failures.md, "Node common modes under mismatch"). Over the 20 mismatch samples at tt the nodes' common modes went from 2.9 to 4.3 mV at one sigma to 1.04 to 1.44 mV, and the replica's from 5.0 to 1.45 mV, all within the plan's 1.5 mV. The worst calibrated cutoff went from 3.21 to 2.74% (median 1.05 to 1.03%, one sigma 1.71 to 1.30%), and the dark output's spread, the channel's output offset, from 27.5 to 14.9 mV at one sigma (`make mismatch` on commit 4b75ff6, the same samples as the CI run's). The comparator's trip error under mismatch is 0.18% of Vth at one sigma and the chopped replica's offset 0.20 mV against 12.5 mV unchopped (`make mismatch-blocks` on commit 4b75ff6). `make cm-offset` gives each device group's share: the detector's mirror is the largest, 1.12 mV of the 1.59 mV that a cell on its own shows. The least common-mode margin fell from 67.9 to 48.3 degrees at ff, and the array moved to 26/52/28/10 units at 4.91 um.
+The cells' common-mode detectors, loads and load diodes were sized for their match (doc/failures.md, "Node common modes under mismatch"). Over the 20 mismatch samples at tt the nodes' common modes went from 2.9 to 4.3 mV at one sigma to 1.04 to 1.44 mV, and the replica's from 5.0 to 1.45 mV, all within the plan's 1.5 mV. The worst calibrated cutoff went from 3.21 to 2.74% (median 1.05 to 1.03%, one sigma 1.71 to 1.30%), and the dark output's spread, the channel's output offset, from 27.5 to 14.9 mV at one sigma (`make mismatch` on commit d75b3d7, the same samples as the CI run's). The comparator's trip error under mismatch is 0.18% of Vth at one sigma and the chopped replica's offset 0.20 mV against 12.5 mV unchopped (`make mismatch-blocks` on commit d75b3d7). `make cm-offset` gives each device group's share: the detector's mirror is the largest, 1.12 mV of the 1.59 mV that a cell on its own shows. The least common-mode margin fell from 67.9 to 48.3 degrees at ff, and the array moved to 26/52/28/10 units at 4.91 um.
 
-The trim search's decisions do not depend on its step limit at tt: at 20 ns and at 2 ns the six trials made the same decisions on ramps that differed by at most 1.2 mV, and both ended on code 27 (`signoff sim` of the ac bench at tt with the trials at each limit, on the unchopped replica). The same comparison for the startup deck, at its own 50 ns limit and at 10 ns, did not finish within 20 minutes and was not made.
+The trim search's decisions do not depend on its step limit at tt: at 20 ns and at 2 ns the six trials made the same decisions on ramps that differed by at most 1.2 mV, and both ended on code 27 (`signoff sim` of the ac bench at tt with the trials at each limit, on the unchopped replica). The same comparison for the startup deck, at its then 50 ns limit and at 10 ns, did not finish within 20 minutes and was not made.
+
+The count search's Butterworth refit takes scipy's Nelder-Mead with the same iteration limit as the hand-written one that it replaced, and `make ratios` printed the same 18 lines with each (the ratios.py of commit c1e4040 and of commit 318baed, both on the present design file): counts 26/52/28/10 at 4.91 um, response error 0.333%.
 
 ### CI time
 
-A second clean-clone run, on commit fb11c87 (the same circuits and benches, with measure.py's option parsing shared and the docs above), printed SIGNOFF PASS for both configurations with the same figures and a wall time of 2770 s (spec 1631 s, faults 1094 s). The CI run above took 2518 s: 31 s of tests, about 10 s for cap_array, 1249 s for the fultune spec check and 1230 s for its planted faults. Minutes a corner of each bench in that run, from its run folders, with up to eight runs side by side:
+The CI run above took 1826 s: 34 s of tests, about 10 s for cap_array, 1385 s for the fultune spec check and 398 s for its planted faults. Minutes a corner of each bench in that run, from its run folders, with up to eight runs side by side:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| startup | 9.6 | 9.2 | 9.5 |
-| model (block decks and the channel beside them) | 4.6 | 4.2 | 10.5 |
-| wake | 5.9 | 6.0 | 5.3 |
-| comparator | 2.0 | 1.8 | 5.8 |
-| thd | 1.9 | 1.8 | 1.6 |
-| biasstart | 1.5 | 1.5 | 1.5 |
-| ac (and each of its 20 samples at tt) | 1.3 | 1.2 | 1.4 |
-| noise | 1.5 | | |
-| stability | 0.6 | 0.6 | 0.6 |
+| startup | 10.5 | 11.2 | 11.6 |
+| model (block decks and the channel side by side) | 4.5 | 4.0 | 9.1 |
+| wake | 7.7 | 7.5 | 7.7 |
+| comparator | 4.0 | 2.6 | 7.2 |
+| biasstart | 2.8 | 3.1 | 3.0 |
+| thd | 2.1 | 2.3 | 2.0 |
+| ac (each of its 20 samples at tt: 1.2 to 1.9) | 1.6 | 1.6 | 1.6 |
+| noise | 1.7 | | |
+| stability | 0.7 | 0.8 | 0.7 |
 | supply | 0.7 | | |
-| powerdown | | | 0.2 |
+| powerdown | | | 0.3 |
 | headroom | | 0.0 | |
-| sar_flow, sar_sim (no corner) | 2.2, 0.0 | | |
+| sar_flow, sar_sim (no corner) | 3.6, 0.0 | | |
 
-The planted comparator fault keeps the run above 30 minutes: under it the comparator bench at ff takes 14 trials, 1020 s, because the trip point lies about 180 mV (76% of Vth) below the first trial's ramp and it walks there in doubling steps from 0.2 mV; the fault on the string took 257 s and the SAR fault 3 s. No deck was shortened in this run, so no figure moved for time.
+Before the changes of doc/failures.md, "CI time over 30 minutes", a clean-clone run of the same circuits, on a commit that did not land, took 2518 s: 1249 s for the spec check and 1230 s for the faults, of which the comparator fault's bench at ff took 1020 s in 14 trials. That bench now ends after 5 trials, and the faults took 398 s, the longest being the comparator fault at tt (5.0 minutes, 11 trials, as before). The spec check did not get shorter, although the start-up and wake decks take a fifth and a seventh fewer points and the model runs its decks side by side. The benches that did not change ran slower in this run than in the earlier one (biasstart 2.8 to 3.1 minutes against 1.5), so the two runs' minutes do not compare. signoff starts the runs in the order of the rows, and the comparator's row, the project's own, comes last: the comparator bench at ff started 16 minutes into the spec check and ended it.
 
 ### Release runs
 
-Both configurations were run with `--release` on a clean clone of commit 47ba41a (the CI commit above with one comment changed in spice/mirror.spice), one after the other on the same idle machine:
+Both configurations were run with `--release` on a clean clone of commit 318baed, the CI commit above, one after the other on the same idle machine once CI had finished:
 
-- `signoff run signoff/cap_array.toml --release`: `SIGNOFF PASS cap_array: 5 passed; not applicable: lock, lef, rebuilt, goals`. Nothing failed; the array's response error was 0.33, 0.93 and 0.49% at tt, ss and ff.
-- `signoff run signoff/fultune.toml --release`: `PASS spec 22 of 22 items passed, 1721 s`, `PASS faults 3 of 3 items passed, 1121 s`, `SIGNOFF PASS fultune: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. Nothing failed, and every row's figure equals the CI run's.
+- `signoff run signoff/cap_array.toml --release`: `SIGNOFF PASS cap_array: 5 passed; not applicable: lock, lef, rebuilt, goals`. Nothing failed; the array's response error was 0.33, 0.88 and 0.54% at tt, ss and ff.
+- `signoff run signoff/fultune.toml --release`: `PASS spec 22 of 22 items passed, 1452 s`, `PASS faults 3 of 3 items passed, 370 s`, `SIGNOFF PASS fultune: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. Nothing failed, and every row's figure equals the CI run's.
 
 The lock is not applicable in a clone, which has no ../shared/lock; `signoff lock` in the project printed LOCK PASS. The two rows of signoff/pending are the project's own, not rows of the specification: node 1's common mode at ss and full scale (1.65 mV against the plan's 1.3 mV, with +7.55 and -3.10 mV at two crossings), and the comparator bench's stall at the ff_passives_high crossing; neither is judged by either configuration.
 

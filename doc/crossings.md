@@ -13,7 +13,7 @@ slow_cold is the ss corner of the specification's table, so its figures equal th
 
 ## Results
 
-The crossings were run again once the cells' common-mode detectors, loads and load diodes were sized for their match and the array was redrawn at 26/52/28/10 units: `make crossings` on commit 4b75ff6, which runs `signoff sim benches/crossings.toml headroom biasstart stability comparator powerdown ac --corner slow_cold,fast_hot_low,ss_passives_low,ff_passives_high --samples 0 -j 4 --out build/crossings`. The comparator at ff_passives_high did not finish in that run: ngspice had not ended its fourth trial after 30 minutes, with the mismatch records running beside it on the same cores. Run again alone (`signoff sim benches/crossings.toml comparator --corner ff_passives_high --samples 0`), its first three trials took 15 s each and the fourth, after a trial that left the comparator's input 0.33 mV from its trip, had not ended after 10 minutes, so it was stopped; at ff, the specification's corner, the same bench finishes its 11 trials in 297 s. That crossing's comparator figures are open, on the pending list.
+The crossings were run again once the cells' common-mode detectors, loads and load diodes were sized for their match and the array was redrawn at 26/52/28/10 units: `make crossings` on commit d75b3d7, which runs `signoff sim benches/crossings.toml headroom biasstart stability comparator powerdown ac --corner slow_cold,fast_hot_low,ss_passives_low,ff_passives_high --samples 0 -j 4 --out build/crossings`. The comparator at ff_passives_high did not finish in that run: ngspice had not ended its fourth trial after 30 minutes, with the mismatch records running beside it on the same cores. Run again alone (`signoff sim benches/crossings.toml comparator --corner ff_passives_high --samples 0`), its first three trials took 15 s each and the fourth, after a trial that left the comparator's input 0.33 mV from its trip, had not ended after 10 minutes, so it was stopped; at ff, the specification's corner, the same bench finishes its 11 trials in 297 s. That crossing's comparator figures are open, on the pending list.
 
 | Bench | Block | Figure | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high | Limit |
 |---|---|---|---|---|---|---|---|

@@ -45,7 +45,7 @@ The benches drive en, clk and the code lines through 1 kOhm with 2 ns edges, and
 
 Every analog block is simulated as transistors from its schematic, with junction areas and estimated wire loads, and the capacitor array as drawn and extracted. The columns come from these runs:
 
-- Extracted: a clean-clone run of `.ci/run` on commit b1e4de6, which ran `signoff run` whole on both configurations (SIGNOFF PASS for each). The mismatch column is its 20 fixed-seed samples at tt.
+- Extracted: a clean-clone run of `.ci/run` on commit 318baed, which ran `signoff run` whole on both configurations (SIGNOFF PASS for each). The mismatch column is its 20 fixed-seed samples at tt.
 - Array: `signoff run signoff/cap_array.toml` in the same CI run.
 - Logic: `sar_sim` and `sar_flow` in the same CI run.
 - Model: the `model` bench in the same CI run, which also runs the channel on transistors beside it ("Model of the trim and the calibrated ladder"). It takes the comparator's trip error and the chop edge's term from the comparator deck at each corner.
@@ -58,7 +58,7 @@ The earlier datasheet also had a column with the array's schematic, which carrie
 | | | model | 0.63% | 0.81% | 1.32% | |
 | Trim code (ac) | | extracted | 27 | 42 | 13 | 21 to 35 |
 | | | model | 27 | 42 | 14 | |
-| Cutoff error with the SAR's code (startup) | 6% | extracted | 1.29% | 1.27% | 1.07% | not run |
+| Cutoff error with the SAR's code (startup) | 6% | extracted | 1.29% | 1.28% | 1.07% | not run |
 | Passband deviation from Butterworth | 0.3 dB | extracted | 0.029 | 0.030 | 0.030 | 0.043 |
 | THD at 1 kHz, 200 mV peak | -34 dB | extracted | -48.4 | -50.1 | -38.1 | not run |
 | Output noise, 100 Hz to 100 kHz, half / full scale | 300 uV (tt) | extracted | 218.6 / 272.4 | 176.0 / 252.2 | 283.5 / 298.3 | not run |
@@ -66,28 +66,28 @@ The earlier datasheet also had a column with the array's schematic, which carrie
 | Active supply current | 65 uA (tt) | extracted | 44.1 | | | not run |
 | Power-down current | 200 nA (ff, 70 C) | extracted | | | 40.4 | not run |
 | Enable to calibrated and settled within 1% | 200 us | extracted | 96.5 | 97.0 | 97.2 | not run |
-| Wake with the retained code (stretch) | 120 us | extracted | 88.2 | 93.7 | 84.9 | not run |
+| Wake with the retained code (stretch) | 120 us | extracted | 88.2 | 93.6 | 85.0 | not run |
 | Transimpedance error against 11.1 kOhm | 25% | extracted | 6.2% | 16.6% | 5.1% | not run |
 | Least phase margin, common-mode (ladder nodes, replica) and tuning loops | 45 deg | extracted | 52.6 | 56.3 | 48.3 | not run |
 | Reference start-up | 20 us | extracted | 8.4 | 7.8 | 8.2 | not run |
 | Cell saturation margin, ±0.15 V, top code | 0 mV (ss) | extracted | | 35.5 | | not run |
-| Comparator trip against Vth, 20 ns / 2 ns steps | 1% | extracted | 0.11 / 0.03 | 0.33 / 0.32 | 0.23 / 0.19 | 0.18 at one sigma (`make mismatch-blocks` on commit 4b75ff6) |
+| Comparator trip against Vth, 20 ns / 2 ns steps | 1% | extracted | 0.11 / 0.03 | 0.33 / 0.32 | 0.23 / 0.19 | 0.18 at one sigma (`make mismatch-blocks` on commit d75b3d7) |
 | Chop edge's term on the ramp | | extracted | +0.67% | +0.99% | +0.48% | |
-| Output offset in the dark | | extracted | | | | 14.9 mV at one sigma (`make mismatch` on commit 4b75ff6) |
+| Output offset in the dark | | extracted | | | | 14.9 mV at one sigma (`make mismatch` on commit d75b3d7) |
 | Nodes' and replica's common mode from vcm | | extracted | 0.64 mV worst | 1.65 mV worst | 0.43 mV worst | 1.45 mV at one sigma, worst of the four |
-| Array response error | 1% | extracted | 0.33% | 0.93% | 0.49% | not run |
+| Array response error | 1% | extracted | 0.33% | 0.88% | 0.54% | not run |
 | Model against transistors, calibrated cutoff | 3% | model | 0.43% | 0.65% | 0.67% | |
 | SAR bench failures, unknown outputs after reset | 0, 0 | RTL | 0, 0 | | | |
 | Setup / hold slack, slow and fast corners, 5% derate | 0 ns | routed | 797.2 / 0.13 | | | |
 | Route violations | 0 | routed | 0 | | | |
 
-The model predicts 19.87 kHz at tt against the transistors' 19.79 kHz, from Vref = 100.36 mV and Vth = 200.72 mV read off the string, Gd = 223.9 nS, Ct = 12.1 fF and A = 72.6; it lands on the transistors' code at tt and ss and one code above at ff. Its half-scale noise is within 2% of the transistors' and its full-scale noise 4 to 5.4% high. The array's response error at ss is 0.93% against 0.31% before the node common-mode sizing: the nodes' MOS capacitance, larger with the 8 by 8 um sense devices, does not follow the MIM corner as the array does. The nodes' common-mode row gives the worst node at each corner from dark to full scale without mismatch (ac bench), against the plan's 1 mV at tt and 1.3 mV at ss; node 1 at ss and full scale is over it and stands in the pending list.
+The model predicts 19.87 kHz at tt against the transistors' 19.79 kHz, from Vref = 100.36 mV and Vth = 200.72 mV read off the string, Gd = 223.9 nS, Ct = 12.1 fF and A = 72.6; it lands on the transistors' code at tt and ss and one code above at ff. Its half-scale noise is within 2% of the transistors' and its full-scale noise 4 to 5.4% high. The array's response error at ss is 0.88% against 0.31% before the node common-mode sizing: the nodes' MOS capacitance, larger with the 8 by 8 um sense devices, does not follow the MIM corner as the array does. The nodes' common-mode row gives the worst node at each corner from dark to full scale without mismatch (ac bench), against the plan's 1 mV at tt and 1.3 mV at ss; node 1 at ss and full scale is over it and stands in the pending list.
 
-Under mismatch the calibrated cutoff spreads 1.30% at one sigma over the 20 samples at tt, with a worst of 2.74% and a median of 1.03% (`make mismatch` on commit 4b75ff6). The chop cancels the replica's own offset (0.20 mV of ramp at one sigma against 12.5 mV unchopped) and the preamplifier the comparator's (0.18% of Vth at one sigma), both from `make mismatch-blocks` on the same commit. The nodes' and the replica's common modes spread 1.04 to 1.45 mV at one sigma, and the largest term left is the input pairs, degeneration and string together, which no run has separated (Design failures, "Cutoff error under mismatch, by term"). The ladder's cells are not chopped, so their offset currents shift the output's DC level. The channel's output offset is therefore the spread of the dark output, 14.9 mV at one sigma and 34.6 mV at worst from the -256.9 mV of the typical corner over the same 20 samples. A dark reading removes it. The tuning loop settles to a tenth of a code step in 5.5 us at tt, not in the two reset periods.
+Under mismatch the calibrated cutoff spreads 1.30% at one sigma over the 20 samples at tt, with a worst of 2.74% and a median of 1.03% (`make mismatch` on commit d75b3d7). The chop cancels the replica's own offset (0.20 mV of ramp at one sigma against 12.5 mV unchopped) and the preamplifier the comparator's (0.18% of Vth at one sigma), both from `make mismatch-blocks` on the same commit. The nodes' and the replica's common modes spread 1.04 to 1.45 mV at one sigma, and the largest term left is the input pairs, degeneration and string together, which no run has separated (Design failures, "Cutoff error under mismatch, by term"). The ladder's cells are not chopped, so their offset currents shift the output's DC level. The channel's output offset is therefore the spread of the dark output, 14.9 mV at one sigma and 34.6 mV at worst from the -256.9 mV of the typical corner over the same 20 samples. A dark reading removes it. The tuning loop settles to a tenth of a code step in 5.5 us at tt, not in the two reset periods.
 
 ## Plots
 
-The plots are drawn by fultune/plots.py from run folders of the channel's benches (transistors with the extracted array), and `make plot-files` redraws them without simulating. `make plots` runs those benches into build/plots. The response, start-up and noise plots below were drawn from the run folders of the CI run of commit b1e4de6, copied into build/plots.
+The plots are drawn by fultune/plots.py from run folders of the channel's benches (transistors with the extracted array), and `make plot-files` redraws them without simulating. `make plots` runs those benches into build/plots. The response, start-up and noise plots below were drawn from the run folders of the CI run of commit 318baed, copied into build/plots.
 
 ![Frequency response at tt, ss and ff](response.png)
 

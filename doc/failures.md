@@ -99,7 +99,7 @@ The chopped residual is not zero. With Vref = 0 the replica's ramp at the strobe
 
 Two terms are over their shares. The nodes' common modes sit at about twice the plan's 1.5 mV, so their sizing is the next step. The remainder that no run separates is about 1.6 times the plan's three lines together, and it takes a run with mismatch on one device group at a time to split it. Twenty samples give each sigma to about 16%.
 
-After the node common modes were sized (next entry), the same run on the new circuits gave 2.74% worst, a median of 1.03%, a mean of -0.47% and 1.30% at one sigma. The node term's regression then reads -0.71% per mV on a mean common mode that spreads 0.92 mV, 0.65%; with less spread in the nodes the fit also takes up whatever else moves both the common modes and Gd in the same sample, so the cells' own -0.56% per mV, which gives 0.52%, is the closer estimate of this term, at the plan's 0.5%. `make mismatch-blocks` on the same circuits (commit 4b75ff6) gave 0.18% of trip error at one sigma for the comparator and 0.20 mV of chopped ramp with Vref = 0 for the replica (12.5 mV unchopped), whose sense pairs and loads changed with the ladder's:
+After the node common modes were sized (next entry), the same run on the new circuits gave 2.74% worst, a median of 1.03%, a mean of -0.47% and 1.30% at one sigma. The node term's regression then reads -0.71% per mV on a mean common mode that spreads 0.92 mV, 0.65%; with less spread in the nodes the fit also takes up whatever else moves both the common modes and Gd in the same sample, so the cells' own -0.56% per mV, which gives 0.52%, is the closer estimate of this term, at the plan's 0.5%. `make mismatch-blocks` on the same circuits (commit d75b3d7) gave 0.18% of trip error at one sigma for the comparator and 0.20 mV of chopped ramp with Vref = 0 for the replica (12.5 mV unchopped), whose sense pairs and loads changed with the ladder's:
 
 | Term | Plan | Measured after | From |
 |---|---|---|---|
@@ -149,10 +149,10 @@ The deck now gives 1.59 mV for a cell on its own: the mirror 1.12 mV, the sense 
 Every node and the replica are within 1.5 mV at one sigma. The replica's 1.45 mV is close to the limit, and the deck's 1.59 mV for it is over: its largest share is the detector's mirror, 1.12 mV, which is at its size limit in the sense devices' headroom at ss. Twenty samples give each sigma to about 16%.
 
 ## Tuning loop lag against the trim decisions
-The tuning loop settles to a tenth of a code step in 5.5 us at tt, 6.1 us at ss and 5.0 us at ff (stability bench), longer than the two reset periods of each trial, so the plan asked that its lag change no decision. The ac bench's scripted search was run at tt and ss on the circuits of commit 4b75ff6 (`signoff sim signoff/fultune.toml ac --corner tt,ss --samples 0`) as it stands, and once more in a scratch copy, not committed, whose benches/trim.spice holds each trial's reset for 20 us instead of 2 us, with the chop, the strobe, the ramp's reading and the trial's end moved by the same 18 us. The six decisions and the final code were the same in both: 32, 16, 24, 28, 26 and 27, code 27 at tt, and 32, 48, 40, 44, 42 and 43, code 42 at ss. The ramps at the strobe moved by at most 1.5 mV, at the 16-step change of the second trial at tt (161.3 against 159.8 mV) and of the third at ss (172.2 against 170.7 mV); at the last trials, where the decisions are closest, they moved by 0.03 and 0.08 mV at tt and 0.34 and 0.08 mV at ss. The loop's lag changes no decision, so its pending row is gone and the reset stays at two periods.
+The tuning loop settles to a tenth of a code step in 5.5 us at tt, 6.1 us at ss and 5.0 us at ff (stability bench), longer than the two reset periods of each trial, so the plan asked that its lag change no decision. The ac bench's scripted search was run at tt and ss on the circuits of commit d75b3d7 (`signoff sim signoff/fultune.toml ac --corner tt,ss --samples 0`) as it stands, and once more in a scratch copy, not committed, whose benches/trim.spice holds each trial's reset for 20 us instead of 2 us, with the chop, the strobe, the ramp's reading and the trial's end moved by the same 18 us. The six decisions and the final code were the same in both: 32, 16, 24, 28, 26 and 27, code 27 at tt, and 32, 48, 40, 44, 42 and 43, code 42 at ss. The ramps at the strobe moved by at most 1.5 mV, at the 16-step change of the second trial at tt (161.3 against 159.8 mV) and of the third at ss (172.2 against 170.7 mV); at the last trials, where the decisions are closest, they moved by 0.03 and 0.08 mV at tt and 0.34 and 0.08 mV at ss. The loop's lag changes no decision, so its pending row is gone and the reset stays at two periods.
 
 ## The drawing's Python had no scipy
-When the count search's refit moved to scipy's Nelder-Mead, fultune/ratios.py imported scipy at the top, and the drawing, which now takes the half-groups from fultune/array.py, imports it through that module. The clean-clone CI run of commit 6bce3dd stopped at `make gds`, because the EDA Python that has klayout has no scipy. scipy is now imported inside the refit only, and `make array` places the units with python3 and draws with the EDA Python.
+When the count search's refit moved to scipy's Nelder-Mead, fultune/ratios.py imported scipy at the top, and the drawing, which now takes the half-groups from fultune/array.py, imports it through that module. The first clean-clone CI run of that change stopped at `make gds`, because the EDA Python that has klayout has no scipy. scipy is now imported inside the refit only, and `make array` places the units with python3 and draws with the EDA Python.
 
 ## CI time over 30 minutes
 The clean-clone CI runs of the sized common modes took 2518 and 2770 s. The planted comparator fault alone kept the faults check running for about 17 minutes: at ff the leaking feedback switch holds the preamplifier's input near 50 mV over the first 117 mV of ramp below the start (9 mV of input), so the bench walked down in doubling steps from 0.2 mV for 13 trials, found the crossing between 31 and 82 mV of ramp and stopped there on its 12-trial limit, at 75.8%. The start-up deck was the longest in the spec check, and the model bench ran its comparator deck, about 7 minutes at ff, after the other block decks and before the channel.
@@ -175,4 +175,4 @@ Fixes, each run before and after on the same circuits with `signoff sim` at tt, 
 | wake, settle (us), 50 / 100 ns | 88.208 | 88.186 | 93.711 | 93.650 | 84.922 | 84.991 |
 | wake, points / wall time (s) | 22281 / 735 | 19475 / 478 | 22131 / 788 | 18983 / 443 | 22685 / 742 | 19243 / 490 |
 
-Each move is within the deck's new step limit, and the cutoff error moved by at most 0.0024 points. At 200 ns the wake's settling time moved by -0.12, -0.23 and +0.01 us at tt, ss and ff, which is more than that step at ss, so the wake deck stays at 100 ns. The wall times depend on what ran beside them and compare only within a row.
+Each move is within the deck's new step limit, and the cutoff error moved by at most 0.0024 points. At 200 ns the wake's settling time moved by -0.12, -0.23 and +0.01 us at tt, ss and ff, which is more than that step at ss, so the wake deck stays at 100 ns. The wall times depend on what ran beside them and compare only within a row. The clean-clone CI run of commit 318baed then took 1826 s, 1385 s of it in the spec check and 398 s in the planted faults, where the comparator fault's bench at ff took 4.5 minutes (README, "CI time").

@@ -51,9 +51,9 @@ A parameter file that is missing, is not JSON, lacks a section or holds a value 
 
 ## Agreement with the transistors
 
-The `model` bench (signoff/fultune.toml) runs the block decks, predicts, then runs the channel on transistors at the same corner: the trim search of benches/trim.spice, `.ac` and `.noise` at half and full scale (benches/model_chain.sp). It prints cutoff_error_pct, the model's calibrated cutoff against the transistors', which the model_agreement row holds to 3%. CI runs it at tt, ss and ff, and with the comparator deck among its block simulations it took 4.6, 4.2 and 10.5 minutes in the CI run of commit b1e4de6.
+The `model` bench (signoff/fultune.toml) runs the block decks, predicts, then runs the channel on transistors at the same corner: the trim search of benches/trim.spice, `.ac` and `.noise` at half and full scale (benches/model_chain.sp). It prints cutoff_error_pct, the model's calibrated cutoff against the transistors', which the model_agreement row holds to 3%. CI runs it at tt, ss and ff. It runs the comparator deck, its longest, and the channel beside the bias, cell and array decks, and took 4.5, 4.0 and 9.1 minutes in the CI run of commit 318baed.
 
-From the CI run of `signoff run signoff/fultune.toml` on commit b1e4de6, schematic cells and the extracted array, after the cells' common-mode detectors and loads were sized for their match:
+From the CI run of `signoff run signoff/fultune.toml` on commit 318baed, schematic cells and the extracted array, after the cells' common-mode detectors and loads were sized for their match:
 
 | Corner | Code, model / transistors | Cutoff, model / transistors (kHz) | cutoff_error_pct | Noise at half scale, model / transistors (uV) | Noise at full scale (uV) |
 |---|---|---|---|---|---|
