@@ -21,13 +21,16 @@ class MeasureError(Exception):
 
 # READING WRDATA FILES
 
-def read_table(path):
-    """Header names and rows of numbers, as ngspice wrdata writes them with wr_vecnames."""
+def read_lines(path):
     try:
-        lines = Path(path).read_text().splitlines()
+        return Path(path).read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    lines = [line for line in lines if line.strip()]
+
+
+def read_table(path):
+    """Header names and rows of numbers, as ngspice wrdata writes them with wr_vecnames."""
+    lines = [line for line in read_lines(path) if line.strip()]
     if not lines:
         raise MeasureError(f"{path} is empty")
 
@@ -181,10 +184,7 @@ def worst(values, kind):
 
 def read_figures(path, prefix):
     """Values of every "NAME = number" line in a log whose name starts with prefix."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    lines = read_lines(path)
     values = []
     for number, line in enumerate(lines, start=1):
         match = FIGURE.match(line)
@@ -202,6 +202,16 @@ def read_figures(path, prefix):
     return values
 
 
+def group_of(name, groups):
+    """The group with the longest instance path prefix that name starts with, or None."""
+    best, length = None, -1
+    for group, prefixes in groups.items():
+        for prefix in prefixes:
+            if name.startswith(prefix) and len(prefix) > length:
+                best, length = group, len(prefix)
+    return best
+
+
 def noise_shares(path, groups):
     """Percent of the integrated output noise power from each group of instance path prefixes.
 
@@ -210,10 +220,7 @@ def noise_shares(path, groups):
     its components carry a further suffix, which are skipped. A device goes to the group
     with the longest matching prefix.
     """
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    lines = read_lines(path)
     values = {}
     for number, line in enumerate(lines, start=1):
         match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
@@ -242,11 +249,7 @@ def noise_shares(path, groups):
             continue
         instance = name[len("onoise_total") + 1:]
         instance = instance.split(".", 1)[1] if "." in instance else instance
-        best, length = None, -1
-        for group, prefixes in groups.items():
-            for prefix in prefixes:
-                if instance.startswith(prefix) and len(prefix) > length:
-                    best, length = group, len(prefix)
+        best = group_of(instance, groups)
         if best is not None:
             power[best] += value**2
             found[best] += 1
@@ -269,10 +272,7 @@ def offset_shares(path, groups):
     group with the longest matching name prefix, and every device must have a group. A
     node's figures name only the groups that it has devices in.
     """
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    lines = read_lines(path)
     power = {}
     for number, line in enumerate(lines, start=1):
         if not line.startswith("offset"):
@@ -287,11 +287,7 @@ def offset_shares(path, groups):
             raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
         if not (math.isfinite(slope) and math.isfinite(sigma)) or sigma <= 0.0:
             raise MeasureError(f"{path}:{number}: not a slope and a sigma in '{line.strip()}'")
-        best, length = None, -1
-        for group, prefixes in groups.items():
-            for prefix in prefixes:
-                if device.startswith(prefix) and len(prefix) > length:
-                    best, length = group, len(prefix)
+        best = group_of(device, groups)
         if best is None:
             raise MeasureError(f"{path}:{number}: device {device} is in no group")
         shares = power.setdefault(node, {})
