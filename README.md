@@ -91,10 +91,10 @@ Before the changes of doc/failures.md, "CI time over 30 minutes", a clean-clone 
 
 ### Release runs
 
-Both configurations were run with `--release` on a clean clone of commit 318baed, the CI commit above, one after the other on the same idle machine once CI had finished:
+Both configurations were run with `--release` on a clean clone of commit 2cb9ccd, one after the other on an otherwise idle 8-core machine. It differs from 318baed, the CI commit above, only in measure.py's reader of the share figures (`make cm-offset` printed the same shares on it: the detector's mirror 1.116 mV of 1.5913 mV) and in docs and pending text:
 
 - `signoff run signoff/cap_array.toml --release`: `SIGNOFF PASS cap_array: 5 passed; not applicable: lock, lef, rebuilt, goals`. Nothing failed; the array's response error was 0.33, 0.88 and 0.54% at tt, ss and ff.
-- `signoff run signoff/fultune.toml --release`: `PASS spec 22 of 22 items passed, 1452 s`, `PASS faults 3 of 3 items passed, 370 s`, `SIGNOFF PASS fultune: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. Nothing failed, and every row's figure equals the CI run's.
+- `signoff run signoff/fultune.toml --release`: `PASS spec 22 of 22 items passed, 1133 s`, `PASS faults 3 of 3 items passed, 247 s`, `SIGNOFF PASS fultune: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, 1381 s in all. Nothing failed, and each row's worst figure in its report equals the table above.
 
 The lock is not applicable in a clone, which has no ../shared/lock; `signoff lock` in the project printed LOCK PASS. The two rows of signoff/pending are the project's own, not rows of the specification: node 1's common mode at ss and full scale (1.65 mV against the plan's 1.3 mV, with +7.55 and -3.10 mV at two crossings), and the comparator bench's stall at the ff_passives_high crossing; neither is judged by either configuration.
 
