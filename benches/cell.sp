@@ -5,10 +5,16 @@ Transconductor cell at the typical corner
 .param vdd=1.8
 .csparam vsupply={vdd}
 
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=0
+
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
 vdda_dut vdda_dut 0 {vdd}
 ven en 0 {vdd}
+vrg rgs 0 {vdd*fast}
+rrg rgs fast 1k
 vcm vcm 0 1.05
 vtune vtune 0 1.25
 
@@ -22,12 +28,12 @@ xbias_r3 bias3 vdda 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=
 * CELL IN THE LADDER
 vinp inp 0 dc 1.05 ac 0.5
 vinn inn 0 dc 1.05 ac -0.5
-xdut inp inn outp outn outp outn vtune vbn vcm en vdda_dut 0 ota
+xdut inp inn outp outn outp outn vtune vbn vcm en fast vdda_dut 0 ota
 xnode outp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 cw_outp outp 0 150f  ; bottom plate and wire load estimate
 cw_outn outn 0 150f  ; bottom plate and wire load estimate
 
-xnext outp outn nextp nextn nextp nextn vtune vbn vcm en vdda 0 ota
+xnext outp outn nextp nextn nextp nextn vtune vbn vcm en fast vdda 0 ota
 xnext_node nextp nextn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 cw_nextp nextp 0 150f  ; bottom plate and wire load estimate
 cw_nextn nextn 0 150f  ; bottom plate and wire load estimate
@@ -37,13 +43,13 @@ vshort_inp short_inp 0 dc 1.05 ac 0
 vshort_inn short_inn 0 dc 1.05 ac 0
 vshort_outp short_outp 0 1.05
 vshort_outn short_outn 0 1.05
-xshort short_inp short_inn short_outp short_outn short_outp short_outn vtune vbn vcm en vdda 0 ota
+xshort short_inp short_inn short_outp short_outn short_outp short_outn vtune vbn vcm en fast vdda 0 ota
 
 * OUTPUT PIN COPY
 vpin_in pin_in 0 1.05
 vpin_outp pin_outp 0 dc 1.05 ac 0.5
 vpin_outn pin_outn 0 dc 1.05 ac -0.5
-xpin pin_in pin_in pin_outp pin_outn pin_outp pin_outn vtune vbn vcm en vdda 0 ota
+xpin pin_in pin_in pin_outp pin_outn pin_outp pin_outn vtune vbn vcm en fast vdda 0 ota
 
 .control
 let gd = 0

@@ -22,6 +22,10 @@ fultune cm offset: each device's share of a cell's common-mode offset under mism
 .csparam a_pfet_lvt = {sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt}
 .csparam a_poly = {sw_mm_sky130_fd_pr__res_high_po}
 
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=0
+
 * SUPPLIES
 vdda vdda vss {vdd}
 vddd vddd vss {vddd}
@@ -29,6 +33,8 @@ vgnd vss 0 0
 vpd pdk vss 1.8
 ven ens vss {vddd}
 ren ens en 1k
+vrg rgs vss {vddd*fast}
+rrg rgs range 1k
 
 * PHOTODIODE AT HALF SCALE
 vlevel level vss 25
@@ -59,7 +65,7 @@ rst sts strobe 1k
 rch chs chop 1k
 
 * CHANNEL AND ITS LOAD
-xdut vdda vddd vss ipd outp outn en code0 code1 code2 code3 code4 code5
+xdut vdda vddd vss ipd outp outn en range code0 code1 code2 code3 code4 code5
 + half rst_int strobe chop cmp fultune
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p

@@ -24,11 +24,17 @@ fultune comparator: trip point against Vth at two time-step limits, and the repl
 * A last trial with the chop held low, at this code and with no shift, gives the ramp
 * unchopped beside the chopped ramp of the first trial, both at 20 ns.
 
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=0
+
 * SUPPLIES
 vdda vdda vss {vdd}
 vddd vddd vss {vddd}
 vgnd vss 0 0
 ven en vss {vddd}
+vrg rgs vss {vddd*fast}
+rrg rgs fast 1k
 
 * LOGIC INPUTS THROUGH THE CHANNEL'S BUFFERS
 vrs rss vss pwl(0 {vddd} 2.1u {vddd} 2.102u 0)
@@ -47,8 +53,8 @@ vhi hi vss {vddd}
 vlo lo vss 0
 
 * BLOCKS
-xbias lo lo hi hi hi lo lo en vtune vtune vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
-xrep refp refn rp rn rp rn rrep ch vtune vbn vcm en vdda vss replica
+xbias lo lo hi hi hi lo lo en fast vtune vtune vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
+xrep refp refn rp rn rp rn rrep ch vtune vbn vcm en fast vdda vss replica
 xcmp rp rn thp thn st rs rrep cmp vbn en vdda vss comparator
 xcap vss vss vss vss vss vss rp rn vss cap_array
 
@@ -68,7 +74,7 @@ ven2 en2 vss {vddd}
 vcm2 vcm2 vss 1.05
 vthp2 thp2 vss 1.15
 vthn2 thn2 vss 0.95
-xrep2 vcm2 vcm2 rp2 rn2 rp2 rn2 lo lo vtune vbn vcm2 en2 vdda2 vss replica
+xrep2 vcm2 vcm2 rp2 rn2 rp2 rn2 lo lo vtune vbn vcm2 en2 fast vdda2 vss replica
 xcmp2 rp2 rn2 thp2 thn2 lo lo rrep2 cmp2 vbn en2 vdda2 vss comparator
 iacp vss rp2 dc 0 ac 1
 iacn rn2 vss dc 0 ac 1

@@ -5,9 +5,15 @@ Transconductor saturation margins at the slow corner and full swing
 .param vdd=1.62
 .csparam vsupply={vdd}
 
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=0
+
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
+vrg rgs 0 {vdd*fast}
+rrg rgs fast 1k
 vcm vcm 0 1.05
 vtune vtune 0 1.3
 
@@ -26,7 +32,7 @@ vinp inp 0 1.05
 vinn inn 0 1.05
 voutp outp 0 1.05
 voutn outn 0 1.05
-xdut inp inn outp outn outp outn vtune vbn vcm en vdda 0 ota
+xdut inp inn outp outn outp outn vtune vbn vcm en fast vdda 0 ota
 
 .control
 let gd = 0

@@ -6,12 +6,18 @@ fultune model: string taps and vtune of the bias generator at every code
 * 1 kOhm as from the channel's buffers. vtune carries only the gates of the cells, so
 * its DC level needs no load here.
 
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=0
+
 * SUPPLIES
 vdda vdda vss {vdd}
 vddd vddd vss {vddd}
 vgnd vss 0 0
 ven ens vss {vddd}
 ren ens en 1k
+vrg rgs vss {vddd*fast}
+rrg rgs fast 1k
 
 * CODE INPUTS
 vc0 c0s vss dc 0
@@ -32,7 +38,7 @@ rhf hfs half 1k
 .csparam logic_level={vddd}
 
 * BIAS GENERATOR
-xbias code0 code1 code2 code3 code4 code5 half en vtune vtune vbn vbp vbc vcm
+xbias code0 code1 code2 code3 code4 code5 half en fast vtune vtune vbn vbp vbc vcm
 + refp refn thp thn vdda vss biasgen
 
 .control

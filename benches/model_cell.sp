@@ -11,19 +11,25 @@ fultune model: one transconductor's Gd, Ct and gain against vtune, and its pin c
 .csparam sweep_high={tune_high}
 .csparam sweep_points={tune_points}
 
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=0
+
 * SUPPLIES
 vdda vdda vss {vdd}
 vddd vddd vss {vddd}
 vgnd vss 0 0
 ven ens vss {vddd}
 ren ens en 1k
+vrg rgs vss {vddd*fast}
+rrg rgs fast 1k
 vlo lo vss 0
 vhi his vss {vddd}
 rhi his hi 1k
 
 * BIAS GENERATOR
 * Code 011100, half off
-xbias lo lo hi hi hi lo lo en vtloop vtloop vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
+xbias lo lo hi hi hi lo lo en fast vtloop vtloop vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
 
 vtune vtune vss dc 1.25
 
@@ -32,16 +38,16 @@ vshort_inp short_inp vss dc 1.05 ac 0
 vshort_inn short_inn vss dc 1.05 ac 0
 vshort_outp short_outp vss 1.05
 vshort_outn short_outn vss 1.05
-xshort short_inp short_inn short_outp short_outn short_outp short_outn vtune vbn vcm en vdda vss ota
+xshort short_inp short_inn short_outp short_outn short_outp short_outn vtune vbn vcm en fast vdda vss ota
 
 * CELL IN THE LADDER
 vinp inp vss dc 1.05 ac 0.5
 vinn inn vss dc 1.05 ac -0.5
-xdut inp inn outp outn outp outn vtune vbn vcm en vdda vss ota
+xdut inp inn outp outn outp outn vtune vbn vcm en fast vdda vss ota
 xnode outp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 cw_outp outp vss 150f  $ bottom plate and wire load estimate
 cw_outn outn vss 150f  $ bottom plate and wire load estimate
-xnext outp outn nextp nextn nextp nextn vtune vbn vcm en vdda vss ota
+xnext outp outn nextp nextn nextp nextn vtune vbn vcm en fast vdda vss ota
 xnext_node nextp nextn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 cw_nextp nextp vss 150f  $ bottom plate and wire load estimate
 cw_nextn nextn vss 150f  $ bottom plate and wire load estimate
@@ -53,7 +59,7 @@ vpin_outp pin_drivep vss dc 0 ac 0.5
 vpin_outn pin_driven vss dc 0 ac -0.5
 cpin_outp pin_drivep pin_outp 1
 cpin_outn pin_driven pin_outn 1
-xpin pin_in pin_in pin_outp pin_outn pin_outp pin_outn vtune vbn vcm en vdda vss ota
+xpin pin_in pin_in pin_outp pin_outn pin_outp pin_outn vtune vbn vcm en fast vdda vss ota
 
 .control
 * COMMON MODE OF THE STRING

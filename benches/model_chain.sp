@@ -9,6 +9,10 @@ fultune model: the channel on transistors after its trim search, for the model t
 * The ac bench's circuit and trim search, then its .ac and the noise bench's .noise
 * at half and full scale, in one run.
 
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=0
+
 * SUPPLIES
 vdda vdda vss {vdd}
 vddd vddd vss {vddd}
@@ -16,6 +20,8 @@ vgnd vss 0 0
 vpd pdk vss 1.8
 ven ens vss {vddd}
 ren ens en 1k
+vrg rgs vss {vddd*fast}
+rrg rgs range 1k
 
 * PHOTODIODE AT HALF SCALE
 .param lev=25
@@ -23,7 +29,7 @@ vlevel level vss dc {lev} ac 1
 xpd ipd pdk level photodiode
 
 * CHANNEL AND ITS LOAD
-xdut vdda vddd vss ipd outp outn en code0 code1 code2 code3 code4 code5
+xdut vdda vddd vss ipd outp outn en range code0 code1 code2 code3 code4 code5
 + half rst_int strobe chop cmp fultune
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p

@@ -13,6 +13,10 @@ fultune model: noise densities of one cell, the mirror and the bias lines at one
 .param lev=25
 .param rterm=2meg rnode=1meg vsig=0.28
 
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=0
+
 * SUPPLIES
 vdda vdda vss {vdd}
 vddd vddd vss {vddd}
@@ -20,6 +24,8 @@ vgnd vss 0 0
 vpd pdk vss 1.8
 ven ens vss {vddd}
 ren ens en 1k
+vrg rgs vss {vddd*fast}
+rrg rgs fast 1k
 
 * CODE INPUTS
 vc0 c0s vss dc {vddd*p0}
@@ -38,26 +44,26 @@ rc5 c5s code5 1k
 rhf hfs half 1k
 
 * BIAS GENERATOR AND ITS LOAD
-xbias code0 code1 code2 code3 code4 code5 half en vtune vtune vbn vbp vbc vcm
+xbias code0 code1 code2 code3 code4 code5 half en fast vtune vtune vbn vbp vbc vcm
 + refp refn thp thn vdda vss biasgen
-xload1 vcm vcm l1p l1n l1p l1n vtune vbn vcm en vdda vss ota
-xload2 vcm vcm l2p l2n l2p l2n vtune vbn vcm en vdda vss ota
-xload3 vcm vcm l3p l3n l3p l3n vtune vbn vcm en vdda vss ota
-xload4 vcm vcm l4p l4n l4p l4n vtune vbn vcm en vdda vss ota
-xload5 vcm vcm l5p l5n l5p l5n vtune vbn vcm en vdda vss ota
+xload1 vcm vcm l1p l1n l1p l1n vtune vbn vcm en fast vdda vss ota
+xload2 vcm vcm l2p l2n l2p l2n vtune vbn vcm en fast vdda vss ota
+xload3 vcm vcm l3p l3n l3p l3n vtune vbn vcm en fast vdda vss ota
+xload4 vcm vcm l4p l4n l4p l4n vtune vbn vcm en fast vdda vss ota
+xload5 vcm vcm l5p l5n l5p l5n vtune vbn vcm en fast vdda vss ota
 vsigp sigin_p vcm dc {vsig/2}
 vsign vcm sigin_n dc {vsig/2}
-xsig sigin_p sigin_n sigp sign sigp sign vtune vbn vcm en vdda vss ota
+xsig sigin_p sigin_n sigp sign sigp sign vtune vbn vcm en fast vdda vss ota
 rsig sigp sign {rterm} noisy=0
 
 * CELL UNDER TEST
-xcell vcm vcm cellp celln cellp celln vtune vbn vcm en vdda vss ota
+xcell vcm vcm cellp celln cellp celln vtune vbn vcm en fast vdda vss ota
 rterm cellp celln {rterm} noisy=0
 
 * MIRROR
 vlevel level vss dc {lev} ac 1
 xpd ipd pdk level photodiode
-xmir ipd n1p n1n vbn vbp vbc en vdda vss mirror
+xmir ipd n1p n1n vbn vbp vbc en fast vdda vss mirror
 rnp n1p vcm {rnode} noisy=0
 rnn n1n vcm {rnode} noisy=0
 

@@ -7,6 +7,10 @@ fultune powerdown: analog current with en low and the photodiode at full scale
 .include $ROOT/benches/photodiode.spice
 .include $ROOT/benches/static_logic.spice
 
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=0
+
 * SUPPLIES
 vdda vdda vss {vdd}
 vddd vddd vss {vddd}
@@ -14,12 +18,14 @@ vgnd vss 0 0
 vpd pdk vss 1.8
 ven ens vss 0
 ren ens en 1k
+vrg rgs vss {vddd*fast}
+rrg rgs range 1k
 
 * PHOTODIODE AT FULL SCALE
 vlevel level vss 50
 xpd ipd pdk level photodiode
 
-xdut vdda vddd vss ipd outp outn en code0 code1 code2 code3 code4 code5
+xdut vdda vddd vss ipd outp outn en range code0 code1 code2 code3 code4 code5
 + half rst_int strobe chop cmp fultune
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p

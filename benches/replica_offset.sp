@@ -10,11 +10,17 @@ fultune replica offset: ramp at the strobe with both replica inputs on one tap, 
 * chops at 6.1 us as the SAR does; the second holds the chop low. Both at 20 ns, the
 * trim search's time step.
 
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=0
+
 * SUPPLIES
 vdda vdda vss {vdd}
 vddd vddd vss {vddd}
 vgnd vss 0 0
 ven en vss {vddd}
+vrg rgs vss {vddd*fast}
+rrg rgs fast 1k
 
 * LOGIC INPUTS THROUGH THE CHANNEL'S BUFFERS
 vrs rss vss pwl(0 {vddd} 2.1u {vddd} 2.102u 0)
@@ -33,8 +39,8 @@ vhi hi vss {vddd}
 vlo lo vss 0
 
 * BLOCKS
-xbias lo lo hi hi hi lo lo en vtune vtune vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
-xrep vcm vcm rp rn rp rn rrep ch vtune vbn vcm en vdda vss replica
+xbias lo lo hi hi hi lo lo en fast vtune vtune vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
+xrep vcm vcm rp rn rp rn rrep ch vtune vbn vcm en fast vdda vss replica
 xcmp rp rn thp thn st rs rrep cmp vbn en vdda vss comparator
 xcap vss vss vss vss vss vss rp rn vss cap_array
 

@@ -11,12 +11,18 @@ fultune stability: common-mode loops of the ladder nodes and the tuning loop
 
 .param cm1=0 cm2=0 cm3=0 cmr=0 tl=0
 
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=0
+
 * SUPPLIES
 vdda vdda vss {vdd}
 vgnd vss 0 0
 vpd pdk vss 1.8
 ven ens vss {vddd}
 ren ens en 1k
+vrg rgs vss {vddd*fast}
+rrg rgs fast 1k
 
 * CODE
 * 100000 until 5 us, then 010000: the 16-step change of the bit-4 trial
@@ -33,10 +39,10 @@ vlevel level vss 25
 xpd ipd pdk level photodiode
 
 * BLOCKS
-xbias lo lo lo lo code4 code5 lo en vtune vtsense vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
-xmir ipd n1p n1n vbn vbp vbc en vdda vss mirror
-xlad n1p n1n n2p n2n outp outn s1p s1n s2p s2n s3p s3n vtune vbn vcm en vdda vss ladder
-xrep refp refn rp rn srp srn rrep lo vtune vbn vcm en vdda vss replica
+xbias lo lo lo lo code4 code5 lo en fast vtune vtsense vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
+xmir ipd n1p n1n vbn vbp vbc en fast vdda vss mirror
+xlad n1p n1n n2p n2n outp outn s1p s1n s2p s2n s3p s3n vtune vbn vcm en fast vdda vss ladder
+xrep refp refn rp rn srp srn rrep lo vtune vbn vcm en fast vdda vss replica
 xcmp rp rn thp thn lo rst rrep cmp vbn en vdda vss comparator
 xcap n1p n1n n2p n2n outp outn rp rn vss cap_array
 cloadp outp vss 0.5p

@@ -7,6 +7,10 @@ fultune startup: enable to calibrated and settled, then transimpedance and cutof
 .include $ROOT/benches/photodiode.spice
 .include $ROOT/benches/sar_logic.spice
 
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=0
+
 * SUPPLIES
 vdda vdda vss {vdd}
 vddd vddd vss {vddd}
@@ -22,6 +26,8 @@ vret rets vss 0
 rclk clks clk 1k
 rrst rsts rst_n 1k
 ren  ens en 1k
+vrg  rgs  vss {vddd*fast}
+rrg  rgs range 1k
 rret rets retain 1k
 cwclk clk vss 10f  $ wire load estimate
 cwen  en  vss 10f  $ wire load estimate
@@ -36,7 +42,7 @@ vlevel level vss pwl(0 50 220u 50 220.1u 25 340u 25 340.1u 20 470u 20 470.1u 5)
 xpd ipd pdk level photodiode
 
 * CHANNEL UNDER TEST
-xdut vdda vddd vss ipd outp outn en code0 code1 code2 code3 code4 code5
+xdut vdda vddd vss ipd outp outn en range code0 code1 code2 code3 code4 code5
 + half rst_int strobe chop cmp fultune
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p

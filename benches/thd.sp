@@ -6,6 +6,10 @@ fultune thd: distortion at 1 kHz and 200 mV peak differential output after the t
 .include $ROOT/spice/replica.spice
 .include $ROOT/benches/photodiode.spice
 
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=0
+
 * SUPPLIES
 vdda vdda vss {vdd}
 vddd vddd vss {vddd}
@@ -13,6 +17,8 @@ vgnd vss 0 0
 vpd pdk vss 1.8
 ven ens vss {vddd}
 ren ens en 1k
+vrg rgs vss {vddd*fast}
+rrg rgs range 1k
 
 * PHOTODIODE AT HALF SCALE
 .param lev=25 amp=0
@@ -20,7 +26,7 @@ vlevel level vss dc {lev} ac 1 sin({lev} {amp} 1k)
 xpd ipd pdk level photodiode
 
 * CHANNEL AND ITS LOAD
-xdut vdda vddd vss ipd outp outn en code0 code1 code2 code3 code4 code5
+xdut vdda vddd vss ipd outp outn en range code0 code1 code2 code3 code4 code5
 + half rst_int strobe chop cmp fultune
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p

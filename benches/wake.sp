@@ -7,6 +7,10 @@ fultune wake: calibrate, sleep with the photodiode lit, wake with the retained c
 .include $ROOT/benches/photodiode.spice
 .include $ROOT/benches/sar_logic.spice
 
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=0
+
 * SUPPLIES
 vdda vdda vss {vdd}
 vddd vddd vss {vddd}
@@ -23,6 +27,8 @@ vret rets vss pwl(0 0 160u 0 160.002u {vddd})
 rclk clks clk 1k
 rrst rsts rst_n 1k
 ren  ens en 1k
+vrg  rgs  vss {vddd*fast}
+rrg  rgs range 1k
 rret rets retain 1k
 cwclk clk vss 10f  $ wire load estimate
 cwen  en  vss 10f  $ wire load estimate
@@ -33,7 +39,7 @@ vlevel level vss 50
 xpd ipd pdk level photodiode
 
 * CHANNEL UNDER TEST
-xdut vdda vddd vss ipd outp outn en code0 code1 code2 code3 code4 code5
+xdut vdda vddd vss ipd outp outn en range code0 code1 code2 code3 code4 code5
 + half rst_int strobe chop cmp fultune
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p

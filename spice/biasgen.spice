@@ -77,7 +77,7 @@ xm3 m2 vtune b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 p
 xm d g s vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends core_device
 
-.subckt biasgen code0 code1 code2 code3 code4 code5 half en
+.subckt biasgen code0 code1 code2 code3 code4 code5 half en fast
 + vtune vtsense vbn vbp vbc vcm refp refn thp thn vdda vss
 
 * ENABLE

@@ -1,21 +1,21 @@
 * Doubly terminated third-order ladder of six transconductor cells
-.subckt ladder n1p n1n n2p n2n outp outn s1p s1n s2p s2n s3p s3n vtune vbn vcm en vdda vss
+.subckt ladder n1p n1n n2p n2n outp outn s1p s1n s2p s2n s3p s3n vtune vbn vcm en fast vdda vss
 
 * Common-mode sensing comes in on s1 to s3, which the channel ties to the nodes,
 * so a testbench can break both loops of a node together.
 
 * NODE 1
 * Termination, then the gyrator's feedback from node 2.
-x1 n1n n1p n1p n1n s1p s1n vtune vbn vcm en vdda vss ota
-x2 n2n n2p n1p n1n s1p s1n vtune vbn vcm en vdda vss ota
+x1 n1n n1p n1p n1n s1p s1n vtune vbn vcm en fast vdda vss ota
+x2 n2n n2p n1p n1n s1p s1n vtune vbn vcm en fast vdda vss ota
 
 * NODE 2
-x3 n1p n1n n2p n2n s2p s2n vtune vbn vcm en vdda vss ota
-x4 outn outp n2p n2n s2p s2n vtune vbn vcm en vdda vss ota
+x3 n1p n1n n2p n2n s2p s2n vtune vbn vcm en fast vdda vss ota
+x4 outn outp n2p n2n s2p s2n vtune vbn vcm en fast vdda vss ota
 
 * NODE 3
-x5 n2p n2n outp outn s3p s3n vtune vbn vcm en vdda vss ota
-x6 outn outp outp outn s3p s3n vtune vbn vcm en vdda vss ota
+x5 n2p n2n outp outn s3p s3n vtune vbn vcm en fast vdda vss ota
+x6 outn outp outp outn s3p s3n vtune vbn vcm en fast vdda vss ota
 
 * COMMON-MODE COMPENSATION
 * Nodes 1 and 2 carry 0.6 pF from each side to vss, because with only their wiring the

@@ -54,7 +54,7 @@ xm d g s vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.
 xr vdda s vdda sky130_fd_pr__res_high_po_0p35 l=200  ; 0.2 MOhm keeps pd2 above the feed cascodes at ss
 .ends mirror_pmos
 
-.subckt mirror ipd n1p n1n vbn vbp vbc en vdda vss
+.subckt mirror ipd n1p n1n vbn vbp vbc en fast vdda vss
 
 * INPUT SIDE, 100 UNITS
 xin1 ipd vbc vss mirror_unit25

@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn senp senn vtune vbn vcm en vdda vss
+.subckt ota inp inn outp outn senp senn vtune vbn vcm en fast vdda vss
 
 * INPUT PAIR
 xin_p outn inp src_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; weak inversion, gm about 25 Gd

@@ -1,11 +1,11 @@
 * Replica integrator: one chopped transconductor cell on Crep, reset across Crep
-.subckt replica refp refn rp rn senp senn rst chop vtune vbn vcm en vdda vss
+.subckt replica refp refn rp rn senp senn rst chop vtune vbn vcm en fast vdda vss
 
 * INTEGRATOR
 * Crep sits in the array between rp and rn; this cell charges it with Gd*Vref. Its
 * common-mode sense comes in on senp and senn, which the channel ties to rp and rn, the
 * plates that keep their common mode through the chop, so a testbench can break the loop.
-xota ip in op on senp senn vtune vbn vcm en vdda vss ota
+xota ip in op on senp senn vtune vbn vcm en fast vdda vss ota
 
 * CHOP PHASES
 xci chopb chop vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
