@@ -1,10 +1,10 @@
 * SAR logic in Icarus through d_cosim, with its input and output bridges
 * Bridges switch at half of vddd with 100 ps delays; the output bridges give 200 ps
 * edges into the channel's kit buffers.
-ain [cmp retain en rst_n clk] [cmp_d retain_d en_d rst_n_d clk_d] sar_in
+ain [range cmp retain en rst_n clk] [range_d cmp_d retain_d en_d rst_n_d clk_d] sar_in
 .model sar_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
 
-asar [cmp_d retain_d en_d rst_n_d clk_d]
+asar [range_d cmp_d retain_d en_d rst_n_d clk_d]
 + [done_d half_d strobe_d rst_int_d chop_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/sar_cosim.vvp"] delay=300p
 

@@ -3,12 +3,13 @@
 
 module sar_reset;
 
-    localparam int RUN_EDGES = 130;         // a whole search and some idle periods
+    localparam int RUN_EDGES = 130;         // a whole slow search and some idle periods
 
     logic       clk = 1'b0;
     logic       rst_n = 1'bx;
     logic       en = 1'bx;
     logic       retain = 1'bx;
+    logic       range = 1'bx;
     logic       cmp = 1'bx;
     logic       done, half, strobe, rst_int, chop;
     logic [5:0] code;
@@ -50,7 +51,7 @@ module sar_reset;
     end
 
     initial begin
-        // RESET WITH EN AND RETAIN STILL UNKNOWN
+        // RESET WITH EN, RETAIN AND RANGE STILL UNKNOWN
         #100 rst_n = 1'b0;
         #1 check("rst_n low, other inputs unknown");
         run("rst_n low, other inputs unknown", 3);
@@ -61,6 +62,8 @@ module sar_reset;
         cmp = 1'b0;
         run("rst_n low, en low", 3);
         rst_n = 1'b1;
+        run("asleep, range unknown", 3);
+        range = 1'b0;
         run("asleep", 3);
 
         // SEARCH
@@ -75,14 +78,40 @@ module sar_reset;
         en = 1'b1;
         run("retained wake", RUN_EDGES);
 
+        // FAST RANGE
+        // The held code belongs to the slow range, so the retained wake searches.
+        en = 1'b0;
+        #1 check("en low before the fast range");
+        range = 1'b1;
+        run("asleep in the fast range", 3);
+        en = 1'b1;
+        run("retained wake in the fast range, slow code held", RUN_EDGES);
+
+        en = 1'b0;
+        #1 check("en low in the fast range");
+        run("asleep after the fast search", 3);
+        en = 1'b1;
+        run("retained wake in the fast range", RUN_EDGES);
+
+        // RANGE CHANGES WHILE ENABLED
+        range = 1'b0;
+        run("range changed to slow while enabled", RUN_EDGES);
+        range = 1'b1;
+        run("range changed to fast while enabled", 60);
+        range = 1'b0;
+        run("range changed to slow within a search", RUN_EDGES);
+
         // RESET WITH EN HIGH
         rst_n = 1'b0;
         #1 check("rst_n low, en high");
+        range = 1'bx;
+        run("rst_n low, en high, range unknown", 3);
+        range = 1'b1;
         run("rst_n low, en high", 3);
         rst_n = 1'b1;
         run("search after rst_n with en high", RUN_EDGES);
 
-        if (samples < 3 * RUN_EDGES) begin
+        if (samples < 7 * RUN_EDGES) begin
             $display("only %0d samples were taken", samples);
             unknown_outputs++;
         end

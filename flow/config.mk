@@ -12,6 +12,6 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-export DIE_AREA  = 0 0 70 70
-export CORE_AREA = 10 10 60 60
+export DIE_AREA  = 0 0 75 75
+export CORE_AREA = 10 10 65 65
 export PLACE_DENSITY = 0.5

@@ -12,8 +12,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 # ASYNCHRONOUS CONTROLS
 # en and rst_n clear the registers asynchronously. Their release reaches en_meta
 # first, and every other register keeps its reset value until en_synced rises,
-# so recovery and removal from these ports are not timed.
-set_false_path -from [get_ports {en rst_n}]
+# so recovery and removal from these ports are not timed. range changes at any
+# time and has a synchroniser of its own.
+set_false_path -from [get_ports {en rst_n range}]
 
 # DERATE
 set_timing_derate -early 0.95

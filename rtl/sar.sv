@@ -4,6 +4,7 @@ module sar (
     input  logic       rst_n,
     input  logic       en,
     input  logic       retain,
+    input  logic       range,           // high for the 80 kHz range
     input  logic       cmp,
     output logic       done,
     output logic       half,
@@ -13,12 +14,22 @@ module sar (
     output logic [5:0] code
 );
 
-    localparam int WAIT_PERIODS      = 28;
-    localparam int RESET_PERIODS     = 2;
-    localparam int INTEGRATE_PERIODS = 8;
-    localparam int SLOT_PERIODS      = RESET_PERIODS + INTEGRATE_PERIODS + 1;
-    localparam int CHOP_START        = RESET_PERIODS + INTEGRATE_PERIODS / 2;
+    localparam int WAIT_PERIODS = 28;
     localparam logic [5:0] FIRST_TRIAL = 6'b100000;
+
+    // SLOT TIMING
+    // A slot is reset, integrate, integrate chopped and one compare period.
+    localparam int SLOW_RESET_PERIODS     = 2;
+    localparam int SLOW_INTEGRATE_PERIODS = 8;
+    localparam int FAST_RESET_PERIODS     = 4;
+    localparam int FAST_INTEGRATE_PERIODS = 2;
+
+    localparam logic [4:0] SLOW_RESET_END  = 5'(SLOW_RESET_PERIODS);
+    localparam logic [4:0] SLOW_CHOP_START = 5'(SLOW_RESET_PERIODS + SLOW_INTEGRATE_PERIODS / 2);
+    localparam logic [4:0] SLOW_SLOT_LAST  = 5'(SLOW_RESET_PERIODS + SLOW_INTEGRATE_PERIODS);
+    localparam logic [4:0] FAST_RESET_END  = 5'(FAST_RESET_PERIODS);
+    localparam logic [4:0] FAST_CHOP_START = 5'(FAST_RESET_PERIODS + FAST_INTEGRATE_PERIODS / 2);
+    localparam logic [4:0] FAST_SLOT_LAST  = 5'(FAST_RESET_PERIODS + FAST_INTEGRATE_PERIODS);
 
     typedef enum logic [2:0] {
         ASLEEP,
@@ -29,31 +40,49 @@ module sar (
     } phase_t;
 
     // en low or rst_n low clears the sequencer, but not the held code.
-    // Its release needs no recovery timing beyond en_meta, because the other
-    // registers keep their reset values until en_synced is high.
+    // Its release needs no recovery timing. At the first edge after it, en_meta
+    // and range_meta sample their pins as synchroniser stages do, and every other
+    // register loads its reset value again.
     logic awake_n;
     assign awake_n = rst_n & en;
 
-    // EN SYNCHRONISER
+    // EN AND RANGE SYNCHRONISERS
+    // range_active is the range of the running sequence, one edge behind
+    // range_synced, so the edge at which they differ restarts the sequence.
     logic en_meta, en_synced;
+    logic range_meta, range_synced, range_active;
 
     always_ff @(posedge clk or negedge awake_n)
         if (!awake_n) begin
-            en_meta   <= 1'b0;
-            en_synced <= 1'b0;
+            en_meta      <= 1'b0;
+            en_synced    <= 1'b0;
+            range_meta   <= 1'b0;
+            range_synced <= 1'b0;
+            range_active <= 1'b0;
         end else begin
-            en_meta   <= 1'b1;
-            en_synced <= en_meta;
+            en_meta      <= 1'b1;
+            en_synced    <= en_meta;
+            range_meta   <= range;
+            range_synced <= range_meta;
+            range_active <= range_synced;
         end
 
     // SEQUENCER STATE
     phase_t     phase, phase_next;
-    logic [4:0] count, count_next;      // period within the wait or the bit
+    logic [4:0] count, count_next;      // period within the wait or the slot
     logic [2:0] bit_index, bit_index_next;
     logic [5:0] trial, trial_next;
     logic [5:0] held_code;
+    logic       held_range;
     logic       held_valid;
     logic       finished;
+    logic       range_changed;
+    logic [4:0] reset_end, chop_start, slot_last;
+
+    assign range_changed = phase != ASLEEP && range_synced != range_active;
+    assign reset_end     = range_active ? FAST_RESET_END : SLOW_RESET_END;
+    assign chop_start    = range_active ? FAST_CHOP_START : SLOW_CHOP_START;
+    assign slot_last     = range_active ? FAST_SLOT_LAST : SLOW_SLOT_LAST;
 
     always_comb begin
         phase_next     = phase;
@@ -65,7 +94,7 @@ module sar (
             ASLEEP: begin
                 count_next = '0;
                 if (en_synced) begin
-                    if (retain && held_valid) begin
+                    if (retain && held_valid && held_range == range_synced) begin
                         phase_next = WAIT_HELD;
                         trial_next = held_code;
                     end else begin
@@ -84,7 +113,7 @@ module sar (
                 end
 
             SEARCH:
-                if (count == SLOT_PERIODS - 1) begin
+                if (count == slot_last) begin
                     count_next = '0;
                     trial_next[bit_index] = !cmp;
                     if (bit_index == 3'd0) begin
@@ -98,6 +127,15 @@ module sar (
             default:
                 count_next = count;
         endcase
+
+        // Restart on a range change
+        // It takes priority over a search's last decision, so that search is not held.
+        if (range_changed) begin
+            phase_next     = WAIT_SEARCH;
+            count_next     = '0;
+            bit_index_next = 3'd5;
+            trial_next     = FIRST_TRIAL;
+        end
     end
 
     // SEQUENCER REGISTERS
@@ -118,9 +156,9 @@ module sar (
             bit_index <= bit_index_next;
             trial     <= trial_next;
             finished  <= phase_next == FINISHED;
-            strobe    <= phase_next == SEARCH && count_next == SLOT_PERIODS - 1;
-            rst_int   <= !(phase_next == SEARCH && count_next >= RESET_PERIODS);
-            chop      <= phase_next == SEARCH && count_next >= CHOP_START;
+            strobe    <= phase_next == SEARCH && count_next == slot_last;
+            rst_int   <= !(phase_next == SEARCH && count_next >= reset_end);
+            chop      <= phase_next == SEARCH && count_next >= chop_start;
         end
 
     // HELD CODE
@@ -128,9 +166,11 @@ module sar (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             held_code  <= '0;
+            held_range <= 1'b0;
             held_valid <= 1'b0;
         end else if (phase == SEARCH && phase_next == FINISHED) begin
             held_code  <= trial_next;
+            held_range <= range_active;
             held_valid <= 1'b1;
         end else if (phase == WAIT_SEARCH && phase_next == SEARCH) begin
             held_valid <= 1'b0;

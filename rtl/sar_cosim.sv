@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module sar_cosim (
-    input  wire [4:0]  inputs,   // {cmp, retain, en, rst_n, clk}
+    input  wire [5:0]  inputs,   // {range, cmp, retain, en, rst_n, clk}
     output wire [10:0] outputs   // {done, half, strobe, rst_int, chop, code}
 );
 
@@ -12,6 +12,7 @@ module sar_cosim (
         .en     (inputs[2]),
         .retain (inputs[3]),
         .cmp    (inputs[4]),
+        .range  (inputs[5]),
         .done   (outputs[10]),
         .half   (outputs[9]),
         .strobe (outputs[8]),

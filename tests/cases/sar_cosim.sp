@@ -4,6 +4,8 @@ SAR logic in Icarus through d_cosim, driving kit buffers
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .options num_threads=1
 .param vddd=1.8
+* fast = 1 selects the 80 kHz range
+.param fast=0
 
 * SUPPLY
 vvddd vddd 0 {vddd}
@@ -13,25 +15,29 @@ vclk clk_source 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
 vrst rst_n_source 0 pwl(0 0 1.2u 0 1.203u {vddd})
 ven en_source 0 pwl(0 0 2.2u 0 2.203u {vddd})
 vretain retain_source 0 0
-* cmp high for the bit-5 and bit-4 compares (42.5 us and 53.5 us), low from 60 us
+vrange range_source 0 {vddd*fast}
+* cmp high until 60 us, which clears bits 5 and 4 in the slow range and bits 5 to 3
+* in the fast range
 vcmp cmp_source 0 pwl(0 {vddd} 60u {vddd} 60.003u 0)
 
 rclk clk_source clk 1k
 rrst rst_n_source rst_n 1k
 ren en_source en 1k
 rretain retain_source retain 1k
+rrange range_source range 1k
 rcmp cmp_source cmp 1k
 cclk clk 0 10f  $ wire load estimate
 crst rst_n 0 10f  $ wire load estimate
 cen en 0 10f  $ wire load estimate
 cretain retain 0 10f  $ wire load estimate
+crange range 0 10f  $ wire load estimate
 ccmp cmp 0 10f  $ wire load estimate
 
 * LOGIC
-ain [cmp retain en rst_n clk] [cmp_d retain_d en_d rst_n_d clk_d] input_bridge
+ain [range cmp retain en rst_n clk] [range_d cmp_d retain_d en_d rst_n_d clk_d] input_bridge
 .model input_bridge adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
 
-asar [cmp_d retain_d en_d rst_n_d clk_d]
+asar [range_d cmp_d retain_d en_d rst_n_d clk_d]
 + [done_d half_d strobe_d rst_int_d chop_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic
 .model sar_logic d_cosim simulation="ivlng" sim_args=["build/sar/sar_cosim.vvp"] delay=300p
 
@@ -81,9 +87,10 @@ meas tran done_t when v(done)=threshold rise=1
 let done_us = done_t * 1e6
 
 * CHOP EDGES
-* The first slot starts at 32.5 us, so chop should rise at 38.5 us and fall at
-* 43.5 us, with its sixth rise 55 us later and 30 us high in all. Unmeasured
-* edges print as -1.
+* The first slot starts at 32.5 us. In the slow range chop should rise at 38.5 us
+* and fall at 43.5 us, with its sixth rise 55 us later and 30 us high in all. In the
+* fast range it should rise at 37.5 us and fall at 39.5 us, with its sixth rise 35 us
+* later and 12 us high in all. Unmeasured edges print as -1.
 let chop_first_rise_t = -1e-6
 let chop_first_fall_t = -1e-6
 let chop_sixth_rise_t = -1e-6
