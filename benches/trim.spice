@@ -1,7 +1,8 @@
 * Trim search of the ac, thd and noise benches
 * Each trial starts from the operating point at the previous code, changes the
 * code at the start of the reset as the SAR does, resets for 2 us, integrates for
-* 4 us, chops, integrates 4 us more and strobes the comparator. Trial timing follows
+* 4 us, chops, integrates 4 us more and strobes the comparator. In the 80 kHz range
+* the reset is 4 us and each half of the integration 1 us. Trial timing follows
 * the SAR's clock edges.
 * The trials run at a 20 ns step limit. The comparator's decision is stretched over
 * tens of ns, and its bench finds the trip point within about 1% of Vth of the 2 ns
@@ -12,6 +13,13 @@
 .param n0=0 n1=0 n2=0 n3=0 n4=0 n5=1
 .param hf=0
 
+* TRIAL TIMING
+.param trial_release={2.1u + 2u*fast}
+.param trial_chop={6.1u - 1u*fast}
+.param trial_strobe={10.1u - 4u*fast}
+.csparam trial_end={11u - 4u*fast}
+.csparam trial_read={10.09u - 4u*fast}
+
 * LOGIC INPUTS
 * 1 kOhm source impedance and 2 ns edges, as from the SAR's output cells
 vc0 c0s vss pwl(0 {vddd*p0} 100n {vddd*p0} 102n {vddd*n0})
@@ -21,9 +29,9 @@ vc3 c3s vss pwl(0 {vddd*p3} 100n {vddd*p3} 102n {vddd*n3})
 vc4 c4s vss pwl(0 {vddd*p4} 100n {vddd*p4} 102n {vddd*n4})
 vc5 c5s vss pwl(0 {vddd*p5} 100n {vddd*p5} 102n {vddd*n5})
 vhf hfs vss dc {vddd*hf}
-vrs rss vss pwl(0 {vddd} 2.1u {vddd} 2.102u 0)
-vst sts vss pwl(0 0 10.1u 0 10.102u {vddd})
-vch chs vss pwl(0 0 6.1u 0 6.102u {vddd})
+vrs rss vss pwl(0 {vddd} {trial_release} {vddd} {trial_release + 2n} 0)
+vst sts vss pwl(0 0 {trial_strobe} 0 {trial_strobe + 2n} {vddd})
+vch chs vss pwl(0 0 {trial_chop} 0 {trial_chop + 2n} {vddd})
 rc0 c0s code0 1k
 rc1 c1s code1 1k
 rc2 c2s code2 1k
@@ -80,11 +88,11 @@ while weight ge 1
   alterparam n4 = $&nbit4
   alterparam n5 = $&nbit5
   reset
-  tran 20n 11u 0 20n
+  tran 20n $&trial_end 0 20n
   let last = length(time) - 1
   let passed = v(cmp)[last] gt 0.5*v(vddd)[last]
   let rampv = v(xdut.rp) - v(xdut.rn)
-  meas tran ramp find rampv at=10.09u
+  meas tran ramp find rampv at=$&trial_read
   set passedvalue = "$&passed"
   set rampvalue = "$&ramp"
   setplot const

@@ -324,7 +324,7 @@ def butterworth_step(x):
     return 1.0 - np.exp(-x) - 2.0 / math.sqrt(3.0) * np.exp(-x / 2.0) * np.sin(math.sqrt(3.0) / 2.0 * x)
 
 
-def step_cutoff(time, value, start, before, after, span):
+def step_cutoff(time, value, start, before, after, span, nominal=None):
     """Cutoff in Hz of the Butterworth whose step response fits value over span after start.
 
     before and after are the settled levels, so the fit has the cutoff alone to find.
@@ -340,7 +340,8 @@ def step_cutoff(time, value, start, before, after, span):
         return float(np.sum((butterworth_step(2.0 * math.pi * frequency * x) - y) ** 2))
 
     # Golden-section search over a factor of four either side of the nominal cutoff
-    low, high = math.log(nominal_cutoff() / 4.0), math.log(nominal_cutoff() * 4.0)
+    nominal = nominal or nominal_cutoff()
+    low, high = math.log(nominal / 4.0), math.log(nominal * 4.0)
     ratio = (math.sqrt(5.0) - 1.0) / 2.0
     for _ in range(80):
         left, right = high - ratio * (high - low), low + ratio * (high - low)
@@ -349,7 +350,7 @@ def step_cutoff(time, value, start, before, after, span):
         else:
             low = left
     found = math.exp(0.5 * (low + high))
-    if abs(math.log(found / nominal_cutoff())) > math.log(4.0) - 0.01:
+    if abs(math.log(found / nominal)) > math.log(4.0) - 0.01:
         raise MeasureError(f"the step response fits no cutoff within a factor of four of nominal")
     return found
 
@@ -466,13 +467,14 @@ def measure_startup(path, arguments):
     # Cutoff from the small step about half scale
     before = final_value(*window(time, output, step - 10e-6, step))
     after = final_value(*window(time, output, step_end - 10e-6, step_end))
-    found = step_cutoff(time, output, step, before, after, step_end - step)
+    nominal = arguments.nominal or nominal_cutoff()
+    found = step_cutoff(time, output, step, before, after, step_end - step, nominal)
     return [("settle_us", max(done_at - enable, settled) * 1e6),
             ("done_us", (done_at - enable) * 1e6),
             ("transimpedance_kohm", transimpedance / 1e3),
             ("gain_error_pct", abs(transimpedance / arguments.transimpedance - 1.0) * 100.0),
             ("cutoff_khz", found / 1e3),
-            ("cutoff_error_pct", abs(found / nominal_cutoff() - 1.0) * 100.0)]
+            ("cutoff_error_pct", abs(found / nominal - 1.0) * 100.0)]
 
 
 def measure_wake(path, arguments):
@@ -571,6 +573,7 @@ def parser():
     startup.add_argument("--current-step", type=float, default=45e-6,
                          help="full scale less a tenth of it, in A")
     startup.add_argument("--transimpedance", type=float, default=11.1e3, help="design value in Ohm")
+    startup.add_argument("--nominal", type=float, help="nominal cutoff in Hz, from design.toml by default")
 
     wake = commands.add_parser("wake", parents=[common], help="settling after a wake")
     wake.add_argument("--enable", type=float, default=200e-6, help="time of the wake in s")

@@ -10,6 +10,7 @@ import numpy as np
 
 DESIGN_FILE = Path(__file__).with_name("design.toml")
 HALF_POWER = 1.0 / math.sqrt(2.0)
+RANGES = ("slow", "fast")
 
 
 class SearchError(Exception):
@@ -29,6 +30,23 @@ def design_number(design, section, key):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SearchError(f"design: {section}.{key} must be a finite number, got {value!r}")
     return float(value)
+
+
+def range_design(design, name):
+    """The design as seen in one range: the slow range is the file itself, and the fast
+    range overlays the file's [fast] tables (filter, cell, crossing) key by key."""
+    if name == "slow":
+        return design
+    overlay = design.get(name)
+    if not isinstance(overlay, dict):
+        raise SearchError(f"design: missing [{name}]")
+    merged = {section: dict(values) if isinstance(values, dict) else values
+              for section, values in design.items() if section not in RANGES}
+    for section, values in overlay.items():
+        if not isinstance(values, dict) or section not in merged:
+            raise SearchError(f"design: [{name}.{section}] overlays no table")
+        merged[section].update(values)
+    return merged
 
 
 def crossing_errors(design):
@@ -255,12 +273,20 @@ class CountSet:
     counts: tuple
     side_um: float
     unit_f: float
-    response: Response
+    responses: dict
     targets: Targets
 
     @property
     def units(self):
         return sum(self.counts)
+
+    @property
+    def response(self):
+        return self.responses["slow"]
+
+    @property
+    def error_pct(self):
+        return max(response.error_pct for response in self.responses.values())
 
 
 def evaluate_counts(counts, unit, design):
@@ -268,6 +294,11 @@ def evaluate_counts(counts, unit, design):
     capacitances = [count * (unit + wiring) + extra
                     for count, wiring, extra in zip(counts, unit_wiring(design), fixed)]
     return response_error(capacitances[:3], capacitances[3], design)
+
+
+def evaluate_ranges(counts, unit, design):
+    """Response of the same counts in each range, with each range's own cell and crossing terms."""
+    return {name: evaluate_counts(counts, unit, range_design(design, name)) for name in RANGES}
 
 
 def count_set(count1, targets, design):
@@ -283,14 +314,17 @@ def count_set(count1, targets, design):
 
 
 def search(design):
-    """Fewest units, counting C1 up by two, whose response error is within the tolerance."""
+    """Fewest units, counting C1 up by two, whose response error is within the tolerance in both ranges.
+
+    The targets come from the slow range, and every set is judged in both.
+    """
     targets = ladder_targets(design)
     tolerance = design["search"]["tolerance_pct"]
     for count1 in range(design["search"].get("min_count", 2), design["search"]["max_count"] + 1, 2):
         counts, side, unit = count_set(count1, targets, design)
-        response = evaluate_counts(counts, unit, design)
-        if response.error_pct <= tolerance:
-            return CountSet(counts, side, unit, response, targets)
+        found = CountSet(counts, side, unit, evaluate_ranges(counts, unit, design), targets)
+        if found.error_pct <= tolerance:
+            return found
     raise SearchError(f"no count set within {tolerance}% up to C1 = {design['search']['max_count']}")
 
 
@@ -328,19 +362,23 @@ def measured_response(measured, design, mim_scale=1.0):
     return response_error(capacitances[:3], capacitances[3], design)
 
 
+def print_response(response, suffix=""):
+    print(f"cutoff_error{suffix}_pct = {response.cutoff_error_pct:.3f}")
+    print(f"passband_error{suffix}_db = {response.passband_error_db:.4f}")
+    print(f"response_error{suffix}_pct = {response.error_pct:.3f}")
+
+
 def report_measured(path, design):
     if not Path(path).is_absolute() and os.environ.get("SIGNOFF_DIR"):
         path = Path(os.environ["SIGNOFF_DIR"]) / path
     measured, reference, reference_side = read_measured(path)
     # The MIM caps outside the array move with the kit's cap corner as the array does
     mim_scale = reference / unit_capacitance(reference_side, design)
-    response = measured_response(measured, design, mim_scale)
     for name, value in zip(GROUPS, measured):
         print(f"{name}_ff = {value * 1e15:.2f}")
     print(f"mim_scale = {mim_scale:.4f}")
-    print(f"cutoff_error_pct = {response.cutoff_error_pct:.3f}")
-    print(f"passband_error_db = {response.passband_error_db:.4f}")
-    print(f"response_error_pct = {response.error_pct:.3f}")
+    print_response(measured_response(measured, design, mim_scale))
+    print_response(measured_response(measured, range_design(design, "fast"), mim_scale), "_fast")
 
 
 # COMMAND LINE
@@ -378,11 +416,11 @@ def main(argv=None):
     print(f"units = {result.units}")
     print(f"unit_side_um = {result.side_um:.2f}")
     print(f"unit_ff = {result.unit_f * 1e15:.2f}")
-    print(f"cutoff_khz = {result.response.cutoff_hz / 1e3:.4f}")
-    print(f"cutoff_error_pct = {result.response.cutoff_error_pct:.3f}")
-    print(f"passband_error_db = {result.response.passband_error_db:.4f}")
-    print(f"passband_error_pct = {result.response.passband_error_pct:.3f}")
-    print(f"response_error_pct = {result.response.error_pct:.3f}")
+    for name, suffix in (("slow", ""), ("fast", "_fast")):
+        response = result.responses[name]
+        print(f"cutoff{suffix}_khz = {response.cutoff_hz / 1e3:.4f}")
+        print(f"passband_error{suffix}_pct = {response.passband_error_pct:.3f}")
+        print_response(response, suffix)
     if result.side_um < design["unit"]["min_side_um"]:
         print(f"note: the unit side is below the {design['unit']['min_side_um']:g} um minimum")
     return 0

@@ -264,6 +264,19 @@ def test_step_cutoff_of_a_known_butterworth():
     assert abs(measure.step_cutoff(time, fast, step_at, 0.3, -0.2, 150e-6) / (2 * cutoff) - 1.0) < 1e-3
 
 
+def test_step_cutoff_in_the_fast_range_needs_its_nominal():
+    # 84 kHz lies more than four times above the slow range's 20 kHz, so only a search
+    # about 80 kHz finds it
+    cutoff = 84.0e3
+    time = np.linspace(0.0, 100e-6, 40001)
+    step_at = 60e-6
+    rising = -0.2 + 0.5 * np.where(time >= step_at, measure.butterworth_step(2.0 * np.pi * cutoff * (time - step_at)), 0.0)
+    found = measure.step_cutoff(time, rising, step_at, -0.2, 0.3, 40e-6, 80e3)
+    assert abs(found / cutoff - 1.0) < 1e-3
+    with pytest.raises(measure.MeasureError, match="within a factor of four"):
+        measure.step_cutoff(time, rising, step_at, -0.2, 0.3, 40e-6)
+
+
 def test_step_cutoff_refuses_a_flat_record():
     time = np.linspace(0.0, 400e-6, 4001)
     with pytest.raises(measure.MeasureError):

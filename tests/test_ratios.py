@@ -171,9 +171,10 @@ def test_a_garbled_crossing_term_fails(design, tmp_path, capsys):
 
     # and from the command line, in a design file
     text = ratios.DESIGN_FILE.read_text()
-    assert text.count("\nchop_error_pct = ") == 1
+    # the first is the slow range's, the second the fast range's overlay
+    assert text.count("\nchop_error_pct = ") == 2
     path = tmp_path / "design.toml"
-    path.write_text(re.sub(r"\nchop_error_pct = .*", '\nchop_error_pct = "1.1%"', text))
+    path.write_text(re.sub(r"\nchop_error_pct = .*", '\nchop_error_pct = "1.1%"', text, count=1))
     assert ratios.main(["--design", str(path)]) == 1
     assert "ratios: design: crossing.chop_error_pct must be a finite number, got '1.1%'" in capsys.readouterr().err
 
@@ -194,9 +195,46 @@ def test_search_takes_the_first_set_within_tolerance(design):
     assert result.response.error_pct <= design["search"]["tolerance_pct"]
 
     assert result.counts[0] >= design["search"].get("min_count", 2)
+    assert result.responses["fast"].error_pct <= design["search"]["tolerance_pct"]
     for count1 in range(design["search"].get("min_count", 2), result.counts[0], 2):
         counts, _, unit = ratios.count_set(count1, result.targets, design)
-        assert ratios.evaluate_counts(counts, unit, design).error_pct > design["search"]["tolerance_pct"]
+        worse = max(response.error_pct for response in ratios.evaluate_ranges(counts, unit, design).values())
+        assert worse > design["search"]["tolerance_pct"]
+
+
+# RANGES
+
+def test_fast_range_overlays_only_its_own_keys(design):
+    fast = ratios.range_design(design, "fast")
+    assert fast["filter"]["cutoff_hz"] == 80e3
+    assert fast["filter"]["threshold_ratio"] == design["filter"]["threshold_ratio"]
+    assert fast["unit"] == design["unit"]
+    assert "fast" not in fast
+    assert ratios.range_design(design, "slow") is design
+
+
+def test_four_times_gd_over_a_quarter_of_the_time_is_four_times_the_cutoff(design):
+    # With the same cell terms in both ranges the ladder is exactly scaled in frequency
+    same = copy.deepcopy(design)
+    for section in ("cell", "crossing"):
+        same["fast"][section] = {key: design[section][key] for key in same["fast"].get(section, {})}
+    counts, unit = (26, 52, 28, 10), ratios.unit_capacitance(4.91, design)
+    responses = ratios.evaluate_ranges(counts, unit, same)
+    assert responses["fast"].cutoff_hz == pytest.approx(4.0 * responses["slow"].cutoff_hz, rel=1e-6)
+    assert responses["fast"].passband_error_db == pytest.approx(responses["slow"].passband_error_db, abs=1e-6)
+
+    # and twice the fast Gd with the same time moves it by a factor near two
+    doubled = copy.deepcopy(same)
+    doubled["fast"]["filter"]["integration_s"] = 1e-6
+    moved = ratios.evaluate_ranges(counts, unit, doubled)["fast"].cutoff_hz
+    assert 1.9 < moved / responses["fast"].cutoff_hz < 2.1
+
+
+def test_a_fast_overlay_of_an_unknown_table_fails(design):
+    broken = copy.deepcopy(design)
+    broken["fast"]["wiring"] = {"c1": 1.0}
+    with pytest.raises(ratios.SearchError, match=re.escape("[fast.wiring] overlays no table")):
+        ratios.range_design(broken, "fast")
 
 
 def test_measured_array_needs_its_mim_reference(tmp_path):

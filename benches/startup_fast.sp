@@ -1,0 +1,14 @@
+fultune startup, 80 kHz range: enable to calibrated and settled, then transimpedance and cutoff from a step
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/fultune.spice
+.include $ROOT/spice/ladder.spice
+.include $ROOT/spice/replica.spice
+.include $ROOT/benches/photodiode.spice
+.include $ROOT/benches/sar_logic.spice
+
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=1
+
+.include $ROOT/benches/startup.spice

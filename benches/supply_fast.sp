@@ -1,0 +1,14 @@
+fultune supply, 80 kHz range: active current from vdda and vddd after settling
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/fultune.spice
+.include $ROOT/spice/ladder.spice
+.include $ROOT/spice/replica.spice
+.include $ROOT/benches/photodiode.spice
+.include $ROOT/benches/static_logic.spice
+
+* RANGE
+* fast = 1 selects the 80 kHz range
+.param fast=1
+
+.include $ROOT/benches/supply.spice

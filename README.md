@@ -1,15 +1,16 @@
 # Fultune
 
-Fultune is the average-power monitor channel of a laser driver on SKY130. It turns the monitor photodiode's current into a differential voltage through a third-order Butterworth Gm-C low-pass at 20 kHz, and it trims its own cutoff at every enable, so it can sleep between diagnostic reads and give a calibrated reading within 200 us of waking. Every circuit is hand-written SPICE on the kit's 1.8 V devices, MIM capacitors and poly resistors, and the trim logic is SystemVerilog.
+Fultune is the average-power monitor channel of a laser driver on SKY130. It turns the monitor photodiode's current into a differential voltage through a third-order Butterworth Gm-C low-pass at 20 kHz, or at 80 kHz with the range pin high, and it trims its own cutoff at every enable, so it can sleep between diagnostic reads and give a calibrated reading within 200 us of waking. Every circuit is hand-written SPICE on the kit's 1.8 V devices, MIM capacitors and poly resistors, and the trim logic is SystemVerilog.
 
 ```
  photodiode ─► mirror 1:100 ─► n1p ┐                           ┌─► outp
- (testbench)   reference leg ─► n1n ┤ ladder: six transconductors ├─► outn   (0.5 pF each to vss)
-                                    │ C1, C2, C3 from cap_array   │
+ (testbench)   (1:25 fast)      n1n ┤ ladder: six transconductors ├─► outn   (0.5 pF each to vss)
+               reference leg ─►     │ C1, C2, C3 from cap_array   │
  biasgen ─ vtune, biases, Vref, Vth ┴──────────────┬──────────────┘
    ▲ code[5:0], half                               │ vtune
  sar ◄─ cmp ─ comparator ◄─ replica (choppers, transconductor, Crep, reset)
    └─ rst_int, strobe, chop ─► comparator, replica
+ range ─► buffer ─► mirror, transconductors, biasgen, sar
 ```
 
 The mirror sinks a hundredth of the photocurrent (0 to 50 uA) from n1n against a 250 nA reference leg on n1p. A PMOS copy feeds each side with half of what the two legs sink, so the input current is purely differential. The doubly terminated ladder then gives (Ipd/100 − 250 nA)/(4 Gd), which is 11.1 kOhm from photocurrent to output at Gd = 225 nS. At enable the SAR waits 28 clock periods, then for each bit resets the replica for two periods, lets it integrate Vref = 100 mV for eight periods of the 1 MHz clock, and has the comparator decide whether the ramp passed Vth = 200 mV. Halfway through the integration the SAR's chop swaps the replica cell's inputs and outputs, so the signal keeps its sign on Crep and the cell's offset current cancels. Series capacitors subtract Vth at the comparator's input, so it decides at one common mode whatever the replica's common-mode offset from the string, and a preamplifier closed in unity feedback during the reset stores its own offset on the same capacitors ahead of the StrongARM. Once done, a half-step DAC cell rounds the result and the replica stays in reset.
@@ -28,7 +29,8 @@ The technique is the capacitor array. `make ratios` searches the unit counts of 
 | en | input | high enables the analog blocks, low powers them down and resets the sequencer |
 | clk | input | 1 MHz clock of the SAR |
 | rst_n | input | asynchronous reset of the SAR, clears the held code |
-| retain | input | at enable, skip the search if a finished code is held |
+| retain | input | at enable, skip the search if a finished code is held in the present range |
+| range | input | low for 20 kHz, high for 80 kHz; a change while en is high restarts the calibration |
 | done | output | high once the code is final |
 
 ## Results

@@ -26,7 +26,8 @@ The mirror sinks a hundredth of the photocurrent from one side of node 1 against
 | en | input | high enables the analog blocks, low powers them down and resets the sequencer |
 | clk | input | 1 MHz clock of the SAR |
 | rst_n | input | asynchronous reset of the SAR, clears the held code |
-| retain | input | at enable, skip the search if a finished code is held |
+| retain | input | at enable, skip the search if a finished code is held in the present range |
+| range | input | low for 20 kHz, high for 80 kHz; a change while en is high restarts the calibration |
 | done | output | high once the code is final |
 
 ## Operating conditions
@@ -113,11 +114,14 @@ The SAR counts clock periods from the first rising edge at which the synchronise
 |---|---|---|
 | wait for the bias and the tuning loop | 28 | 28 us |
 | six bits, each of 2 reset, 4 integrate, 4 integrate chopped and 1 compare periods | 66 | 94 us |
-| done and half asserted, replica held in reset | | 94 us |
+| 80 kHz range: six bits, each of 4 reset, 1 integrate, 1 integrate chopped and 1 compare periods | 42 | 70 us |
+| done and half asserted, replica held in reset | | 94 us (70 us) |
 
 The search starts at code 100000 and tries each bit from the top. For each bit the code is changed at the start of the reset, the replica is reset for two periods, integrates Vref = 100 mV for eight periods, and the comparator decides whether the ramp passed Vth = 200 mV. The SAR raises chop after the first four integrate periods and lowers it at the next reset, and the replica's input and output choppers then swap its cell's inputs and outputs, so the signal keeps its sign on Crep and the cell's offset current cancels over the two halves. A ramp above Vth means that Gd/Crep is too high, so the bit is cleared. The search ends on the largest code with Gd·T/Crep at most Vth/Vref = 2 (T = 8 us), which sets ωc = (Crep/C1)·2/T. A plain search stops up to one step low, so once done is high the half-step DAC cell rounds the result, and the quantisation error is at most half a step.
 
-With retain high and a finished code held, done and half follow the 28-period wait and the search is skipped. en low powers the analog blocks down and resets the sequencer, and the held code is kept. A search interrupted by en low clears the held code's valid flag, so the next enable runs a full search. rst_n low clears the held code.
+In the 80 kHz range every cell's Gd is four times larger and the replica integrates for a quarter of the time, so Gd·T/Crep = 2 holds with the same array, replica and comparator, and the cutoff moves up by exactly the ratio of the integration times. The four reset periods leave the tuning loop more time to settle after each code change, because the shorter integration would otherwise carry a larger share of its lag.
+
+With retain high and a finished code held from the same range, done and half follow the 28-period wait and the search is skipped. The range is stored with the code, so a wake in the other range runs a full search. A change of range while en is high drops done and half and restarts the sequence through the 28-period wait. en low powers the analog blocks down and resets the sequencer, and the held code is kept. A search interrupted by en low clears the held code's valid flag, so the next enable runs a full search. rst_n low clears the held code.
 
 The comparator subtracts Vth through series capacitors charged from the threshold taps during the reset, so it decides at one common mode, whatever the replica's common-mode offset from the string. A preamplifier of gain about 11 ahead of the StrongARM is closed in unity feedback during the reset, so the series capacitors also store its offset and the StrongARM's offset is divided by its gain.
 
