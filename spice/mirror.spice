@@ -1,4 +1,4 @@
-* Photodiode mirror, 1:100 wide-swing cascode, half-scale reference leg and ipd clamp
+* Photodiode mirror, 1:100 or 1:25 wide-swing cascode, half-scale reference leg and ipd clamp
 
 * INPUT UNIT
 * Unit is w/l = 1/4 at 0.5 uA at full scale (moderate inversion), matched to the output unit.
@@ -63,13 +63,36 @@ xin3 ipd vbc vss mirror_unit25
 xin4 ipd vbc vss mirror_unit25
 cwi ipd vss 30f  $ wire load estimate, gate line over 100 units
 
-* OUTPUT UNIT TO NODE 1N
+* RANGE SWITCHES
+* The fast range's units are switched at their gates, where no signal current flows:
+* vbcf carries vbc to the added cascodes, and pgf joins the added feed units to the
+* feed diode. In the slow range vbcf sits at vss and pgf at vdda.
+xfi  fastb fast vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfip fastb fast vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbcn vbc  fast  vbcf vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbcp vbc  fastb vbcf vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbcoff vbcf fastb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpgn pd2  fast  pgf  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpgp pd2  fastb pgf  vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpgoff pgf fast vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cwbf vbcf vss 5f  $ wire load estimate, vbcf runs to the twelve switched units
+cwpf pgf  vss 5f  $ wire load estimate
+
+* OUTPUT UNITS TO NODE 1N
 * Light pulls n1n down against the reference leg, so v(n1p,n1n) rises with the photocurrent.
-xout ipd vbc n1n vss mirror_out
+* One unit in the slow range, four in the fast range, where the cells' Gd is four times larger.
+xout  ipd vbc  n1n vss mirror_out
+xout2 ipd vbcf n1n vss mirror_out
+xout3 ipd vbcf n1n vss mirror_out
+xout4 ipd vbcf n1n vss mirror_out
 
 * REFERENCE LEG TO NODE 1P
-* One copy of the transconductor's current-source unit on vbn sinks 250 nA, half of full scale.
-xref n1p vbc vbn vdda vss mirror_ref
+* One copy of the transconductor's current-source unit on vbn sinks 250 nA, half of
+* full scale, and four copies sink 1 uA in the fast range.
+xref  n1p vbc  vbn vdda vss mirror_ref
+xref2 n1p vbcf vbn vdda vss mirror_ref
+xref3 n1p vbcf vbn vdda vss mirror_ref
+xref4 n1p vbcf vbn vdda vss mirror_ref
 
 * COMMON-MODE FEED
 * Node 1 is fed with half of what the two legs sink, on each side, so the input is
@@ -78,12 +101,32 @@ xref n1p vbc vbn vdda vss mirror_ref
 * from a two-unit PMOS diode, whose one-unit copies give half of it to each side.
 * The PMOS units are degenerated too. Without it the copies, whose drains swing with
 * node 1, lost 2% against the diode at ss and full scale, and node 1 sat 3 mV low.
-xfeed_out ipd vbc pd2 vss mirror_out
-xfeed_ref pd2 vbc vbn vdda vss mirror_ref
+* The fast range switches in four times every part of the feed, so each PMOS unit
+* keeps its slow-range current and headroom.
+xfeed_out  ipd vbc  pd2 vss mirror_out
+xfeed_out2 ipd vbcf pd2 vss mirror_out
+xfeed_out3 ipd vbcf pd2 vss mirror_out
+xfeed_out4 ipd vbcf pd2 vss mirror_out
+xfeed_ref  pd2 vbc  vbn vdda vss mirror_ref
+xfeed_ref2 pd2 vbcf vbn vdda vss mirror_ref
+xfeed_ref3 pd2 vbcf vbn vdda vss mirror_ref
+xfeed_ref4 pd2 vbcf vbn vdda vss mirror_ref
 xpd1 pd2 pd2 spd1 vdda mirror_pmos
 xpd2 pd2 pd2 spd2 vdda mirror_pmos
-xpsp n1p pd2 spsp vdda mirror_pmos
-xpsn n1n pd2 spsn vdda mirror_pmos
+xpd3 pd2 pgf spd3 vdda mirror_pmos
+xpd4 pd2 pgf spd4 vdda mirror_pmos
+xpd5 pd2 pgf spd5 vdda mirror_pmos
+xpd6 pd2 pgf spd6 vdda mirror_pmos
+xpd7 pd2 pgf spd7 vdda mirror_pmos
+xpd8 pd2 pgf spd8 vdda mirror_pmos
+xpsp  n1p pd2 spsp  vdda mirror_pmos
+xpsp2 n1p pgf spsp2 vdda mirror_pmos
+xpsp3 n1p pgf spsp3 vdda mirror_pmos
+xpsp4 n1p pgf spsp4 vdda mirror_pmos
+xpsn  n1n pd2 spsn  vdda mirror_pmos
+xpsn2 n1n pgf spsn2 vdda mirror_pmos
+xpsn3 n1n pgf spsn3 vdda mirror_pmos
+xpsn4 n1n pgf spsn4 vdda mirror_pmos
 xpoff pd2 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwp pd2 vss 3f  $ wire load estimate
 
