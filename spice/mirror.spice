@@ -54,6 +54,18 @@ xm d g s vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.
 xr vdda s vdda sky130_fd_pr__res_high_po_0p35 l=200  ; 0.2 MOhm keeps pd2 above the feed cascodes at ss
 .ends mirror_pmos
 
+* FEED DIODE UNIT
+* The feed unit, diode-connected through a pfet whose gate is at vss, which holds the
+* unit's drain near 1.05 V like the copies' drains on node 1. A plain diode's drain sat
+* 0.44 V lower at ss and full scale, and each copy gave 0.55% less than a diode unit.
+* The pfet sits in its own well tied to its source, so body effect does not lift that
+* level. At ff the pfet is in triode and the unit works as a plain diode.
+.subckt mirror_diode d g s vdda vss
+xm  x g   s vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd d vss x x    sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr vdda s vdda sky130_fd_pr__res_high_po_0p35 l=200
+.ends mirror_diode
+
 .subckt mirror ipd n1p n1n vbn vbp vbc en fast vdda vss
 
 * INPUT SIDE, 100 UNITS
@@ -111,14 +123,14 @@ xfeed_ref  pd2 vbc  vbn vdda vss mirror_ref
 xfeed_ref2 pd2 vbcf vbn vdda vss mirror_ref
 xfeed_ref3 pd2 vbcf vbn vdda vss mirror_ref
 xfeed_ref4 pd2 vbcf vbn vdda vss mirror_ref
-xpd1 pd2 pd2 spd1 vdda mirror_pmos
-xpd2 pd2 pd2 spd2 vdda mirror_pmos
-xpd3 pd2 pgf spd3 vdda mirror_pmos
-xpd4 pd2 pgf spd4 vdda mirror_pmos
-xpd5 pd2 pgf spd5 vdda mirror_pmos
-xpd6 pd2 pgf spd6 vdda mirror_pmos
-xpd7 pd2 pgf spd7 vdda mirror_pmos
-xpd8 pd2 pgf spd8 vdda mirror_pmos
+xpd1 pd2 pd2 spd1 vdda vss mirror_diode
+xpd2 pd2 pd2 spd2 vdda vss mirror_diode
+xpd3 pd2 pgf spd3 vdda vss mirror_diode
+xpd4 pd2 pgf spd4 vdda vss mirror_diode
+xpd5 pd2 pgf spd5 vdda vss mirror_diode
+xpd6 pd2 pgf spd6 vdda vss mirror_diode
+xpd7 pd2 pgf spd7 vdda vss mirror_diode
+xpd8 pd2 pgf spd8 vdda vss mirror_diode
 xpsp  n1p pd2 spsp  vdda mirror_pmos
 xpsp2 n1p pgf spsp2 vdda mirror_pmos
 xpsp3 n1p pgf spsp3 vdda mirror_pmos
