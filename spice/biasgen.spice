@@ -63,12 +63,20 @@ xm a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1
 .ends dac_switch
 
 * TUNING MASTER
-* One copy of the cells' degeneration device.
+* One copy of the cells' degeneration string in each range.
 .subckt tune_master a b vtune vss
 xm1 a vtune m1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2 m1 vtune m2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm3 m2 vtune b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tune_master
+.subckt tune_master_fast a b vtune vss
+xa1 a vtune a1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa2 a1 vtune a2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa3 a2 vtune b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb1 a vtune b1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb2 b1 vtune b2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb3 b2 vtune b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tune_master_fast
 
 * REFERENCE DEVICE
 * A plain long device, because the cells' stacked unit would swamp rref with its
@@ -89,6 +97,29 @@ xoffr vnr   enb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xoffd vbd   enb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xofft vtune enb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffc vbc   enb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* RANGE
+* In the fast range the DAC current, the loop's pulls and sinks and the master all grow
+* by four, so vtune stays near where the slow range puts it. The added units keep their
+* gates on vbp, dac and vbn and are switched at their drains, as in the cells, so a change
+* of range does not pull the bias lines.
+xri  slow fast vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrip slow fast vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrb  fast_on slow vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrbp fast_on slow vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvbd_on vbd_fast fast_on vbd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdac_on_n dac_fast fast_on dac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdac_on_p dac_fast slow dac vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; l=0.5 to keep its leak out of the DAC current in the slow range
+xvtune_on vtune_fast slow vtune vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsh_on sh_fast fast_on sh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsl_on sl_fast fast_on sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The master's gates are switched like the cells' degeneration strings.
+xmg_slow_n vtsense slow master_slow vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg_slow_p vtsense fast_on master_slow vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmg_slow_off master_slow fast_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg_fast_n vtsense fast_on master_fast vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg_fast_p vtsense slow master_fast vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmg_fast_off master_fast slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SELF-BIASED REFERENCE
 * Delta-Vgs of a 1:8 pair across rref sets 250 nA.
@@ -176,6 +207,9 @@ xcgmn mthn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * 64 units on the vbd diode carry the reference current; the output is a fixed
 * 40 units plus the code, so code 28 is near the nominal Gd and the span is 0.58 to 1.49.
 xpd vbd vbp vdda pmos_unit
+xpd2 vbd_fast vbp vdda pmos_unit
+xpd3 vbd_fast vbp vdda pmos_unit
+xpd4 vbd_fast vbp vdda pmos_unit
 xdd1 vbd vbd vss dac_unit32
 xdd2 vbd vbd vss dac_unit32
 xdf1 dac vbd vss dac_unit32
@@ -198,8 +232,20 @@ xswh dh dac half  vss dac_switch
 * DAC TO THE LOOP
 xpm1 dac dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpm2 vtune dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpm1b dac_fast dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpm1c dac_fast dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpm1d dac_fast dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpm2b vtune_fast dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpm2c vtune_fast dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpm2d vtune_fast dac vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpt1 vtune vbp vdda pmos_unit
 xpt2 vtune vbp vdda pmos_unit
+xpt3 vtune_fast vbp vdda pmos_unit
+xpt4 vtune_fast vbp vdda pmos_unit
+xpt5 vtune_fast vbp vdda pmos_unit
+xpt6 vtune_fast vbp vdda pmos_unit
+xpt7 vtune_fast vbp vdda pmos_unit
+xpt8 vtune_fast vbp vdda pmos_unit
 
 * TUNING LOOP
 * The masters' gates come back in on vtsense, which the channel ties to vtune, so a
@@ -211,15 +257,36 @@ xfh vtune mthp sh vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xfl vdda  mthn sl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xth1 sh vbn vss vdda vss nmos_unit
 xth2 sh vbn vss vdda vss nmos_unit
+xth3 sh_fast vbn vss vdda vss nmos_unit
+xth4 sh_fast vbn vss vdda vss nmos_unit
+xth5 sh_fast vbn vss vdda vss nmos_unit
+xth6 sh_fast vbn vss vdda vss nmos_unit
+xth7 sh_fast vbn vss vdda vss nmos_unit
+xth8 sh_fast vbn vss vdda vss nmos_unit
 xtl1 sl vbn vss vdda vss nmos_unit
 xtl2 sl vbn vss vdda vss nmos_unit
-xmst1 sh sl vtsense vss tune_master
-xmst2 sh sl vtsense vss tune_master
-xmst3 sh sl vtsense vss tune_master
-xmst4 sh sl vtsense vss tune_master
-xmst5 sh sl vtsense vss tune_master
-xmst6 sh sl vtsense vss tune_master
-xmst7 sh sl vtsense vss tune_master
-xmst8 sh sl vtsense vss tune_master
+xtl3 sl_fast vbn vss vdda vss nmos_unit
+xtl4 sl_fast vbn vss vdda vss nmos_unit
+xtl5 sl_fast vbn vss vdda vss nmos_unit
+xtl6 sl_fast vbn vss vdda vss nmos_unit
+xtl7 sl_fast vbn vss vdda vss nmos_unit
+xtl8 sl_fast vbn vss vdda vss nmos_unit
+xmst1 sh sl master_slow vss tune_master
+xmst2 sh sl master_slow vss tune_master
+xmst3 sh sl master_slow vss tune_master
+xmst4 sh sl master_slow vss tune_master
+xmst5 sh sl master_slow vss tune_master
+xmst6 sh sl master_slow vss tune_master
+xmst7 sh sl master_slow vss tune_master
+xmst8 sh sl master_slow vss tune_master
+xmsf1 sh sl master_fast vss tune_master_fast
+xmsf2 sh sl master_fast vss tune_master_fast
+xmsf3 sh sl master_fast vss tune_master_fast
+xmsf4 sh sl master_fast vss tune_master_fast
+xmsf5 sh sl master_fast vss tune_master_fast
+xmsf6 sh sl master_fast vss tune_master_fast
+xmsf7 sh sl master_fast vss tune_master_fast
+xmsf8 sh sl master_fast vss tune_master_fast
 cwt vtune vss 30f  $ wire load estimate, vtune runs to every cell
+cwtf vtune_fast vss 3f  $ wire load estimate
 .ends biasgen

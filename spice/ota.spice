@@ -6,9 +6,34 @@ xin_n outp inn src_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=
 
 * DEGENERATION
 * Three identical devices in series, so the tuning master can be built from the same device.
-xdeg1 src_p vtune deg1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdeg2 deg1 vtune deg2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdeg3 deg2 vtune src_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The fast range swaps this string for two strings of 0.42/10, four times the
+* conductance on the same gate area, so the sources' channel capacitance and the load on
+* vtune stay. Ct still grows with Gd against the pair's gm, to 20 fF at tt.
+xdeg1 src_p gate_slow deg1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdeg2 deg1 gate_slow deg2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdeg3 deg2 gate_slow src_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdega1 src_p gate_fast dega1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdega2 dega1 gate_fast dega2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdega3 dega2 gate_fast src_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdegb1 src_p gate_fast degb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdegb2 degb1 gate_fast degb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdegb3 degb2 gate_fast src_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* RANGE SELECT
+xrange_i slow fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrange_ip slow fast vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrange_b fast_on slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrange_bp fast_on slow vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* DEGENERATION GATES
+* The string not in use has its gates at vss. The lvt PMOS passes vtune near the top of
+* its range at ss, where the NMOS has no overdrive left.
+xgate_slow_n vtune slow gate_slow vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgate_slow_p vtune fast_on gate_slow vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgate_slow_off gate_slow fast_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgate_fast_n vtune fast_on gate_fast vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgate_fast_p vtune slow gate_fast vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgate_fast_off gate_fast slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PAIR TAILS
 * Each sink is one unit, a saturated device on vbn above three triode devices gated by vdda.
@@ -22,6 +47,38 @@ xtail_n src_n vbn tail_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 p
 xtail_n_r1 tail_n1 vdda tail_n2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtail_n_r2 tail_n2 vdda tail_n3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtail_n_r3 tail_n3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* FAST TAILS
+* Three more units under each source, off at a drain switch. With the triode stack off
+* instead, the saturated device's channel stayed on and put its gate onto the source (Ct
+* rose from 12 to 80 fF), and with its gate switched to vss the seven cells' gates took
+* vbn down by 0.22 V at each change of range.
+xtail_p_on tail_p_fast fast_on src_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtail_n_on tail_n_fast fast_on src_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtail_pb tail_p_fast vbn tail_pb1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_pb_r1 tail_pb1 vdda tail_pb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pb_r2 tail_pb2 vdda tail_pb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pb_r3 tail_pb3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pc tail_p_fast vbn tail_pc1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_pc_r1 tail_pc1 vdda tail_pc2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pc_r2 tail_pc2 vdda tail_pc3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pc_r3 tail_pc3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pd tail_p_fast vbn tail_pd1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_pd_r1 tail_pd1 vdda tail_pd2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pd_r2 tail_pd2 vdda tail_pd3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pd_r3 tail_pd3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nb tail_n_fast vbn tail_nb1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_nb_r1 tail_nb1 vdda tail_nb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nb_r2 tail_nb2 vdda tail_nb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nb_r3 tail_nb3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nc tail_n_fast vbn tail_nc1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_nc_r1 tail_nc1 vdda tail_nc2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nc_r2 tail_nc2 vdda tail_nc3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nc_r3 tail_nc3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nd tail_n_fast vbn tail_nd1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_nd_r1 tail_nd1 vdda tail_nd2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nd_r2 tail_nd2 vdda tail_nd3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nd_r3 tail_nd3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * LOADS
 * Shares of one cell's common-mode offset at one sigma (make cm-offset, tt, every
@@ -38,6 +95,32 @@ xload_p outp pg load_p_s vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=15 ad=0.725 as
 xload_p_rs load_p_s vdda vdda sky130_fd_pr__res_high_po_0p35 l=330  ; 82 mV at 250 nA, 136 mV of load margin left at ss
 xload_n outn pg load_n_s vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; 37.5 um2
 xload_n_rs load_n_s vdda vdda sky130_fd_pr__res_high_po_0p35 l=330
+
+* FAST LOADS
+* Three more load units on each output follow pg through two poly and MIM sections
+* (corners near 35 and 50 kHz), so they carry the fast tails' current at DC and add
+* little gain at the loops' crossover. With 1.25 MOhm a section the replica's loop kept
+* 46 degrees at ff. They are switched at their drains, so their gates follow pg in both
+* ranges and a change of range has no filter to recharge. The switches are standard
+* devices, because an lvt switch leaked enough at ff to take the slow range's gain from
+* 82 to 71.
+xpg_r1 pg pg_mid vdda sky130_fd_pr__res_high_po_0p35 l=2500
+xpg_c1 pg_mid vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpg_r2 pg_mid pg_filtered vdda sky130_fd_pr__res_high_po_0p35 l=2500
+xload_pb load_p_fast pg_filtered load_pb_s vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xload_pb_rs load_pb_s vdda vdda sky130_fd_pr__res_high_po_0p35 l=330
+xload_pc load_p_fast pg_filtered load_pc_s vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xload_pc_rs load_pc_s vdda vdda sky130_fd_pr__res_high_po_0p35 l=330
+xload_pd load_p_fast pg_filtered load_pd_s vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xload_pd_rs load_pd_s vdda vdda sky130_fd_pr__res_high_po_0p35 l=330
+xload_nb load_n_fast pg_filtered load_nb_s vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xload_nb_rs load_nb_s vdda vdda sky130_fd_pr__res_high_po_0p35 l=330
+xload_nc load_n_fast pg_filtered load_nc_s vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xload_nc_rs load_nc_s vdda vdda sky130_fd_pr__res_high_po_0p35 l=330
+xload_nd load_n_fast pg_filtered load_nd_s vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xload_nd_rs load_nd_s vdda vdda sky130_fd_pr__res_high_po_0p35 l=330
+xload_p_on load_p_fast slow outp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_n_on load_n_fast slow outn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMMON-MODE DETECTOR
 * Two pairs compare each output with vcm. Poly between the sources of each pair keeps
@@ -124,5 +207,8 @@ cw_pg pg vss 4f  ; wire load estimate, pg runs to both loads and the diode
 cw_src_p src_p vss 2f  ; wire load estimate
 cw_src_n src_n vss 2f  ; wire load estimate
 cw_cm_load cm_load vss 5f  ; wire load estimate, the mirror's gates span 12 um
+cw_gate_slow gate_slow vss 2f  ; wire load estimate
+cw_gate_fast gate_fast vss 3f  ; wire load estimate, two strings
+cw_pg_filtered pg_filtered vss 5f  ; wire load estimate, to six loads
 
 .ends ota
