@@ -68,9 +68,11 @@ iinjn rn vss dc 0
 
 * FIXED PART OF THE REPLICA NODE
 * A second replica and comparator with no array, as during the integration: reset open,
-* chop low, series caps on rp2 and rn2, strobe low, inputs both on vcm. Its supply is
-* cut after the .ac, so it costs the transients nothing; its vcm and taps are sources
-* at the string's levels, so cutting its supply loads no node of the first.
+* chop low, series caps on rp2 and rn2, strobe low, inputs both on vcm. It is disabled
+* after the .ac, so it costs the transients little; its vcm and taps are sources at the
+* string's levels, so disabling it loads no node of the first. Its supply stays up,
+* because the range switches on its degeneration gates are PMOS on the shared vtune,
+* whose wells on a cut supply clamp vtune a diode drop above ground.
 vdda2 vdda2 vss {vdd}
 ven2 en2 vss {vddd}
 vcm2 vcm2 vss 1.05
@@ -91,7 +93,6 @@ let cfix_1m = cd[9]*1e15
 echo "replica_node_ff = $&cfix_100k"
 echo "replica_node_1mhz_ff = $&cfix_1m"
 destroy all
-alter vdda2 dc = 0
 alter ven2 dc = 0
 alter vcm2 dc = 0
 alter vthp2 dc = 0
