@@ -102,7 +102,7 @@ xoffc vbc   enb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * In the fast range the DAC current, the loop's pulls and sinks and the master all grow
 * by four, so vtune stays near where the slow range puts it. The added units keep their
 * gates on vbp, dac and vbn and are switched at their drains, as in the cells, so a change
-* of range does not pull the bias lines.
+* of range does not pull the bias lines. The added sinks' triode stacks are off as well.
 xri  slow fast vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrip slow fast vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrb  fast_on slow vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -257,20 +257,20 @@ xfh vtune mthp sh vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xfl vdda  mthn sl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xth1 sh vbn vss vdda vss nmos_unit
 xth2 sh vbn vss vdda vss nmos_unit
-xth3 sh_fast vbn vss vdda vss nmos_unit
-xth4 sh_fast vbn vss vdda vss nmos_unit
-xth5 sh_fast vbn vss vdda vss nmos_unit
-xth6 sh_fast vbn vss vdda vss nmos_unit
-xth7 sh_fast vbn vss vdda vss nmos_unit
-xth8 sh_fast vbn vss vdda vss nmos_unit
+xth3 sh_fast vbn vss fast_on vss nmos_unit
+xth4 sh_fast vbn vss fast_on vss nmos_unit
+xth5 sh_fast vbn vss fast_on vss nmos_unit
+xth6 sh_fast vbn vss fast_on vss nmos_unit
+xth7 sh_fast vbn vss fast_on vss nmos_unit
+xth8 sh_fast vbn vss fast_on vss nmos_unit
 xtl1 sl vbn vss vdda vss nmos_unit
 xtl2 sl vbn vss vdda vss nmos_unit
-xtl3 sl_fast vbn vss vdda vss nmos_unit
-xtl4 sl_fast vbn vss vdda vss nmos_unit
-xtl5 sl_fast vbn vss vdda vss nmos_unit
-xtl6 sl_fast vbn vss vdda vss nmos_unit
-xtl7 sl_fast vbn vss vdda vss nmos_unit
-xtl8 sl_fast vbn vss vdda vss nmos_unit
+xtl3 sl_fast vbn vss fast_on vss nmos_unit
+xtl4 sl_fast vbn vss fast_on vss nmos_unit
+xtl5 sl_fast vbn vss fast_on vss nmos_unit
+xtl6 sl_fast vbn vss fast_on vss nmos_unit
+xtl7 sl_fast vbn vss fast_on vss nmos_unit
+xtl8 sl_fast vbn vss fast_on vss nmos_unit
 xmst1 sh sl master_slow vss tune_master
 xmst2 sh sl master_slow vss tune_master
 xmst3 sh sl master_slow vss tune_master

@@ -49,36 +49,38 @@ xtail_n_r2 tail_n2 vdda tail_n3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 
 xtail_n_r3 tail_n3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * FAST TAILS
-* Three more units under each source, off at a drain switch. With the triode stack off
-* instead, the saturated device's channel stayed on and put its gate onto the source (Ct
-* rose from 12 to 80 fF), and with its gate switched to vss the seven cells' gates took
-* vbn down by 0.22 V at each change of range.
+* Three more units under each source, off at their triode stacks and at a drain switch.
+* With the stack alone off, the saturated device's channel stayed on and put its gate
+* onto the source (Ct rose from 12 to 80 fF). With the drain switch alone, the channels
+* stayed on vbn and the bias start-up at ss took 17.6 us instead of 7.8, and with the
+* gates switched to vss the seven cells' gates took vbn down by 0.22 V at each change of
+* range.
 xtail_p_on tail_p_fast fast_on src_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtail_n_on tail_n_fast fast_on src_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtail_pb tail_p_fast vbn tail_pb1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_pb_r1 tail_pb1 vdda tail_pb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail_pb_r2 tail_pb2 vdda tail_pb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail_pb_r3 tail_pb3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pb_r1 tail_pb1 fast_on tail_pb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pb_r2 tail_pb2 fast_on tail_pb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pb_r3 tail_pb3 fast_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtail_pc tail_p_fast vbn tail_pc1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_pc_r1 tail_pc1 vdda tail_pc2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail_pc_r2 tail_pc2 vdda tail_pc3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail_pc_r3 tail_pc3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pc_r1 tail_pc1 fast_on tail_pc2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pc_r2 tail_pc2 fast_on tail_pc3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pc_r3 tail_pc3 fast_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtail_pd tail_p_fast vbn tail_pd1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_pd_r1 tail_pd1 vdda tail_pd2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail_pd_r2 tail_pd2 vdda tail_pd3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail_pd_r3 tail_pd3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pd_r1 tail_pd1 fast_on tail_pd2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pd_r2 tail_pd2 fast_on tail_pd3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_pd_r3 tail_pd3 fast_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtail_nb tail_n_fast vbn tail_nb1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_nb_r1 tail_nb1 vdda tail_nb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail_nb_r2 tail_nb2 vdda tail_nb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail_nb_r3 tail_nb3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nb_r1 tail_nb1 fast_on tail_nb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nb_r2 tail_nb2 fast_on tail_nb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nb_r3 tail_nb3 fast_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtail_nc tail_n_fast vbn tail_nc1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_nc_r1 tail_nc1 vdda tail_nc2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail_nc_r2 tail_nc2 vdda tail_nc3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail_nc_r3 tail_nc3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nc_r1 tail_nc1 fast_on tail_nc2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nc_r2 tail_nc2 fast_on tail_nc3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nc_r3 tail_nc3 fast_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtail_nd tail_n_fast vbn tail_nd1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_nd_r1 tail_nd1 vdda tail_nd2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail_nd_r2 tail_nd2 vdda tail_nd3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail_nd_r3 tail_nd3 vdda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nd_r1 tail_nd1 fast_on tail_nd2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nd_r2 tail_nd2 fast_on tail_nd3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail_nd_r3 tail_nd3 fast_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * LOADS
 * Shares of one cell's common-mode offset at one sigma (make cm-offset, tt, every
