@@ -93,7 +93,6 @@ ac lin 1 0.1 0.1
 let gain = mag(v(outp) - v(outn))
 
 * PIN CAPACITANCES
-
 ac lin 1 $&f_measure $&f_measure
 let cin = imag(-i(vinp)/v(inp))/(2*pi*f_measure)
 let cout = imag(-i(vpin_outp)/v(pin_outp))/(2*pi*f_measure)
