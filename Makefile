@@ -1,5 +1,8 @@
 CORNER ?= tt
 TEMP ?=
+# RANGE=fast runs the 80 kHz range's bench where a target has one
+RANGE ?= slow
+FAST = $(if $(filter fast,$(RANGE)),_fast)
 # TEMP is the corner temperature of `make startup`, not a folder: iverilog would take
 # it from the environment as its temporary folder.
 unexport TEMP
@@ -34,7 +37,7 @@ gds:
 
 # TEMP overrides the corner's own temperature
 startup: sar gds
-	signoff sim $(CONFIG) startup --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
+	signoff sim $(CONFIG) startup$(FAST) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
 
 # Each block's shortest bench at the crossings of the supply, temperature and
 # passive ranges, outside CI

@@ -15,6 +15,8 @@ Fultune is the average-power monitor channel of a laser driver on SKY130. It tur
 
 The mirror sinks a hundredth of the photocurrent (0 to 50 uA) from n1n against a 250 nA reference leg on n1p. A PMOS copy feeds each side with half of what the two legs sink, so the input current is purely differential. The doubly terminated ladder then gives (Ipd/100 − 250 nA)/(4 Gd), which is 11.1 kOhm from photocurrent to output at Gd = 225 nS. At enable the SAR waits 28 clock periods, then for each bit resets the replica for two periods, lets it integrate Vref = 100 mV for eight periods of the 1 MHz clock, and has the comparator decide whether the ramp passed Vth = 200 mV. Halfway through the integration the SAR's chop swaps the replica cell's inputs and outputs, so the signal keeps its sign on Crep and the cell's offset current cancels. Series capacitors subtract Vth at the comparator's input, so it decides at one common mode whatever the replica's common-mode offset from the string, and a preamplifier closed in unity feedback during the reset stores its own offset on the same capacitors ahead of the StrongARM. Once done, a half-step DAC cell rounds the result and the replica stays in reset.
 
+With range high the channel's cutoff is 80 kHz. Every cell's Gd is four times larger, through two parallel degeneration strings of half the length in place of the slow range's one, three more tail units under each source and three more load units on each output, and the bias generator's DAC current and tuning master grow by four with it, so vtune stays near the slow range's level. The mirror runs at 1:25 with its node 1 feed scaled alike, so the full-scale output stays at ±278 mV. Each bit of the search is 4 reset, 1 integrate, 1 chopped integrate and 1 compare period, so Gd·T/Crep = 2 holds with the same array, replica and comparator, and the search ends 70 us after enable. The SAR stores the range with the held code, and a change of range while enabled restarts the calibration through the 28-period wait.
+
 The technique is the capacitor array. `make ratios` searches the unit counts of C1, C2, C3 and Crep exhaustively for the fewest units within 1% response error, with the measured node capacitance, cell gain and transcapacitance taken out. `make array` places the anti-parallel half-groups by constrained simulated annealing, minimising the moment of inertia about the centre with each unit weighted by the inverse of its group's count, so every group shares the centroid. The method follows C. F. T. Soares, "Methods to improve the design and layout of analog filters in CMOS integrated circuits" (D.Sc. thesis, COPPE, Federal University of Rio de Janeiro, 2009, in Portuguese), sections I.1, II.2 and III.2.
 
 ## Ports
@@ -107,9 +109,9 @@ The lock is not applicable in a clone, which has no ../shared/lock; `signoff loc
 | spice/ | one block a file: ota, mirror, biasgen, comparator, replica, ladder, fultune, and cap_array (written by `make array`) |
 | rtl/ | sar.sv and its d_cosim wrapper sar_cosim.sv |
 | flow/ | the stock OpenROAD flow's configuration, constraints and timing script for the SAR, and run.sh |
-| benches/ | ngspice testbenches, one for each bench of the two configurations, the photodiode model, the crossing corners (crossings.toml), and the mismatch records outside CI (mismatch.toml) |
+| benches/ | ngspice testbenches, one for each bench of the two configurations (a bench with an 80 kHz twin keeps its body in NAME.spice, which NAME.sp and NAME_fast.sp include with the range parameter low and high), the range change (rangechange.sp), the photodiode model, the crossing corners (crossings.toml), and the mismatch records outside CI (mismatch.toml) |
 | fultune/ | the ratio search, the placement, the array drawing (layout.py), the measurements the benches use, the model (model.py), the mismatch table (mismatch.py), the datasheet plots (plots.py), and design.toml |
-| signoff/ | the two sign-off configurations (fultune.toml for the channel, cap_array.toml for the drawn array), their locked limits and the pending list |
+| signoff/ | the two sign-off configurations (fultune.toml for the channel, cap_array.toml for the drawn array), their locked limits, the locked corners of the transconductor's future drawing (ota.limits.toml), and the pending list |
 | tests/ | tests of the measurements, the search, the placement, the drawing, the model, the plots and the flow report parser, their inputs in tests/cases, and the planted faults in tests/faults |
 | doc/ | datasheet.md, model.md, failures.md, design_review.rst, crossings.md, cap_array.png (drawn by `python3 -m fultune.layout --png doc/cap_array.png`), and the datasheet plots response.png, noise.png, startup.png and cutoff_sweep.png (drawn by fultune/plots.py through `make plot-files`) |
 
@@ -122,6 +124,7 @@ On a fresh machine, the main job and the tests each take one command:
 ```
 make startup CORNER=tt        # whole chain, enable to settled, with the SAR in Icarus
 make startup CORNER=ss TEMP=0 # the same at the slow corner and 0 C
+make startup RANGE=fast       # the same in the 80 kHz range
 bash .ci/run                  # installs pytest, numpy, scipy and matplotlib, runs make check: the tests, then signoff run on both configurations
 ```
 
@@ -138,6 +141,10 @@ bash .ci/run                  # installs pytest, numpy, scipy and matplotlib, ru
 - Node 1 is fed on each side with half of what the output unit and the reference leg sink, and nodes 1 and 2 carry 0.6 pF to vss on each side for the common-mode loops' margin.
 - The trim search of the ac, thd and noise benches runs its trials at a 20 ns step limit, not 2 ns, which takes a fifth of the time.
 - The tuning loop settles to a tenth of a step in 5.5 us at tt, not 2 us. With each trial's reset held for 20 us instead, the scripted search made the same six decisions and found the same code at tt and ss (Design failures, "Tuning loop lag against the trim decisions").
+- In the 80 kHz range the added tails and loads of each cell keep their gates on vbn and on a filtered pg in both ranges and are switched at their drains, not at their gates: switching seven cells' tail gates pulled vbn down by 0.22 V at each change of range and started a limit cycle at ss (Design failures, "Fast-range tails switched at their gates"). The bias generator's added units are switched the same way.
+- The 80 kHz range does not keep the cells' transcapacitance: it is 20.0 fF against 12.4 fF at tt, because the input pair runs in moderate inversion at 1 uA. The replica therefore has a 3 um MIM on each plate, switched in for the 80 kHz range only, so that one set of counts serves both ranges within 1% (Design failures, "Fast-range cutoff a percent below the slow range's").
+- The node 1 feed's PMOS diode units each have a series pfet with its gate at vss, which holds the diode's drain at node 1's level, so the four-times feed of the 80 kHz range still balances the legs (Design failures, "Node 1 feed in the fast range").
+- The bias generator draws 4.5 uA more in the 80 kHz range, not 1.5 uA, because the tuning loop's pulls and sinks grow with the DAC current and the master.
 
 ## Departures from the kit
 

@@ -176,3 +176,27 @@ Fixes, each run before and after on the same circuits with `signoff sim` at tt, 
 | wake, points / wall time (s) | 22281 / 735 | 19475 / 478 | 22131 / 788 | 18983 / 443 | 22685 / 742 | 19243 / 490 |
 
 Each move is within the deck's new step limit, and the cutoff error moved by at most 0.0024 points. At 200 ns the wake's settling time moved by -0.12, -0.23 and +0.01 us at tt, ss and ff, which is more than that step at ss, so the wake deck stays at 100 ns. The wall times depend on what ran beside them and compare only within a row. The clean-clone CI run of commit 318baed then took 1826 s, 1385 s of it in the spec check and 398 s in the planted faults, where the comparator fault's bench at ff took 4.5 minutes (README, "CI time").
+
+## Fast-range tails switched at their triode stacks
+The three added tail units under each source were first turned off by pulling their triode stacks' gates low. The saturated device's channel stayed on, so its 2 by 20 um gate sat on the source, and the cell's transcapacitance rose from 12.1 to 80 fF with the gain falling to 57.5 (cell bench, tt, slow range). Each added unit now has a drain switch (nfet 0.42/0.15) as well, and its stack is off in the slow range.
+
+## Fast-range tails switched at their gates
+Switching the added tails between vbn and vss shared the gates of seven cells, about 14 pF, with vbn, which fell by 0.22 V for about 20 us at every change of range. At ss that disturbance started a large-signal limit cycle in the fast range, with the nodes swinging between 0.3 and 1.5 V, because the added loads' two-section filter on pg is only conditionally stable once pg clips. The added tails and loads keep their gates on vbn and on the filtered pg in both ranges and are switched at their drains, and no limit cycle was seen after a start-up or a change of range at tt, ss and ff (scratch decks, not committed). The conditional stability itself remains: an event that drives pg to a rail in the fast range could restart the cycle.
+
+## Zero in the added loads' filter
+A capacitor from pg to the filter's middle node, added to make the filter unconditionally stable, took the least common-mode margin at ff to 43.7 degrees in the slow range and 33.8 degrees in the fast range. It was removed. With 1.25 MOhm a section the replica's loop kept only 45.7 degrees at ff in the fast range, so each section is 2.5 MOhm.
+
+## Leaky drain switches on the added loads
+lvt PMOS drain switches on the added loads leaked enough in the slow range to take the cell's gain at ff from 82 to 71. They are standard pfet_01v8 2/0.5 devices, which drop about 24 mV in the fast range (included in headroom_fast).
+
+## Added bias units left on in the slow range
+With the added tails and sinks behind drain switches but their triode stacks on, their channels stayed on vbn, and the slow range's bias start-up at ss went from 7.8 to 17.6 us. Their stacks are now off in the slow range (10.2 us).
+
+## Node 1 feed in the fast range
+Switching three more copies of the output unit and reference leg into the feed diode, with four times the PMOS feed units, left node 1's common-mode current at -16.6 nA at ss and full scale, and -24.6 nA with node 1 at its full swing, four times the slow range's. The feed copies' drains sit at node 1 (1.05 V) while the diode's drain sat at 0.61 V, so each copy gave 0.55% less than a diode unit. A self-cascode under each PMOS unit only halved it, a diode cascode gated by vbn took the feed cascodes out of saturation at ss, and a vss-gated 0.42/4 pfet with its well on vdda left its source at 1.32 V. Each diode unit now has a series pfet_01v8 2/1 with its gate at vss in its own well tied to its source, which holds the diode's drain near 1.05 V: -0.4 to +5.4 nA in either range at tt, ss and ff, and -8 nA at ss with node 1 at full swing.
+
+## Comparator bench's spare replica clamped vtune
+The comparator bench measures the replica node's fixed capacitance on a second replica, whose supply it then cut to save time. The range switches on the cell's degeneration gates are PMOS on the shared vtune, and with their wells on a cut supply they clamped vtune a diode drop above ground (0.75 V), so the bench's replica carried no signal in the fast range and the chop error read 222%. The spare replica is now disabled by its en with its supply left up.
+
+## Fast-range cutoff a percent below the slow range's
+With the same counts, the count search put the fast range's calibrated cutoff 1.07% below the slow range's at tt (-1.26% against -0.19%), so 26/52/28/10 missed 1% in the fast range. The cells' transcapacitance is 20.0 fF in the fast range against 12.4 fF (the pair runs in moderate inversion at 1 uA, so its gate-source capacitance grows while its gm rises only 2.8 times against Gd's four), worth -0.68%, and the chop edge's charge is 1.04% against 0.70%, worth -0.33%. The search's next set, 42/84/46/16 at 3.68 um, was drawn and missed the array row at ff (1.97%), because its smaller units carry more perimeter. Larger grounded caps on the replica (14.8 um) centred both ranges at tt but put the slow range's array response at ff to 1.20%. The replica now has a 3 um MIM on each plate, switched in at its bottom plate in the fast range only, which adds about 1% to Crep there: the search keeps 26/52/28/10 with 0.08% and 0.08% of cutoff error in the two ranges, and the drawn array's fast response error is 0.39, 0.88 and 0.62% at tt, ss and ff beside the slow range's 0.34, 0.84 and 0.58%.
