@@ -85,6 +85,26 @@ xb3 b2 vtune b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 p
 xm d g s vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends core_device
 
+* REFERENCE CORE
+* Delta-Vgs of a 1:8 pair across rref sets 250 nA.
+.subckt reference_core vbp vnr vdda vss
+xpa vnr vbp vdda pmos_unit
+xpb vbp vbp vdda pmos_unit
+xca vnr vnr vss vss core_device
+xcb1 vbp vnr nr vss core_device
+xcb2 vbp vnr nr vss core_device
+xcb3 vbp vnr nr vss core_device
+xcb4 vbp vnr nr vss core_device
+xcb5 vbp vnr nr vss core_device
+xcb6 vbp vnr nr vss core_device
+xcb7 vbp vnr nr vss core_device
+xcb8 vbp vnr nr vss core_device
+xr1 nr r1  vss sky130_fd_pr__res_high_po_0p35 l=100
+xr2 r1 r2  vss sky130_fd_pr__res_high_po_0p35 l=100
+xr3 r2 r3  vss sky130_fd_pr__res_high_po_0p35 l=100
+xr4 r3 vss vss sky130_fd_pr__res_high_po_0p35 l=100
+.ends reference_core
+
 .subckt biasgen code0 code1 code2 code3 code4 code5 half en fast
 + vtune vtsense vbn vbp vbc vcm refp refn thp thn vdda vss
 
@@ -122,22 +142,12 @@ xmg_fast_p vtsense slow master_fast vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 
 xmg_fast_off master_fast slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SELF-BIASED REFERENCE
-* Delta-Vgs of a 1:8 pair across rref sets 250 nA.
-xpa vnr vbp vdda pmos_unit
-xpb vbp vbp vdda pmos_unit
-xca vnr vnr vss vss core_device
-xcb1 vbp vnr nr vss core_device
-xcb2 vbp vnr nr vss core_device
-xcb3 vbp vnr nr vss core_device
-xcb4 vbp vnr nr vss core_device
-xcb5 vbp vnr nr vss core_device
-xcb6 vbp vnr nr vss core_device
-xcb7 vbp vnr nr vss core_device
-xcb8 vbp vnr nr vss core_device
-xr1 nr r1  vss sky130_fd_pr__res_high_po_0p35 l=100
-xr2 r1 r2  vss sky130_fd_pr__res_high_po_0p35 l=100
-xr3 r2 r3  vss sky130_fd_pr__res_high_po_0p35 l=100
-xr4 r3 vss vss sky130_fd_pr__res_high_po_0p35 l=100
+* Four cores in parallel. Every bias line still mirrors one core's 250 nA, and the
+* reference's relative noise, which modulates Gd at full scale, is half of one core's.
+xref1 vbp vnr vdda vss reference_core
+xref2 vbp vnr vdda vss reference_core
+xref3 vbp vnr vdda vss reference_core
+xref4 vbp vnr vdda vss reference_core
 
 * VBN
 * Eight PMOS units into eight diode-connected copies of the cells' stacked unit. One
