@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was read against the requirements before any circuit was drawn, a second reading followed once the first cut existed (F1 to F7), a third took the changed plan (G1 to G5), and a fourth the chopped replica and the stored comparator offset (K1 to K7). Each case below was worked through by hand or by the shortest simulation that shows it. The table gives the failing case, how serious it is, what was done, and the run that covers it. Figures name their run and come from the schematic.
+The first plan was read against the requirements before any circuit was drawn, a second reading followed once the first cut existed (F1 to F7), a third took the changed plan (G1 to G5), a fourth the chopped replica and the stored comparator offset (K1 to K7), and a fifth the 80 kHz range (B1 to B4 for a plan that switched the array, which was refused, and W1 to W5 for the plan that scales Gd). Each case below was worked through by hand or by the shortest simulation that shows it. The table gives the failing case, how serious it is, what was done, and the run that covers it. Figures name their run and come from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,43 @@ The first plan was read against the requirements before any circuit was drawn, a
      - Cutoff under mismatch, own row
      - Each device's share was computed from its threshold's slope and its own sigma, and the groups that dominate were grown: the mirror to 12 by 20 um, the loads and load diode to 2.5 by 15 um over 330 kOhm of poly each, the sense and reference pairs to 8 by 8 um, and the node 1 feed's PMOS to 2 by 16 um. Nodes 1 and 2 carry 17 um compensation caps for the common-mode loops, which the larger pg devices had slowed, and the counts moved to 26/52/28/10 at 4.91 um. Measured: 1.41, 1.44 and 1.04 mV at the nodes and 1.45 mV at the replica, one sigma of 20 samples (Design failures, "Node common modes under mismatch"); the replica's computed 1.59 mV is over the limit, and its largest share is the mirror's 1.12 mV, at its size limit in the sense devices' headroom at ss.
      - ``make mismatch`` and ``make cm-offset`` on this change; the ``cutoff_mismatch``, ``stability`` (with the replica's own common-mode loop) and ``headroom`` rows.
+   * - B1
+     - Switching array units out of C1, C2 and C3 for a range of four leaves C1 at 0.45 pF, of which 0.44 pF is the nodes' fixed MOS, compensation and load capacitance, and a range of two leaves node 3 43% non-MIM against Crep's 14%, so a cap corner moves the fast cutoff by several per cent that the replica cannot see.
+     - Refused the plan
+     - The 80 kHz range scales every cell's Gd by four and the replica's integration by a quarter, with the same array.
+     - ``make ratios``: one set, 26/52/28/10 at 4.90 um, within 1% in both ranges (cutoff 0.08 and 0.08%, passband 0.34 and 0.39%, model of the count search); row ``cutoff_fast`` at tt, 2.17% (``signoff run --only spec`` on commit e779175, extracted array).
+   * - B2
+     - A cell's transcapacitance leads each gyrator by Ct/C, so a smaller C would move the fast cutoff by about 5%.
+     - Refused the plan
+     - None needed with C unchanged. Ct itself grew in the 80 kHz range (W4), which the replica's fast-range trim caps take up.
+     - ``cell_fast`` bench: Ct 20.0 fF at tt against 12.4 fF in the slow range (``signoff sim`` at tt, ss and ff on commit 40302b7: 20.0, 27.3 and 17.0 fF).
+   * - B3
+     - One- and two-unit half-groups of a switched C1 and C3 cannot share the array's centroid.
+     - Refused the plan
+     - None needed: the array serves both ranges unchanged.
+     - ``signoff run signoff/cap_array.toml`` on commit e779175: SIGNOFF PASS, slow response error 0.34, 0.84 and 0.58% at tt, ss and ff, with the fast range's 0.39, 0.88 and 0.62% printed beside it.
+   * - B4
+     - Units switched back in after the fast range come back uncharged and take about 75 us to settle.
+     - Refused the plan
+     - None needed: no ladder unit is switched. The replica's fast-range trim caps switch at their bottom plates, and the replica is reset before every trial.
+     - Row ``range_change`` at tt: settled in the 80 kHz range, then calibrated and settled 96.5 us after the change to 20 kHz (``signoff run --only spec`` on commit e779175).
+   * - W1
+     - Four load units on each output against the same diode bank give each common-mode loop four times its gain; a two-pole fit of the 48.3 degrees at ff gives about 26 degrees.
+     - Own row, phase margin
+     - The three added load units follow pg through two sections of 2.5 MOhm and a 30 um MIM (corners near 35 and 50 kHz) and are switched at their drains, so their gates follow pg in both ranges.
+     - Rows ``stability`` and ``stability_fast``: least margin 51.6 degrees at ff in the slow range and 58.2 degrees at tt in the fast range (``signoff run --only spec`` on commit e779175); 61.6 and 54.9 degrees at ss and ff in the fast range (``signoff sim stability_fast`` on commit 40302b7, not yet rows).
+   * - W2
+     - The node 1 feed still supplies the slow range's current while the legs sink four times as much, so node 1 sits up to 80 mV low at full scale and THD falls to about -25 dB.
+     - THD, cutoff and passband of the fast range
+     - Three more copies of the output unit and reference leg into the feed diode and four times the PMOS feed units, switched with the legs, and a series pfet in each diode unit that holds its drain at node 1's level.
+     - Row ``thd_fast`` at tt, -49.9 dB; ``ac_fast`` prints node 1 at -0.28, -0.04 and -0.42 mV from vcm in the dark, at half and at full scale at tt (``signoff run --only spec`` on commit e779175). A scratch deck of the mirror alone gave a common-mode current of -0.4 to +5.4 nA in either range at tt, ss and ff, and -8 nA at ss with node 1 at full swing.
+   * - W3
+     - Two reset periods leave about 9% of each code change in a 2 us ramp, and a change of range disturbs vtune for about 10 us.
+     - Cutoff of the fast range
+     - Four reset periods in the fast slot, and a change of range restarts the sequence through the 28-period wait; the SAR stores the range with the held code.
+     - ``sar_sim`` (rows ``logic_bench`` and ``logic_reset``: 0 failures in 334,372 checks over both ranges, retained wakes in each range and in the other, and 32 changes of range; 0 unknown outputs); ``startup_fast`` at tt: the SAR's code 25, 72.5 us to settled, against the scripted search's 26 (``signoff run --only spec`` on commit e779175). The settled-reset comparison in the fast range has not been run.
+   * - W4
+     - Four parallel 0.42/20 strings would quadruple the sources' channel capacitance, Ct and the chop charge.
+     - Count search, cutoff of the fast range
+     - Two parallel strings of three 0.42/10 in place of the string of three 0.42/20, with the unused string's gates at vss. Ct still rose from 12.4 to 20.0 fF at tt, because the pair at 1 uA runs in moderate inversion, and the chop error from 0.70 to 1.04%, so the replica has a 3 um MIM on each plate switched in for the fast range only.
+     - ``cell_fast`` and ``comparator_fast`` benches at tt (``signoff sim`` on commit 40302b7: Ct 20.0 fF, trip error 0.25%, chop error 1.04%); ``make ratios`` for both ranges.

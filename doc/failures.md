@@ -200,3 +200,13 @@ The comparator bench measures the replica node's fixed capacitance on a second r
 
 ## Fast-range cutoff a percent below the slow range's
 With the same counts, the count search put the fast range's calibrated cutoff 1.07% below the slow range's at tt (-1.26% against -0.19%), so 26/52/28/10 missed 1% in the fast range. The cells' transcapacitance is 20.0 fF in the fast range against 12.4 fF (the pair runs in moderate inversion at 1 uA, so its gate-source capacitance grows while its gm rises only 2.8 times against Gd's four), worth -0.68%, and the chop edge's charge is 1.04% against 0.70%, worth -0.33%. The search's next set, 42/84/46/16 at 3.68 um, was drawn and missed the array row at ff (1.97%), because its smaller units carry more perimeter. Larger grounded caps on the replica (14.8 um) centred both ranges at tt but put the slow range's array response at ff to 1.20%. The replica now has a 3 um MIM on each plate, switched in at its bottom plate in the fast range only, which adds about 1% to Crep there: the search keeps 26/52/28/10 with 0.08% and 0.08% of cutoff error in the two ranges, and the drawn array's fast response error is 0.39, 0.88 and 0.62% at tt, ss and ff beside the slow range's 0.34, 0.84 and 0.58%.
+
+## Noise of the 80 kHz range
+With four times the DAC current into four times the tuning master, the 80 kHz range's noise over 100 Hz to 400 kHz was 230 uV at half scale and 539 uV at full scale at tt, against 300 uV, with 74% of the full-scale power from the bias generator and most of that from the self-biased reference's devices and resistor. Its noise reaches the output mostly at full scale, so it modulates Gd. The cells' sources follow vcm, which carries several pF of the cells' gates, while the tuning master follows the master string, so the reference noise that both strings carry stops cancelling above vcm's pole, which lies inside the 80 kHz range's band but above most of the 20 kHz range's. MIM on vcm alone made it worse (700 uV), and ideal low-pass filters on each group of vbp's PMOS copies showed that the noise enters through the strings, the DAC and vbn at once (scratch runs, not kept).
+
+- Attempt 1, the 4x DAC and master as built: 538.8 uV at full scale (noise_fast, `signoff run --only spec` on commit e779175).
+- Attempt 2, 4, 8 or 16 pF of MIM on the master string's centre, to give the master string vcm's pole: 479, 454 and 441 uV. Not kept.
+- Attempt 3, four reference cores in parallel, which halves the reference's relative noise on every bias line for 1.5 uA: 194.8 and 391.7 uV at half and full scale (scratch run on the built circuit). The 20 kHz range's noise fell from 218/275 to 199/260 uV, and its bias start-up at ss rose from 10.9 to 16.5 us, because the four cores put about 8 pF of gates on vnr. This is built.
+- With attempt 3, 10, 20, 40 and 60 pF of MIM from vbp to vdda gave 338, 316, 300 and 296 uV, but the start-up device then pulls vbp about 0.3 V below its level before vnr rises and the cores take tens of us to recharge the MIM, so the bias start-up took about 50 us against 20 us. A start-up release that sensed vbp removed the overshoot, but the cores then approached their level slowly and ss took 21.8 to 26 us. With 40 pF the rest of the noise is the cells (about 230 uV alone), the DAC's and the bias lines' own white noise and the mirror, so a filter on vbp leaves little margin even with a start-up that can charge it.
+
+The row stands in signoff/pending with 391.7 uV.
