@@ -237,3 +237,8 @@ The first plan was read against the requirements before any circuit was drawn, a
      - Count search, cutoff of the fast range
      - Two parallel strings of three 0.42/10 in place of the string of three 0.42/20, with the unused string's gates at vss. Ct still rose from 12.4 to 20.0 fF at tt, because the pair at 1 uA runs in moderate inversion, and the chop error from 0.70 to 1.04%, so the replica has a 3 um MIM on each plate switched in for the fast range only.
      - ``cell_fast`` and ``comparator_fast`` benches at tt (``signoff sim`` on commit 40302b7: Ct 20.0 fF, trip error 0.25%, chop error 1.04%); ``make ratios`` for both ranges.
+   * - W5
+     - The tuning line, vcm and vbn modulate Gd, so their output density is the full-scale output times Gd's relative noise density, which the range does not change, over four times the band: about 350 uV at full scale.
+     - Noise of the fast range, own row
+     - Four times the DAC current into four times the master's copies, and four reference cores in parallel, which halves the reference's relative noise on every bias line. MIM on vcm alone made it worse, because the cells' sources and the tuning master then follow the reference's noise with different poles, and MIM on vbp large enough to meet the row stopped the bias start-up meeting its 20 us.
+     - Row ``noise_fast`` at tt, missed: 538.8 uV at full scale before the four cores (``signoff run --only spec`` on commit e779175) and 391.7 uV after (``signoff sim`` on commit eb5a12e), against 300 uV; it stands in signoff/pending after three recorded attempts (Design failures, "Noise of the 80 kHz range").

@@ -206,7 +206,7 @@ With four times the DAC current into four times the tuning master, the 80 kHz ra
 
 - Attempt 1, the 4x DAC and master as built: 538.8 uV at full scale (noise_fast, `signoff run --only spec` on commit e779175).
 - Attempt 2, 4, 8 or 16 pF of MIM on the master string's centre, to give the master string vcm's pole: 479, 454 and 441 uV. Not kept.
-- Attempt 3, four reference cores in parallel, which halves the reference's relative noise on every bias line for 1.5 uA: 194.8 and 391.7 uV at half and full scale (scratch run on the built circuit). The 20 kHz range's noise fell from 218/275 to 199/260 uV, and its bias start-up at ss rose from 10.9 to 16.5 us, because the four cores put about 8 pF of gates on vnr. This is built.
+- Attempt 3, four reference cores in parallel, which halves the reference's relative noise on every bias line for 1.5 uA: 194.8 and 391.7 uV at half and full scale (`signoff sim` of noise_fast on commit eb5a12e). The 20 kHz range's noise fell from 218/275 to 199/260 uV, and its bias start-up at ss rose from 10.9 to 16.5 us, because the four cores put about 8 pF of gates on vnr. This is built.
 - With attempt 3, 10, 20, 40 and 60 pF of MIM from vbp to vdda gave 338, 316, 300 and 296 uV, but the start-up device then pulls vbp about 0.3 V below its level before vnr rises and the cores take tens of us to recharge the MIM, so the bias start-up took about 50 us against 20 us. A start-up release that sensed vbp removed the overshoot, but the cores then approached their level slowly and ss took 21.8 to 26 us. With 40 pF the rest of the noise is the cells (about 230 uV alone), the DAC's and the bias lines' own white noise and the mirror, so a filter on vbp leaves little margin even with a start-up that can charge it.
 
 The row stands in signoff/pending with 391.7 uV.
