@@ -45,7 +45,7 @@ cwdone done vss 20f  $ load on the done line
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(done) v(vddd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 50n 290u 0 100n
+tran 50n 250u 0 100n
 let vod = v(outp) - v(outn)
 wrdata rangechange.dat vod v(done)
 

@@ -21,15 +21,15 @@ cwen  en  vss 10f  $ wire load estimate
 
 * PHOTODIODE
 * Full scale through the calibration, then half scale, a step of a tenth of full
-* scale at 340 us, and a tenth of full scale from 470 us (120, 160 and 200 us in the
-* 80 kHz range). The small step gives the
+* scale at 340 us, and a tenth of full scale from 470 us (110, 140 and 170 us in the
+* 80 kHz range, whose filter settles four times as fast). The small step gives the
 * cutoff with the SAR's code, because a large one compresses Gd, and any new analysis
 * after the transient would restart the logic in Icarus. The full-scale and tenth
 * levels give the transimpedance.
-.param full_end={220u - 100u*fast}
-.param step_at={340u - 180u*fast}
-.param tenth_at={470u - 270u*fast}
-.csparam run_end={600u - 360u*fast}
+.param full_end={220u - 110u*fast}
+.param step_at={340u - 200u*fast}
+.param tenth_at={470u - 300u*fast}
+.csparam run_end={600u - 400u*fast}
 vlevel level vss pwl(0 50 {full_end} 50 {full_end + 0.1u} 25 {step_at} 25 {step_at + 0.1u} 20
 + {tenth_at} 20 {tenth_at + 0.1u} 5)
 xpd ipd pdk level photodiode

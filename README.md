@@ -37,39 +37,40 @@ The technique is the capacitor array. `make ratios` searches the unit counts of 
 
 ## Results
 
-Every block is simulated as its schematic, and the capacitor array as drawn and extracted (Magic, capacitance only), because signoff/fultune.toml gives cap_array its layout. The figures come from a clean-clone run of `.ci/run` on commit 318baed with an empty HOME on an otherwise idle 8-core machine, which ran `signoff run` whole on both configurations and printed SIGNOFF PASS cap_array and SIGNOFF PASS fultune (spec 22 of 22, faults 3 of 3, lock not applicable in the clone) with a wall time of 1826 s. The datasheet repeats them. CI reruns every row with `signoff run`.
+Every block is simulated as its schematic, and the capacitor array as drawn and extracted (Magic, capacitance only), because signoff/fultune.toml gives cap_array its layout. The figures come from a clean-clone run of `.ci/run` on commit dbe4053 with an empty HOME on an 8-core machine, which ran `signoff run` whole on both configurations and printed SIGNOFF PASS cap_array and SIGNOFF OPEN fultune: spec 30 of 31 items, the one open item being the 80 kHz range's noise row, which stands in signoff/pending, and faults 4 of 4, with the lock not applicable in the clone. The 80 kHz range's rows run at tt (its saturation margin at ss), the 20 kHz range's at tt, ss and ff. The datasheet still gives the figures of the run of commit 318baed, before the 80 kHz range. CI reruns every row with `signoff run`.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Cutoff error after the scripted trim (ac), extracted array | 6% | 1.05% | 0.17% | 0.65% | met (stretch 3% met) |
-| Cutoff error, 20 mismatch samples at tt | 6% (own row) | 2.74% worst, 1.03% median | | | met |
-| Cutoff error with the SAR's code (startup) | 6% (own row) | 1.29% | 1.28% | 1.07% | met |
-| Passband deviation, extracted array | 0.3 dB | 0.029 | 0.030 | 0.030 | met |
-| Passband deviation, 20 mismatch samples at tt | 0.3 dB | 0.043 worst | | | met |
-| Comparator trip point against Vth, 20 ns / 2 ns steps | 1% (own row) | 0.11 / 0.03 | 0.33 / 0.32 | 0.23 / 0.19 | met |
-| THD at 1 kHz, 200 mV peak | -34 dB | -48.4 | -50.1 | -38.1 | met |
-| Output noise, half / full scale | 300 uV | 218.6 / 272.4 | | | met |
-| Active supply current | 65 uA | 44.1 | | | met |
-| Power-down current, photodiode at 50 uA | 200 nA | | | 40.4 | met |
-| Enable to calibrated and settled | 200 us | 96.5 | 97.0 | 97.2 | met |
-| Wake with the retained code (stretch) | 120 us | 88.2 | 93.6 | 85.0 | met |
-| Transimpedance error against 11.1 kOhm | 25% | 6.2% | 16.6% | 5.1% | met |
-| Common-mode (ladder nodes and replica) and tuning loop phase margin | 45 deg | 52.6 least | 56.3 least | 48.3 least | met |
-| Reference start-up | 20 us | 8.4 | 7.8 | 8.2 | met |
-| Cell saturation margin, +-0.15 V, top code | 0 mV | | 35.5 | | met |
-| Array response error (signoff/cap_array.toml, extracted) | 1% | 0.33% | 0.88% | 0.54% | met |
-| SAR bench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | | | met |
-| SAR setup / hold slack, slow and fast Liberty, 5% derate | 0 ns | 797.2 / 0.13 | | | met |
-| SAR route violations | 0 | 0 | | | met |
-| Model against transistors on calibrated cutoff | 3% | 0.43% | 0.65% | 0.67% | met |
+| Row | Limit | 20 kHz tt | ss | ff | 80 kHz tt | Status |
+|---|---|---|---|---|---|---|
+| Cutoff error after the scripted trim (ac), extracted array | 6% | 1.17% | 0.32% | 2.39% | 2.17% | met (stretch 3% met) |
+| Cutoff error, 20 mismatch samples at tt | 6% (own row) | 2.57% worst, 0.98% median | | | not run | met |
+| Cutoff error with the SAR's code (startup) | 6% (own row) | 1.39% | 1.41% | 2.81% | 1.23% (no row) | met |
+| Passband deviation, extracted array | 0.3 dB | 0.030 | 0.030 | 0.030 | 0.033 | met |
+| Passband deviation, 20 mismatch samples at tt | 0.3 dB | 0.038 worst | | | not run | met |
+| Comparator trip point against Vth, 20 ns / 2 ns steps | 1% (own row) | 0.09 / 0.09 | 0.33 / 0.32 | 0.11 / 0.18 | | met |
+| THD at 1 kHz (4 kHz in the 80 kHz range), 200 mV peak | -34 dB | -48.4 | -50.0 | -38.5 | -49.9 | met |
+| Output noise, half / full scale, to 100 kHz (400 kHz) | 300 uV | 198.5 / 259.6 | | | 194.8 / 391.7 | 20 kHz met, 80 kHz missed (pending) |
+| Active supply current | 65 uA | 45.6 | | | 63.4 | met |
+| Power-down current, photodiode at 50 uA | 200 nA | | | 56.4 | | met |
+| Enable to calibrated and settled | 200 us | 96.5 | 98.9 | 119.7 | 72.5 | met |
+| Change from 80 to 20 kHz while enabled, to calibrated and settled | 200 us (own row) | 96.5 | | | | met |
+| Wake with the retained code (stretch) | 120 us | 91.7 | 97.0 | 86.8 | | met |
+| Transimpedance error against 11.1 kOhm | 25% | 6.2% | 16.6% | 3.3% | 6.5% (no row) | met |
+| Common-mode (ladder nodes and replica) and tuning loop phase margin | 45 deg | 55.5 least | 58.8 least | 51.6 least | 58.2 least | met |
+| Reference start-up | 20 us | 14.2 | 16.4 | 12.8 | | met |
+| Cell saturation margin, +-0.15 V, top code | 0 mV | | 35.5 | | 35.5 (ss) | met |
+| Array response error (signoff/cap_array.toml, extracted) | 1% | 0.34% | 0.84% | 0.58% | 0.39, 0.88, 0.62% (printed) | met |
+| SAR bench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | | | | met |
+| SAR setup / hold slack, slow and fast Liberty, 5% derate | 0 ns | 796.43 / 0.102 | | | | met |
+| SAR route violations | 0 | 0 | | | | met |
+| Model against transistors on calibrated cutoff | 3% | 2.44% | 0.55% | 1.24% | not built | met |
 
-The trim search found code 27 at tt, 42 at ss and 13 at ff, and the SAR found the same codes, with the highest ipd over the whole start-up at 0.95, 1.01 and 0.88 V. The nodes' and the replica's common modes sit within 0.64 mV of vcm from dark to full scale at tt (ac bench, `cm_*_mv`, worst at node 1 and full scale), but node 1 reaches 1.65 mV at ss and full scale, over the 1.3 mV that the plan allows there, and that stands in signoff/pending. At full scale the noise splits as 46% cells, 26% tuning line, 21% rest of the bias generator, 5% mirror and 1% node 1 feed. The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate. The tuning loop settles to a tenth of a code step in 5.4 us at tt (stability bench), not 2 us, and a search with each trial's reset held for 20 us made the same decisions at tt and ss. The array's response error at the ss cap corner rose from 0.31 to 0.88%, because the nodes' MOS capacitance, now larger with the 8 by 8 um sense devices, does not follow the MIM corner. With the comparator's present trip and chop terms in the count search (0.032 and 0.667% at tt against 0.057 and 0.74%) the counts stayed at 26/52/28/10, and the array's response error moved from 0.33, 0.93 and 0.49% to 0.33, 0.88 and 0.54% at tt, ss and ff. The crossings of the supply, temperature and passive ranges are in doc/crossings.md, rerun on commit d75b3d7: the cutoff error reaches 4.19% at ff, 70 C and 1.62 V, within the 6% limit but over the 3% stretch, and the comparator bench did not finish at the ff_passives_high crossing (pending).
+In the 20 kHz range the trim search found code 27 at tt, 42 at ss and 14 at ff, and the SAR found the same codes. In the 80 kHz range at tt the trim search found code 26 and the SAR code 25, one code apart, so the code of the 80 kHz range lies one to two codes below the 20 kHz range's at tt; the settled-reset comparison that would tell whether the tuning loop's lag in the four-period reset decides it has not been run in that range. The 80 kHz range's node 1 sits -0.28, -0.04 and -0.42 mV from vcm in the dark, at half and at full scale at tt (ac_fast, `cm_*_mv`). At full scale the 80 kHz range's noise splits as 51% bias generator, 35% cells, 11% tuning line, 2% mirror and 1% node 1 feed: the self-biased reference's noise modulates Gd, and the row stands in signoff/pending after three recorded attempts (Design failures, "Noise of the 80 kHz range"). The 20 kHz range's full-scale noise splits as 51% cells, 29% tuning line, 13% rest of the bias generator, 6% mirror and 2% node 1 feed. The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate.
 
-The cells' common-mode detectors, loads and load diodes were sized for their match (doc/failures.md, "Node common modes under mismatch"). Over the 20 mismatch samples at tt the nodes' common modes went from 2.9 to 4.3 mV at one sigma to 1.04 to 1.44 mV, and the replica's from 5.0 to 1.45 mV, all within the plan's 1.5 mV. The worst calibrated cutoff went from 3.21 to 2.74% (median 1.05 to 1.03%, one sigma 1.71 to 1.30%), and the dark output's spread, the channel's output offset, from 27.5 to 14.9 mV at one sigma (`make mismatch` on commit d75b3d7, the same samples as the CI run's). The comparator's trip error under mismatch is 0.18% of Vth at one sigma and the chopped replica's offset 0.20 mV against 12.5 mV unchopped (`make mismatch-blocks` on commit d75b3d7). `make cm-offset` gives each device group's share: the detector's mirror is the largest, 1.12 mV of the 1.59 mV that a cell on its own shows. The least common-mode margin fell from 67.9 to 48.3 degrees at ff, and the array moved to 26/52/28/10 units at 4.91 um.
+Against the CI run of commit 318baed, before the 80 kHz range, the 20 kHz range moved in these figures. The four reference cores that the 80 kHz range's noise asked for lowered the 20 kHz range's noise from 218.6/272.4 to 198.5/259.6 uV and raised the active current from 44.1 to 45.6 uA. The reference start-up at ss went from 7.8 to 10.2 us with the bias generator's added units and to 16.4 us with the four cores, whose gates load vnr. The added devices of the 80 kHz range, switched off, raised the power-down current at ff from 40.4 to 56.4 nA and moved the least common-mode margin at ff from 48.3 to 51.6 degrees. At ff the trim and the SAR now end on code 14 instead of 13, which moved the cutoff error there from 0.65 to 2.39% (ac) and the start-up settling from 97.2 to 119.7 us. The model's agreement at tt went from 0.43 to 2.44%, inside its 3%, and the tuning loop settles to a tenth of a code step in 6.0 us at tt (stability bench), against 5.4 us before and 2.0 us in the 80 kHz range.
 
-The trim search's decisions do not depend on its step limit at tt: at 20 ns and at 2 ns the six trials made the same decisions on ramps that differed by at most 1.2 mV, and both ended on code 27 (`signoff sim` of the ac bench at tt with the trials at each limit, on the unchopped replica). The same comparison for the startup deck, at its then 50 ns limit and at 10 ns, did not finish within 20 minutes and was not made.
+The count search covers both ranges with the cell and comparator terms of each (cell and cell_fast, comparator and comparator_fast benches at tt). The cells' transcapacitance is 20.0 fF in the 80 kHz range against 12.4 fF, and the chop edge's error 1.04% against 0.70%, which put the 80 kHz range's calibrated cutoff a percent below the 20 kHz range's; the replica's switched trim caps take that up, and `make ratios` keeps 26/52/28/10, now at 4.90 um, with 0.08% of cutoff error in each range. The array stays as drawn at 4.91 um, and its locked row and the 80 kHz range's figure beside it are in the table.
 
-The count search's Butterworth refit takes scipy's Nelder-Mead with the same iteration limit as the hand-written one that it replaced, and `make ratios` printed the same 18 lines with each (the ratios.py of commit c1e4040 and of commit 318baed, both on the present design file): counts 26/52/28/10 at 4.91 um, response error 0.333%.
+The crossings of the supply, temperature and passive ranges in doc/crossings.md were run on commit d75b3d7, before the 80 kHz range, and were not rerun: the cutoff error reached 4.19% at ff, 70 C and 1.62 V, and the comparator bench did not finish at the ff_passives_high crossing (pending).
 
 ### CI time
 
@@ -94,6 +95,8 @@ The CI run above took 1826 s: 34 s of tests, about 10 s for cap_array, 1385 s fo
 Before the changes of doc/failures.md, "CI time over 30 minutes", a clean-clone run of the same circuits, on a commit that did not land, took 2518 s: 1249 s for the spec check and 1230 s for the faults, of which the comparator fault's bench at ff took 1020 s in 14 trials. That bench now ends after 5 trials, and the faults took 398 s, the longest being the comparator fault at tt (5.0 minutes, 11 trials, as before). The spec check did not get shorter, although the start-up and wake decks take a fifth and a seventh fewer points and the model runs its decks side by side. The benches that did not change ran slower in this run than in the earlier one (biasstart 2.8 to 3.1 minutes against 1.5), so the two runs' minutes do not compare. signoff starts the runs in the order of the rows, and the comparator's row, the project's own, comes last: the comparator bench at ff started 16 minutes into the spec check and ended it.
 
 ### Release runs
+
+The release runs below were made before the 80 kHz range was built. None was made of the present commit: with the 80 kHz range's noise row open in signoff/pending, `--release` would fail on it.
 
 Both configurations were run with `--release` on a clean clone of commit 2cb9ccd, one after the other on an otherwise idle 8-core machine. It differs from 318baed, the CI commit above, only in measure.py's reader of the share figures (`make cm-offset` printed the same shares on it: the detector's mirror 1.116 mV of 1.5913 mV) and in docs and pending text:
 
