@@ -37,13 +37,13 @@ The technique is the capacitor array. `make ratios` searches the unit counts of 
 
 ## Results
 
-Every block is simulated as its schematic, and the capacitor array as drawn and extracted (Magic, capacitance only), because signoff/fultune.toml gives cap_array its layout. The figures come from a clean-clone run of `.ci/run` on commit dbe4053 with an empty HOME on an 8-core machine, which ran `signoff run` whole on both configurations and printed SIGNOFF PASS cap_array and SIGNOFF OPEN fultune: spec 30 of 31 items, the one open item being the 80 kHz range's noise row, which stands in signoff/pending, and faults 4 of 4, with the lock not applicable in the clone. The 80 kHz range's rows run at tt (its saturation margin at ss), the 20 kHz range's at tt, ss and ff. The datasheet still gives the figures of the run of commit 318baed, before the 80 kHz range. CI reruns every row with `signoff run`.
+Every block is simulated as its schematic, and the capacitor array as drawn and extracted (Magic, capacitance only), because signoff/fultune.toml gives cap_array its layout. The figures come from a clean-clone run of `.ci/run` on commit 53f7601 with an empty HOME on an otherwise idle 8-core machine, which ran `signoff run` whole on both configurations and printed SIGNOFF PASS cap_array and SIGNOFF OPEN fultune: spec 30 of 31 items, the one open item being the 80 kHz range's noise row, which stands in signoff/pending, and faults 4 of 4, with the lock not applicable in the clone. The 80 kHz range's rows run at tt (its saturation margin at ss), the 20 kHz range's at tt, ss and ff. The datasheet still gives the figures of the run of commit 318baed, before the 80 kHz range. CI reruns every row with `signoff run`.
 
 | Row | Limit | 20 kHz tt | ss | ff | 80 kHz tt | Status |
 |---|---|---|---|---|---|---|
 | Cutoff error after the scripted trim (ac), extracted array | 6% | 1.17% | 0.32% | 2.39% | 2.17% | met (stretch 3% met) |
 | Cutoff error, 20 mismatch samples at tt | 6% (own row) | 2.57% worst, 0.98% median | | | not run | met |
-| Cutoff error with the SAR's code (startup) | 6% (own row) | 1.39% | 1.41% | 2.81% | 1.23% (no row) | met |
+| Cutoff error with the SAR's code (startup) | 6% (own row) | 1.39% | 1.41% | 2.81% | 1.15% (no row) | met |
 | Passband deviation, extracted array | 0.3 dB | 0.030 | 0.030 | 0.030 | 0.033 | met |
 | Passband deviation, 20 mismatch samples at tt | 0.3 dB | 0.038 worst | | | not run | met |
 | Comparator trip point against Vth, 20 ns / 2 ns steps | 1% (own row) | 0.09 / 0.09 | 0.33 / 0.32 | 0.11 / 0.18 | | met |
@@ -74,25 +74,22 @@ The crossings of the supply, temperature and passive ranges in doc/crossings.md 
 
 ### CI time
 
-The CI run above took 1826 s: 34 s of tests, about 10 s for cap_array, 1385 s for the fultune spec check and 398 s for its planted faults. Minutes a corner of each bench in that run, from its run folders, with up to eight runs side by side:
+The CI run above took 2184 s: 34 s of tests, about 10 s for cap_array, 1828 s for the fultune spec check and 314 s for its four planted faults. That is over the 30 minutes that CI aims at. The 80 kHz range's devices sit in every cell, switched off in the 20 kHz range, and they made every channel deck slower: the start-up deck went from 10.5 to about 14 minutes a corner and the wake deck from 7.7 to about 10. The 80 kHz rows add about 30 CPU-minutes, most of it the range-change and start-up decks. The run of commit dbe4053, with the 80 kHz rows last in row order and the range-change and 80 kHz start-up decks 40 and 40 us longer, took 2458 s (spec check 2155 s); putting those rows first, so their long decks start early, and shortening the two records gave 2184 s with every figure the same, except the 80 kHz start-up's step-fitted cutoff error, 1.15% against 1.23%. The start-up and wake decks of the 20 kHz range keep CI above 30 minutes. Minutes a corner of each bench in the run of commit 53f7601, from its run folders, with up to eight runs side by side:
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| startup | 10.5 | 11.2 | 11.6 |
-| model (block decks and the channel side by side) | 4.5 | 4.0 | 9.1 |
-| wake | 7.7 | 7.5 | 7.7 |
-| comparator | 4.0 | 2.6 | 7.2 |
-| biasstart | 2.8 | 3.1 | 3.0 |
-| thd | 2.1 | 2.3 | 2.0 |
-| ac (each of its 20 samples at tt: 1.2 to 1.9) | 1.6 | 1.6 | 1.6 |
-| noise | 1.7 | | |
-| stability | 0.7 | 0.8 | 0.7 |
-| supply | 0.7 | | |
-| powerdown | | | 0.3 |
-| headroom | | 0.0 | |
-| sar_flow, sar_sim (no corner) | 3.6, 0.0 | | |
-
-Before the changes of doc/failures.md, "CI time over 30 minutes", a clean-clone run of the same circuits, on a commit that did not land, took 2518 s: 1249 s for the spec check and 1230 s for the faults, of which the comparator fault's bench at ff took 1020 s in 14 trials. That bench now ends after 5 trials, and the faults took 398 s, the longest being the comparator fault at tt (5.0 minutes, 11 trials, as before). The spec check did not get shorter, although the start-up and wake decks take a fifth and a seventh fewer points and the model runs its decks side by side. The benches that did not change ran slower in this run than in the earlier one (biasstart 2.8 to 3.1 minutes against 1.5), so the two runs' minutes do not compare. signoff starts the runs in the order of the rows, and the comparator's row, the project's own, comes last: the comparator bench at ff started 16 minutes into the spec check and ended it.
+| Bench | tt | ss | ff | 80 kHz tt |
+|---|---|---|---|---|
+| startup | 14.4 | 13.3 | 14.0 | 6.8 |
+| rangechange | | | | 11.7 |
+| wake | 10.5 | 9.3 | 10.3 | |
+| biasstart | 5.8 | 4.7 | 5.6 | |
+| comparator | 4.2 | 2.3 | 3.5 | |
+| thd | 3.0 | 3.7 | 3.7 | 3.1 |
+| ac (each of its 20 samples at tt: 1.9 to 2.8) | 2.1 | 2.6 | 2.2 | 2.7 |
+| noise | 2.3 | | | 2.6 |
+| stability | 0.9 | 1.4 | 1.7 | 1.6 |
+| supply | 1.9 | | | 0.9 |
+| powerdown | | | 0.4 | |
+| headroom | | 0.0 | | 0.0 (ss) |
 
 ### Release runs
 

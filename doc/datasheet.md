@@ -44,7 +44,7 @@ The benches drive en, clk and the code lines through 1 kOhm with 2 ns edges, and
 
 ## Results
 
-The tables below come from the circuits of commit 318baed, before the 80 kHz range was built, and have not been rerun. The README gives both ranges' figures from the CI run of commit dbe4053.
+The tables below come from the circuits of commit 318baed, before the 80 kHz range was built, and have not been rerun. The README gives both ranges' figures from the CI run of commit 53f7601.
 
 Every analog block is simulated as transistors from its schematic, with junction areas and estimated wire loads, and the capacitor array as drawn and extracted. The columns come from these runs:
 

@@ -210,3 +210,6 @@ With four times the DAC current into four times the tuning master, the 80 kHz ra
 - With attempt 3, 10, 20, 40 and 60 pF of MIM from vbp to vdda gave 338, 316, 300 and 296 uV, but the start-up device then pulls vbp about 0.3 V below its level before vnr rises and the cores take tens of us to recharge the MIM, so the bias start-up took about 50 us against 20 us. A start-up release that sensed vbp removed the overshoot, but the cores then approached their level slowly and ss took 21.8 to 26 us. With 40 pF the rest of the noise is the cells (about 230 uV alone), the DAC's and the bias lines' own white noise and the mirror, so a filter on vbp leaves little margin even with a start-up that can charge it.
 
 The row stands in signoff/pending with 391.7 uV.
+
+## CI time with the 80 kHz range
+The 80 kHz range's devices, switched off in the 20 kHz range, made every channel deck slower (start-up 10.5 to about 14 minutes a corner, wake 7.7 to about 10), and the 80 kHz rows added about 30 CPU-minutes, so the clean-clone CI run of commit dbe4053 took 2458 s. The 80 kHz rows, whose range-change and start-up decks are the longest of them, came last in row order and ended the spec check. They now come first among the project's rows, and the two records end 40 us earlier each with the same figures (the 80 kHz start-up's fitted cutoff error 1.15% against 1.23%): the run of commit 53f7601 took 2184 s. That is still over 30 minutes; the 20 kHz range's start-up and wake decks are the remaining lever.
