@@ -203,6 +203,14 @@ module sar_bench;
         asleep_periods(periods, "asleep");
     endtask
 
+    // Three periods asleep, then en high in the given range at that range's slope
+    task automatic wake_in(bit wake_range, int slope, bit retain_value);
+        sleep(3);
+        range = wake_range;
+        slope_uv = range_slope(wake_range, slope);
+        enable(retain_value);
+    endtask
+
     // The code held after the last wake of search_then_retain
     logic [5:0] held;
     bit         held_range;
@@ -367,10 +375,7 @@ module sar_bench;
             if (first_code == second_code)
                 fail("range change: both slopes give one code, the case cannot run");
 
-            sleep(3);
-            range = start_range;
-            slope_uv = range_slope(start_range, first_slope);
-            enable(1'b0);
+            wake_in(start_range, first_slope, 1'b0);
             change_range("range change after a search", 1'b1, first_code,
                          search_done(start_range) + 5, second_slope);
 
@@ -379,10 +384,7 @@ module sar_bench;
             enable(1'b1);
             full_wake("retained wake after a range change", 1'b0, second_code);
 
-            sleep(3);
-            range = start_range;
-            slope_uv = range_slope(start_range, first_slope);
-            enable(1'b1);
+            wake_in(start_range, first_slope, 1'b1);
             full_wake("retained wake in the range before the change", 1'b1, first_code);
         end
 
@@ -392,10 +394,7 @@ module sar_bench;
             start_range = range_order[index];
             first_code = reference_code(range_slope(start_range, first_slope), start_range);
             foreach (held_change_edges[edge_index]) begin
-                sleep(3);
-                range = start_range;
-                slope_uv = range_slope(start_range, first_slope);
-                enable(1'b0);
+                wake_in(start_range, first_slope, 1'b0);
                 full_wake("search before a held wake", 1'b1, first_code);
 
                 sleep(3);
@@ -416,18 +415,12 @@ module sar_bench;
             change_first = HELD_DONE + 2 * slot_periods(start_range) - SYNC_EDGES - 1;
             change_last = change_first + slot_periods(start_range);
             for (int change_edge = change_first; change_edge <= change_last; change_edge++) begin
-                sleep(3);
-                range = start_range;
-                slope_uv = range_slope(start_range, first_slope);
-                enable(1'b0);
+                wake_in(start_range, first_slope, 1'b0);
                 change_range($sformatf("range change at edge %0d of a search", change_edge),
                              1'b1, first_code, change_edge, second_slope);
             end
 
-            sleep(3);
-            range = start_range;
-            slope_uv = range_slope(start_range, first_slope);
-            enable(1'b0);
+            wake_in(start_range, first_slope, 1'b0);
             change_range("range change in the wait of a search", 1'b1, first_code,
                          FIRST_EDGE + 10, second_slope);
         end
@@ -440,26 +433,17 @@ module sar_bench;
             start_range = range_order[index];
             first_code = reference_code(range_slope(start_range, first_slope), start_range);
 
-            sleep(3);
-            range = start_range;
-            slope_uv = range_slope(start_range, first_slope);
-            enable(1'b0);
+            wake_in(start_range, first_slope, 1'b0);
             change_range("restart at the last decision", 1'b1, first_code,
                          search_done(start_range) - SYNC_EDGES - 1, second_slope, HELD_DONE - 5);
-            sleep(3);
-            range = start_range;
-            slope_uv = range_slope(start_range, first_slope);
-            enable(1'b1);
+            wake_in(start_range, first_slope, 1'b1);
             full_wake("retained wake after a restart at the last decision", 1'b1, first_code);
 
             sleep(3);
             enable(1'b0);
             change_range("restart one edge after done", 1'b1, first_code,
                          search_done(start_range) - SYNC_EDGES, second_slope, HELD_DONE - 5);
-            sleep(3);
-            range = start_range;
-            slope_uv = range_slope(start_range, second_slope);
-            enable(1'b1);
+            wake_in(start_range, second_slope, 1'b1);
             full_wake("retained wake after a restart one edge after done", 1'b0, first_code);
         end
 

@@ -55,10 +55,8 @@ xcgp rp vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 xcgn rn vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 
 * FAST-RANGE TRIM
-* In the 80 kHz range the cells' transcapacitance and the chop edge's charge are larger
-* against Gd, and the trim ends about 1% low. A small grounded cap on each plate, switched
-* in at its bottom plate in that range only, adds about 1% to Crep there; the replica is
-* reset before every trial, so a change of range leaves no charge to settle.
+* Switched in at the bottom plates in the 80 kHz range only, where the cells' larger
+* transcapacitance and chop charge would leave the calibrated cutoff about 1% low.
 xtrim_p rp trim_p sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xtrim_n rn trim_n sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xtrim_sp trim_p fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
