@@ -74,7 +74,7 @@ The crossings of the supply, temperature and passive ranges in doc/crossings.md 
 
 ### CI time
 
-The CI run above took 2184 s: 34 s of tests, about 10 s for cap_array, 1828 s for the fultune spec check and 314 s for its four planted faults. That is over the 30 minutes that CI aims at. The 80 kHz range's devices sit in every cell, switched off in the 20 kHz range, and they made every channel deck slower: the start-up deck went from 10.5 to about 14 minutes a corner and the wake deck from 7.7 to about 10. The 80 kHz rows add about 30 CPU-minutes, most of it the range-change and start-up decks. The run of commit dbe4053, with the 80 kHz rows last in row order and the range-change and 80 kHz start-up decks 40 and 40 us longer, took 2458 s (spec check 2155 s); putting those rows first, so their long decks start early, and shortening the two records gave 2184 s with every figure the same, except the 80 kHz start-up's step-fitted cutoff error, 1.15% against 1.23%. The start-up and wake decks of the 20 kHz range keep CI above 30 minutes. Minutes a corner of each bench in the run of commit 53f7601, from its run folders, with up to eight runs side by side:
+The CI run above took 2184 s: 34 s of tests, about 10 s for cap_array, 1828 s for the fultune spec check and 314 s for its four planted faults. That is over the 30 minutes that CI aims at. The 80 kHz range's devices sit in every cell, switched off in the 20 kHz range, and they made every channel deck slower: the start-up deck went from 10.5 to about 14 minutes a corner and the wake deck from 7.7 to about 10. The 80 kHz rows add about 30 CPU-minutes, most of it the range-change and start-up decks. The run of commit dbe4053, with the 80 kHz rows last in row order and the range-change and 80 kHz start-up decks 40 and 40 us longer, took 2458 s (spec check 2155 s); putting those rows first, so their long decks start early, and shortening the two records gave 2184 s with every figure the same, except the 80 kHz start-up's step-fitted cutoff error, 1.15% against 1.23%. The start-up and wake decks of the 20 kHz range keep CI above 30 minutes. A clean-clone rerun on commit d831d1a, which changes only the SAR bench's structure and a comment, printed the same figures in 2079 s (spec check 1775 s, faults 259 s). Minutes a corner of each bench in the run of commit 53f7601, from its run folders, with up to eight runs side by side:
 
 | Bench | tt | ss | ff | 80 kHz tt |
 |---|---|---|---|---|
