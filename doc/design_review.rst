@@ -242,3 +242,8 @@ The first plan was read against the requirements before any circuit was drawn, a
      - Noise of the fast range, own row
      - Four times the DAC current into four times the master's copies, and four reference cores in parallel, which halves the reference's relative noise on every bias line. MIM on vcm alone made it worse, because the cells' sources and the tuning master then follow the reference's noise with different poles, and MIM on vbp large enough to meet the row stopped the bias start-up meeting its 20 us.
      - Row ``noise_fast`` at tt, missed: 538.8 uV at full scale before the four cores (``signoff run --only spec`` on commit e779175) and 391.7 uV after (``signoff sim`` on commit eb5a12e), against 300 uV; it stands in signoff/pending after three recorded attempts (Design failures, "Noise of the 80 kHz range").
+   * - C1
+     - 1.98 V, 0 C, tt and ss: the ipd clamp never releases.
+     - Channel dead
+     - Lvt pfet across a 1.3 MOhm pull-up, threshold independent of vdda.
+     - Row ``ipd_release``, 1.62 to 1.98 V, 0 to 70 C.

@@ -146,19 +146,26 @@ cwp pd2 vss 3f  $ wire load estimate
 * Sinks the full 50 uA until en is high and the mirror can carry full scale, because
 * without the cascode bias the input units are off and the photodiode would charge ipd
 * towards its junction breakdown. A replica of a degenerated unit, with its gate at
-* vdda, pulls ready down once it sinks more than about 0.6 uA from a poly pull-up at
-* the present vbc. The poly pull-up keeps the threshold independent of the bias, which
-* is still rising when vbc first turns the replica on.
+* vdda, pulls its current through a 1.3 MOhm poly pull-up, and a long lvt pfet across
+* the pull-up turns on against one reference-leg unit once the replica sinks 0.54 to
+* 0.66 uA. The threshold is the pfet's Vsg over the poly, so it does not move with vdda,
+* and only logarithmically with the bias, which is still rising when vbc first turns
+* the replica on. The pfet's Vsg must stay under about 1 V, or the replica runs out of
+* headroom at 1.62 V.
 xrc ready vbc rc vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb rc vdda rs vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrr rs vss vss sky130_fd_pr__res_high_po_0p35 l=430
-xrpu vdda ready vss sky130_fd_pr__res_high_po_0p35 l=1500  ; 1.5 MOhm, trips near 0.6 uA
-xri readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrip readyb ready vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrpu vdda ready vss sky130_fd_pr__res_high_po_0p35 l=1300  ; 1.3 MOhm
+xrip readyb ready vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; long, so its Vov offsets part of the Vt drift with temperature
+xrl readyb vbc vbn vdda vss mirror_ref
+xie enb en vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xiep enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xroff readyb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcn1 clamp en     cx   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcn2 cx    readyb vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcp1 clamp en     vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcp2 clamp readyb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmcl ipd clamp vss vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwr ready vss 2f  $ wire load estimate
+cwrb readyb vss 2f  $ wire load estimate
 .ends mirror

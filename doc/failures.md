@@ -51,7 +51,7 @@ The 1 by 4 um output unit at 0.5 uA gave 34% of the output noise power at full s
 The 125 nA feed from two PMOS units in series did not match the NMOS reference leg, so node 1 sat 3 to 4 mV off vcm at tt. The PMOS diode is now fed from copies of both the output unit and the reference leg, so Ipd/100 + 250 nA splits exactly in half. With standard PMOS units and full degeneration the feed node fell to 0.35 V and the feed cascode left saturation, so the feed units are lvt with 0.2 MOhm.
 
 ## ipd clamp released before the mirror could carry full scale
-The clamp let go when vbc reached about 0.5 V, but a degenerated unit needs about 1.1 V on vbc to carry 0.5 uA at ss. The clamp now releases only when a degenerated replica unit pulls more than about 0.6 uA from a 1.5 MOhm poly pull-up, which does not depend on the bias that is still rising.
+The clamp let go when vbc reached about 0.5 V, but a degenerated unit needs about 1.1 V on vbc to carry 0.5 uA at ss. The clamp was then made to release only when a degenerated replica unit pulls more than about 0.6 uA from a 1.5 MOhm poly pull-up, which does not depend on the bias that is still rising. The entry "ipd clamp held at 1.98 V and 0 C" replaces that detector's inverter.
 
 ## Cross-group coupling on the array's buses
 Adjacent bus tracks of different groups coupled up to 55 fF (c1n to c2p), which no count can correct. Grounded shield tracks between groups bring it to about 12 fF, and shield tracks on both channel edges, with every track the same length, take out the coupling of the plates to the outer tracks that depended on the placement.
@@ -213,3 +213,15 @@ The row stands in signoff/pending with 391.7 uV.
 
 ## CI time with the 80 kHz range
 The 80 kHz range's devices, switched off in the 20 kHz range, made every channel deck slower (start-up 10.5 to about 14 minutes a corner, wake 7.7 to about 10), and the 80 kHz rows added about 30 CPU-minutes, so the clean-clone CI run of commit dbe4053 took 2458 s. The 80 kHz rows, whose range-change and start-up decks are the longest of them, came last in row order and ended the spec check. They now come first among the project's rows, and the two records end 40 us earlier each with the same figures (the 80 kHz start-up's fitted cutoff error 1.15% against 1.23%): the run of commit 53f7601 took 2184 s. That is still over 30 minutes; the 20 kHz range's start-up and wake decks are the remaining lever.
+
+## ipd clamp held at 1.98 V and 0 C
+With vdda and vddd at 1.98 V and 0 C, the clamp never let go at tt and ss: ipd sat at 0.02 V, the clamp took all 50 uA and the output read -228 mV where about +265 mV was due. At ff it let go with 7 mV of vbc to spare. The detector's inverter tripped near 0.75 V from vss, so the replica had to sink (vdda - 0.75 V)/1.5 MOhm, 0.58 uA at 1.62 V but 0.82 uA at 1.98 V, while its own current (0.70 to 0.99 uA over the corners, least when cold) does not grow with vdda. No corner paired the highest supply with 0 C, and no row checked that ipd is released.
+
+The clamp bench now takes an operating point of the whole channel at full scale, with en high, at tt, ss and ff, each at 1.62 and 1.98 V and 0 and 70 C, and the ipd_release row holds the clamp's current under 1% of full scale. On the old detector it read 50 uA at tt and ss at 1.98 V and 0 C.
+
+Attempts, each taken from a scratch deck of the detector alone with vbc and vbn from the channel's operating points at the three corners, 0, 27 and 70 C and 1.62, 1.8 and 1.98 V (not committed):
+- The pull-up doubled to 3 MOhm released the clamp at tt, 1.98 V and 0 C, which confirmed the cause, but left the threshold moving with vdda.
+- Inverters with their trip point moved towards vdda (a long nfet under a wide pfet) still moved the threshold by 10% over the supply range, because the nfet's drive at the trip grows with vdda.
+- A pfet_01v8 across the pull-up, against one reference-leg unit on vbn, held the threshold to 0.1% over the supply range, but at 0.42 by 10 um it needs about 1.3 V of Vsg, and the replica has no headroom for that at 1.62 V: the clamp then held at every corner at 1.62 V.
+
+Fix: the pull-up is 1.3 MOhm and the sensing device is a pfet_01v8_lvt of 1 by 10 um across it, whose drain is loaded by a reference-leg unit (250 nA from vbn) and pulled to vss while en is low. The replica's current at the release is 0.54 to 0.66 uA over the 27 points and does not move with vdda, the replica's vbc sits at least 76 mV above the release (ss, 1.62 V, 0 C, where the old detector had 72 mV), and readyb reaches at least 94% of vdda. The clamp bench reads under 0.01 nA at every point and at the four crossing corners. The reference-leg unit adds 0.25 uA of active current (supply bench: 45.8 and 63.6 uA in the two ranges at tt), the power-down current at ff stays at 56.4 nA, the bias start-up at 14.1, 16.4 and 12.8 us, and the noise at 198.5 and 259.6 uV (`signoff sim` of each bench). The whole-channel start-up at tt, 1.98 V and 0 C, with the SAR in Icarus, found code 24, raised done 96.5 us after en and settled in 111.0 us, with ipd at 0.96 V.
