@@ -3,9 +3,15 @@
 * The channel's blocks are wired as in the channel, with the common-mode sensing of
 * each ladder node, of the replica and the masters' gate line brought out through probe
 * sources. Both cells of a node sense it together, so breaking the sense line breaks
-* both loops.
+* both loops. The outputs are n3p and n3n here and the replica's plates nrp and nrn, so
+* that every common-mode loop is named alike.
 
+* Each loop is measured twice at its break, with a series voltage and then a shunt
+* current, and the loop gain comes from both (double injection), because the sense
+* pairs' gates load the nodes near the crossover and the voltage ratio alone reads
+* several degrees high.
 .param cm1=0 cm2=0 cm3=0 cmr=0 tl=0
+.param im1=0 im2=0 im3=0 imr=0 it=0
 
 * SUPPLIES
 vdda vdda vss {vdd}
@@ -33,12 +39,12 @@ xpd ipd pdk level photodiode
 * BLOCKS
 xbias lo lo lo lo code4 code5 lo en fast vtune vtsense vbn vbp vbc vcm refp refn thp thn vdda vss biasgen
 xmir ipd n1p n1n vbn vbp vbc en fast vdda vss mirror
-xlad n1p n1n n2p n2n outp outn s1p s1n s2p s2n s3p s3n vtune vbn vcm en fast vdda vss ladder
-xrep refp refn rp rn srp srn rrep lo vtune vbn vcm en fast vdda vss replica
-xcmp rp rn thp thn lo rst rrep cmp vbn en vdda vss comparator
-xcap n1p n1n n2p n2n outp outn rp rn vss cap_array
-cloadp outp vss 0.5p
-cloadn outn vss 0.5p
+xlad n1p n1n n2p n2n n3p n3n s1p s1n s2p s2n s3p s3n vtune vbn vcm en fast vdda vss ladder
+xrep refp refn nrp nrn srp srn rrep lo vtune vbn vcm en fast vdda vss replica
+xcmp nrp nrn thp thn lo rst rrep cmp vbn en vdda vss comparator
+xcap n1p n1n n2p n2n n3p n3n nrp nrn vss cap_array
+cloadp n3p vss 0.5p
+cloadn n3n vss 0.5p
 
 * PROBES
 * In-phase sources in both sense lines inject common mode only.
@@ -46,58 +52,66 @@ vp1p s1p n1p dc 0 ac {cm1}
 vp1n s1n n1n dc 0 ac {cm1}
 vp2p s2p n2p dc 0 ac {cm2}
 vp2n s2n n2n dc 0 ac {cm2}
-vp3p s3p outp dc 0 ac {cm3}
-vp3n s3n outn dc 0 ac {cm3}
-vprp srp rp dc 0 ac {cmr}
-vprn srn rn dc 0 ac {cmr}
+vp3p s3p n3p dc 0 ac {cm3}
+vp3n s3n n3n dc 0 ac {cm3}
+vprp srp nrp dc 0 ac {cmr}
+vprn srn nrn dc 0 ac {cmr}
 vpt vtsense vtune dc 0 ac {tl}
+* In-phase currents into both sense lines, and into the tuning sense line
+iz1p vss s1p dc 0 ac {im1}
+iz1n vss s1n dc 0 ac {im1}
+iz2p vss s2p dc 0 ac {im2}
+iz2n vss s2n dc 0 ac {im2}
+iz3p vss s3p dc 0 ac {im3}
+iz3n vss s3n dc 0 ac {im3}
+izrp vss srp dc 0 ac {imr}
+izrn vss srn dc 0 ac {imr}
+izt vss vtsense dc 0 ac {it}
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-alterparam cm1=1
-reset
-ac dec 20 1k 1g
-let loop = -(v(n1p) + v(n1n)) / (v(s1p) + v(s1n))
-let loop_mag = mag(loop)
-let loop_deg = 180/pi*cph(loop)
-wrdata loop_cm1.dat loop_mag loop_deg
-alterparam cm1=0
-alterparam cm2=1
-reset
-ac dec 20 1k 1g
-let loop = -(v(n2p) + v(n2n)) / (v(s2p) + v(s2n))
-let loop_mag = mag(loop)
-let loop_deg = 180/pi*cph(loop)
-wrdata loop_cm2.dat loop_mag loop_deg
-alterparam cm2=0
-alterparam cm3=1
-reset
-ac dec 20 1k 1g
-let loop = -(v(outp) + v(outn)) / (v(s3p) + v(s3n))
-let loop_mag = mag(loop)
-let loop_deg = 180/pi*cph(loop)
-wrdata loop_cm3.dat loop_mag loop_deg
-alterparam cm3=0
-alterparam cmr=1
-reset
-ac dec 20 1k 1g
-let loop = -(v(rp) + v(rn)) / (v(srp) + v(srn))
-let loop_mag = mag(loop)
-let loop_deg = 180/pi*cph(loop)
-wrdata loop_cmr.dat loop_mag loop_deg
-alterparam cmr=0
+* COMMON-MODE LOOPS
+* The voltage ratio tv comes from the first run, the current ratio ti from the second,
+* and T = (tv ti - 1)/(tv + ti + 2). Each probe source carries the current that
+* returns into the node's own side.
+foreach k 1 2 3 r
+  alterparam cm{$k}=1
+  reset
+  ac dec 20 10k 100meg
+  set vplot = $curplot
+  alterparam cm{$k}=0
+  alterparam im{$k}=1
+  reset
+  ac dec 20 10k 100meg
+  let tv = -({$vplot}.v(n{$k}p) + {$vplot}.v(n{$k}n)) / ({$vplot}.v(s{$k}p) + {$vplot}.v(s{$k}n))
+  let ti = (i(vp{$k}p) + i(vp{$k}n)) / (2 - i(vp{$k}p) - i(vp{$k}n))
+  let loop = (tv*ti - 1) / (tv + ti + 2)
+  let loop_mag = mag(loop)
+  let loop_deg = 180/pi*cph(loop)
+  wrdata loop_cm{$k}.dat loop_mag loop_deg
+  alterparam im{$k}=0
+end
+
+* TUNING LOOP
 alterparam tl=1
 reset
-ac dec 20 100 1g
-let loop = -v(vtune) / v(vtsense)
+ac dec 20 100 100meg
+set vplot = $curplot
+alterparam tl=0
+alterparam it=1
+reset
+ac dec 20 100 100meg
+let tv = -{$vplot}.v(vtune) / {$vplot}.v(vtsense)
+let ti = i(vpt) / (1 - i(vpt))
+let loop = (tv*ti - 1) / (tv + ti + 2)
 let loop_mag = mag(loop)
 let loop_deg = 180/pi*cph(loop)
 wrdata loop_tune.dat loop_mag loop_deg
+alterparam it=0
 
 * TUNING LOOP SETTLING AFTER THE BIT-4 CODE CHANGE
-alterparam tl=0
 reset
 tran 10n 30u
 wrdata tune_step.dat v(vtune)
