@@ -247,3 +247,8 @@ The first plan was read against the requirements before any circuit was drawn, a
      - Channel dead
      - Lvt pfet across a 1.3 MOhm pull-up, threshold independent of vdda.
      - Row ``ipd_release``, 1.62 to 1.98 V, 0 to 70 C.
+   * - C2
+     - ff: by double injection node 2 keeps 42.9 degrees; the voltage probe read 51.6.
+     - Own row
+     - MIM lead across each detector pair's poly.
+     - Rows ``stability`` and ``stability_fast``, double injection.

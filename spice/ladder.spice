@@ -19,10 +19,10 @@ x6 outn outp outp outn s3p s3n vtune vbn vcm en fast vdda vss ota
 
 * COMMON-MODE COMPENSATION
 * Nodes 1 and 2 carry 0.6 pF from each side to vss, because with only their wiring the
-* two cells' common-mode loops on node 2 had 17 degrees of margin. With 0.3 pF they kept
-* 68 degrees at ff until the cells' detector mirror, sense pairs and pg devices grew for
-* their match; with 0.6 pF the least margin at ff is 48 degrees. Node 3 has the load.
-* The ratio search counts half of each as differential node capacitance.
+* two cells' common-mode loops on node 2 had 17 degrees of margin (voltage probe). With
+* these and the detectors' lead caps every node keeps 57 degrees or more at ff (double
+* injection). Node 3 has the load. The ratio search counts half of each as
+* differential node capacitance.
 xcc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcc2p n2p vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17

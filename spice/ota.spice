@@ -128,12 +128,18 @@ xload_n_on load_n_fast slow outn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 
 * Two pairs compare each output with vcm. Poly between the sources of each pair keeps
 * it linear over the node's whole swing, so the summed currents follow the common mode
 * alone and common-mode noise stays common mode at full scale.
+* A MIM across each pair's poly (about 0.5 pF, a zero near 0.8 MHz) gives the
+* common-mode loops their phase lead at the crossover, which the mirror's pole on
+* cm_load and the pg pole take away; the node's own capacitance, which the count search
+* holds, is not touched. Without it node 2 kept 42.9 degrees at ff.
 xsense_p cm_load senp cs_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 64 um2: 0.68 mV for the four, through 0.5 of each threshold
 xref_p pg vcm cr_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; w/l of 1 leaves the tail below in saturation at ss and -0.15 V
 xcm_res_p cs_p cr_p vss sky130_fd_pr__res_high_po_0p35 l=400  ; 0.4 MOhm, steers fully at about 0.3 V
+xcm_lead_p cs_p cr_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xsense_n cm_load senn cs_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xref_n pg vcm cr_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcm_res_n cs_n cr_n vss sky130_fd_pr__res_high_po_0p35 l=400
+xcm_lead_n cs_n cr_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * DETECTOR TAILS
 * Three times the current-source unit, drawn as one wide stack. Only the four tails

@@ -225,3 +225,17 @@ Attempts, each taken from a scratch deck of the detector alone with vbc and vbn 
 - A pfet_01v8 across the pull-up, against one reference-leg unit on vbn, held the threshold to 0.1% over the supply range, but at 0.42 by 10 um it needs about 1.3 V of Vsg, and the replica has no headroom for that at 1.62 V: the clamp then held at every corner at 1.62 V.
 
 Fix: the pull-up is 1.3 MOhm and the sensing device is a pfet_01v8_lvt of 1 by 10 um across it, whose drain is loaded by a reference-leg unit (250 nA from vbn) and pulled to vss while en is low. The replica's current at the release is 0.54 to 0.66 uA over the 27 points and does not move with vdda, the replica's vbc sits at least 76 mV above the release (ss, 1.62 V, 0 C, where the old detector had 72 mV), and readyb reaches at least 94% of vdda. The clamp bench reads under 0.01 nA at every point and at the four crossing corners. The reference-leg unit adds 0.25 uA of active current (supply bench: 45.8 and 63.6 uA in the two ranges at tt), the power-down current at ff stays at 56.4 nA, the bias start-up at 14.1, 16.4 and 12.8 us, and the noise at 198.5 and 259.6 uV (`signoff sim` of each bench). The whole-channel start-up at tt, 1.98 V and 0 C, with the SAR in Icarus, found code 24, raised done 96.5 us after en and settled in 111.0 us, with ipd at 0.96 V.
+
+## Common-mode margins read from the voltage probe alone
+The stability bench took each common-mode loop's gain as -v(node)/v(sense) from the series voltage source at the sense ports. That equals the loop gain only where the sense input's impedance is far above the node's, and at the crossover, about 450 kHz, the sense pairs' gates load the node, so the probe read about 9 degrees more than the loop has. The compensation of nodes 1 and 2 had been sized to that reading. With the loop gain taken from both a series voltage and a shunt current at the same break (double injection), the least margins were 46.5, 49.2 and 42.9 degrees at tt, ss and ff in the 20 kHz range (nodes 3, 3 and 2), where the probe alone had read 55.5, 58.8 and 51.6, and 45.8 degrees at ff in the 80 kHz range (`signoff sim` of stability and stability_fast). A 5 nA common-mode current step into node 2 at ff overshot by 56.6% (scratch deck from the stability bench, not committed), which a two-pole loop with the node's capacitance gives at 42 degrees. The bench now measures every loop by double injection.
+
+The node capacitance could not grow without the count search and the drawn array moving with it, so the lead went into the detector instead: a MIM across each detector pair's 0.4 MOhm poly, which adds a zero in the common-mode path only. Least margins with each size at tt, ss and ff, 20 kHz range, then ff in the 80 kHz range (`signoff sim` of stability and stability_fast on scratch copies of the tree):
+
+| MIM side | tt | ss | ff | 80 kHz ff |
+|---|---|---|---|---|
+| none | 46.5 | 49.2 | 42.9 | 45.8 |
+| 12 um | 57.0 | 60.9 | 52.0 | 54.6 |
+| 16 um | 62.6 | 66.7 | 57.3 | 59.8 |
+| 20 um | 65.4 | 68.0 | 60.9 | not run |
+
+The cells now carry 16 um. The same current step at ff then overshoots by 28.9%, which the two-pole loop gives at about 52 degrees, a second method that agrees the margin is above 45. The cell's output pin capacitance at 20 kHz moved from 108.46 to 108.47 fF (cell bench, tt), so the count search keeps its terms. On the same scratch copy the cutoff error read 1.13, 0.27 and 2.43% at tt, ss and ff, THD -48.4, -50.0 and -38.5 dB, the noise 198.6/259.7 uV and in the 80 kHz range 194.9/386.6 uV, and the 80 kHz THD -49.9 dB.
