@@ -252,3 +252,8 @@ The first plan was read against the requirements before any circuit was drawn, a
      - Own row
      - MIM lead across each detector pair's poly.
      - Rows ``stability`` and ``stability_fast``, double injection.
+   * - C3
+     - tt, 80 kHz, full scale: 65.6 uA; the supply bench measured half scale only.
+     - Own row
+     - The node 1 feed's branch copies half of the legs' current, not all.
+     - Rows ``supply`` and ``supply_fast`` at dark, half and full scale.

@@ -87,7 +87,7 @@ xbcoff vbcf fastb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xpgn pd2  fast  pgf  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpgp pd2  fastb pgf  vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpgoff pgf fast vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cwbf vbcf vss 5f  $ wire load estimate, vbcf runs to the twelve switched units
+cwbf vbcf vss 5f  $ wire load estimate, vbcf runs to the eight switched units
 cwpf pgf  vss 5f  $ wire load estimate
 
 * OUTPUT UNITS TO NODE 1N
@@ -113,24 +113,18 @@ xref4 n1p vbcf vbn vdda vss mirror_ref
 * from a two-unit PMOS diode, whose one-unit copies give half of it to each side.
 * The PMOS units are degenerated too. Without it the copies, whose drains swing with
 * node 1, lost 2% against the diode at ss and full scale, and node 1 sat 3 mV low.
-* The fast range switches in four times every part of the feed, so each PMOS unit
-* keeps its slow-range current and headroom.
+* The fast range switches in twice the diode's branch and four times the copies, so
+* every PMOS unit keeps its slow-range current and headroom while the branch draws
+* half of the legs' current. A branch at the slow range's current saved another 0.75 uA
+* at full scale, but its slower diode node moved the 80 kHz cutoff by -1.2% at ss.
 xfeed_out  ipd vbc  pd2 vss mirror_out
 xfeed_out2 ipd vbcf pd2 vss mirror_out
-xfeed_out3 ipd vbcf pd2 vss mirror_out
-xfeed_out4 ipd vbcf pd2 vss mirror_out
 xfeed_ref  pd2 vbc  vbn vdda vss mirror_ref
 xfeed_ref2 pd2 vbcf vbn vdda vss mirror_ref
-xfeed_ref3 pd2 vbcf vbn vdda vss mirror_ref
-xfeed_ref4 pd2 vbcf vbn vdda vss mirror_ref
 xpd1 pd2 pd2 spd1 vdda vss mirror_diode
 xpd2 pd2 pd2 spd2 vdda vss mirror_diode
 xpd3 pd2 pgf spd3 vdda vss mirror_diode
 xpd4 pd2 pgf spd4 vdda vss mirror_diode
-xpd5 pd2 pgf spd5 vdda vss mirror_diode
-xpd6 pd2 pgf spd6 vdda vss mirror_diode
-xpd7 pd2 pgf spd7 vdda vss mirror_diode
-xpd8 pd2 pgf spd8 vdda vss mirror_diode
 xpsp  n1p pd2 spsp  vdda mirror_pmos
 xpsp2 n1p pgf spsp2 vdda mirror_pmos
 xpsp3 n1p pgf spsp3 vdda mirror_pmos

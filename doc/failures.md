@@ -239,3 +239,12 @@ The node capacitance could not grow without the count search and the drawn array
 | 20 um | 65.4 | 68.0 | 60.9 | not run |
 
 The cells now carry 16 um. The same current step at ff then overshoots by 28.9%, which the two-pole loop gives at about 52 degrees, a second method that agrees the margin is above 45. The cell's output pin capacitance at 20 kHz moved from 108.46 to 108.47 fF (cell bench, tt), so the count search keeps its terms. On the same scratch copy the cutoff error read 1.13, 0.27 and 2.43% at tt, ss and ff, THD -48.4, -50.0 and -38.5 dB, the noise 198.6/259.7 uV and in the 80 kHz range 194.9/386.6 uV, and the 80 kHz THD -49.9 dB.
+
+## Active current of the 80 kHz range at full scale
+The supply bench measured at half scale only, where the 80 kHz range drew 63.4 uA, but the node 1 feed's diode branch sinks copies of both legs, Ipd/25 + 1 uA in the 80 kHz range, on top of the legs' own Ipd/25 + 1 uA, so the supply current rises by 4 uA from dark to full scale. With the ipd clamp's reference-leg unit the 80 kHz range drew 65.63 uA at full scale, 63.64 uA at half scale and 61.61 uA in the dark at tt, against 65 uA (46.30, 45.81 and 45.28 uA in the 20 kHz range). The supply bench now steps the photodiode from full scale to half scale to dark in one record, and the rows take the largest.
+
+The feed's copies need not copy all of the legs' current: a branch with a fraction of it, into a diode of the same fraction of units, sets the same current in every PMOS copy. Attempts, each with `signoff sim` of supply_fast and ac_fast at tt and ss:
+- The branch at the slow range's size (one output unit, one reference leg, two diode units) with four copies on each side: 63.39 uA at full scale, but the diode node, carrying a quarter of the current on nearly the same gates, slowed to about 0.4 times its speed, and the 80 kHz cutoff at ss moved from 80.50 to 79.55 kHz with the passband deviation from 0.031 to 0.042 dB. The feed's lag puts a common-mode current on node 1 at high frequency, which the node's unequal legs turn partly into a differential one.
+- The branch at twice the slow range's size (two output units, two reference legs, four diode units): 64.14 uA at full scale, the cutoff at ss 80.17 kHz and the passband 0.035 dB.
+
+Fix: the second. On the tree with the detector leads the 80 kHz range draws 64.14, 62.65 and 61.12 uA at full scale, half scale and dark (46.30, 45.81 and 45.28 uA in the 20 kHz range), node 1 sits -1.03 mV from vcm at ss and full scale as before, the noise is 195.0/387.3 uV, the cutoff error 2.28, 0.37 and 3.43% at tt, ss and ff with passband deviations up to 0.057 dB, the power-down current at ff 56.4 nA, and the 80 kHz start-up at tt found code 26 and settled in 75.3 us (`signoff sim` of each bench).
