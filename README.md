@@ -27,11 +27,11 @@ The technique is the capacitor array. `make ratios` searches the unit counts of 
 | vddd | supply | supply of the interface cells and the SAR |
 | vss | ground | common ground and substrate |
 | ipd | input | photodiode anode, sinks 0 to 50 uA, clamped to vss until en and the bias are up |
-| outp, outn | output | differential output, common mode 1.05 V, for 0.5 pF from each pin to vss |
+| outp, outn | output | differential output, common mode 1.05 V, for 0.5 pF from each pin to vss. The cutoff rows hold with 0.5 pF on each output. The trim does not include the load, so a larger load lowers the cutoff. |
 | en | input | high enables the analog blocks, low powers them down and resets the sequencer |
 | clk | input | 1 MHz clock of the SAR |
 | rst_n | input | asynchronous reset of the SAR, clears the held code |
-| retain | input | at enable, skip the search if a finished code is held in the present range |
+| retain | input | at enable, skip the search if a finished code is held in the present range. A held code keeps the cutoff within its limit only at the supply and temperature of its search. After either has moved, enable with retain low, which searches again. The same holds while en stays high. |
 | range | input | low for 20 kHz, high for 80 kHz; a change while en is high restarts the calibration |
 | done | output | high once the code is final |
 
@@ -107,7 +107,7 @@ The lock is not applicable in a clone, which has no ../shared/lock; `signoff loc
 | Path | Contents |
 |---|---|
 | spice/ | one block a file: ota, mirror, biasgen, comparator, replica, ladder, fultune, and cap_array (written by `make array`) |
-| rtl/ | sar.sv and its d_cosim wrapper sar_cosim.sv |
+| rtl/ | sar.sv and its d_cosim wrapper sar_cosim.sv. Bridge its inputs with in_low equal to in_high (vddd/2). An edge through the unknown band clocks the SAR twice. |
 | flow/ | the stock OpenROAD flow's configuration, constraints and timing script for the SAR, and run.sh |
 | benches/ | ngspice testbenches, one for each bench of the two configurations (a bench with an 80 kHz twin keeps its body in NAME.spice, which NAME.sp and NAME_fast.sp include with the range parameter low and high), the range change (rangechange.sp), the photodiode model, the crossing corners (crossings.toml), and the mismatch records outside CI (mismatch.toml) |
 | fultune/ | the ratio search, the placement, the array drawing (layout.py), the measurements the benches use, the model (model.py), the mismatch table (mismatch.py), the datasheet plots (plots.py), and design.toml |
@@ -128,7 +128,7 @@ make startup RANGE=fast       # the same in the 80 kHz range
 bash .ci/run                  # installs pytest, numpy, scipy and matplotlib, runs make check: the tests, then signoff run on both configurations
 ```
 
-`make check` is the test command: `pytest` on tests/, then `signoff run` whole on signoff/cap_array.toml and signoff/fultune.toml. `make ratios` prints the counts, `make array` anneals the placement, writes spice/cap_array.spice and draws build/gds/cap_array.gds, `make lvs` checks the drawing (DRC and LVS) and `make pex` extracts it. `make crossings` runs each block's shortest bench at the crossing corners of benches/crossings.toml, outside CI. `make model CORNER=ff` runs the model's block simulations through benches/model.toml and prints its predicted code, cutoff and noise, and `make model-agreement CORNER=ff` runs the `model` bench of signoff/fultune.toml, which also runs the channel on transistors at that corner. `make model-sweep` runs the block simulations at the three process corners over 0 to 70 C and 1.62 to 1.98 V and writes build/model/cutoff_sweep.csv, and `make trim-curve` writes the cutoff at every code from the sweep's typical run ("Model of the trim and the calibrated ladder", under Records). `make mismatch` runs the ac bench's 20 mismatch samples at tt and prints each sample's code, cutoff error, ramp at code 32, node and replica common modes and dark output, with the node common-mode term of the cutoff, `make mismatch-blocks` runs the comparator's and the replica's own 20-sample records of benches/mismatch.toml (about 40 minutes), and `make cm-offset` prints each device group's share of a cell's common-mode offset at one sigma, from every device's threshold in turn at tt (about 6 minutes), all outside CI. `make plots` runs the benches behind the datasheet's plots and `make plot-files` redraws them. The SAR's bench and reset test are benches/sar_sim.sh, and flow/run.sh runs the stock OpenROAD flow on rtl/sar.sv.
+`make check` is the test command: `pytest` on tests/, then `signoff run` whole on signoff/cap_array.toml and signoff/fultune.toml. `make ratios` prints the counts, `make array` anneals the placement, writes spice/cap_array.spice and draws build/gds/cap_array.gds, `make lvs` checks the drawing (DRC and LVS) and `make pex` extracts it. `make crossings` runs each block's shortest bench at the crossing corners of benches/crossings.toml, outside CI. `make model CORNER=ff` runs the model's block simulations through benches/model.toml and prints its predicted code, cutoff and noise, and `make model-agreement CORNER=ff` runs the `model` bench of signoff/fultune.toml, which also runs the channel on transistors at that corner. `make model-sweep` runs the block simulations at the three process corners over 0 to 70 C and 1.62 to 1.98 V and writes build/model/cutoff_sweep.csv, and `make trim-curve` writes the cutoff at every code from the sweep's typical run ("Model of the trim and the calibrated ladder", under Records). `make mismatch` runs the ac bench's 20 mismatch samples at tt and prints each sample's code, cutoff error, ramp at code 32, node and replica common modes and dark output, with the node common-mode term of the cutoff, `make mismatch-blocks` runs the comparator's and the replica's own 20-sample records of benches/mismatch.toml (about 40 minutes), and `make cm-offset` prints each device group's share of a cell's common-mode offset at one sigma, from every device's threshold in turn at tt (about 6 minutes), all outside CI. `make plots` runs the benches behind the datasheet's plots and `make plot-files` redraws them. The SAR's bench and reset test are benches/sar_sim.sh, and flow/run.sh runs the stock OpenROAD flow on rtl/sar.sv. `make sar` compiles the SAR with its d_cosim wrapper, rtl/sar_cosim.sv, into build/sar/sar_cosim.vvp, which the channel benches load into ngspice. Bridge its inputs with in_low equal to in_high (vddd/2). An edge through the unknown band clocks the SAR twice.
 
 `make plots` runs the ac bench at tt, ss and ff and the noise and startup benches at tt into build/plots, then draws the datasheet plots in doc/ from those run folders. `make plot-files` only redraws them. Every plot says in its caption which bench, corner and netlist it comes from. The cutoff plot also needs the model's sweep, so `make model-sweep` comes first.
 

@@ -22,11 +22,11 @@ The mirror sinks a hundredth of the photocurrent from one side of node 1 against
 | vddd | supply | supply of the SAR and the interface cells, same range |
 | vss | ground | common ground and substrate |
 | ipd | input | photodiode anode, sinks 0 to 50 uA, clamped to vss until en and the bias are up |
-| outp, outn | output | differential output, common mode 1.05 V, for 0.5 pF from each pin to vss |
+| outp, outn | output | differential output, common mode 1.05 V, for 0.5 pF from each pin to vss. The cutoff rows hold with 0.5 pF on each output. The trim does not include the load, so a larger load lowers the cutoff. |
 | en | input | high enables the analog blocks, low powers them down and resets the sequencer |
 | clk | input | 1 MHz clock of the SAR |
 | rst_n | input | asynchronous reset of the SAR, clears the held code |
-| retain | input | at enable, skip the search if a finished code is held in the present range |
+| retain | input | at enable, skip the search if a finished code is held in the present range. A held code keeps the cutoff within its limit only at the supply and temperature of its search. After either has moved, enable with retain low, which searches again. The same holds while en stays high. |
 | range | input | low for 20 kHz, high for 80 kHz; a change while en is high restarts the calibration |
 | done | output | high once the code is final |
 
@@ -39,6 +39,8 @@ The mirror sinks a hundredth of the photocurrent from one side of node 1 against
 | Photocurrent | 0 | 25 | 50 | uA |
 | Clock frequency | | 1 | | MHz |
 | Load on each output pin to vss | | 0.5 | | pF |
+
+The cutoff rows hold with 0.5 pF on each output. The trim does not include the load, so a larger load lowers the cutoff.
 
 The benches drive en, clk and the code lines through 1 kOhm with 2 ns edges, and the photodiode is a current source with a 5 pF junction biased from its own 1.8 V supply.
 
@@ -123,7 +125,7 @@ The search starts at code 100000 and tries each bit from the top. For each bit t
 
 In the 80 kHz range every cell's Gd is four times larger and the replica integrates for a quarter of the time, so Gd·T/Crep = 2 holds with the same array, replica and comparator, and the cutoff moves up by exactly the ratio of the integration times. The four reset periods leave the tuning loop more time to settle after each code change, because the shorter integration would otherwise carry a larger share of its lag.
 
-With retain high and a finished code held from the same range, done and half follow the 28-period wait and the search is skipped. The range is stored with the code, so a wake in the other range runs a full search. A change of range while en is high drops done and half and restarts the sequence through the 28-period wait. en low powers the analog blocks down and resets the sequencer, and the held code is kept. A search interrupted by en low clears the held code's valid flag, so the next enable runs a full search. rst_n low clears the held code.
+With retain high and a finished code held from the same range, done and half follow the 28-period wait and the search is skipped. A held code keeps the cutoff within its limit only at the supply and temperature of its search. After either has moved, enable with retain low, which searches again. The same holds while en stays high. The range is stored with the code, so a wake in the other range runs a full search. A change of range while en is high drops done and half and restarts the sequence through the 28-period wait. en low powers the analog blocks down and resets the sequencer, and the held code is kept. A search interrupted by en low clears the held code's valid flag, so the next enable runs a full search. rst_n low clears the held code.
 
 The comparator subtracts Vth through series capacitors charged from the threshold taps during the reset, so it decides at one common mode, whatever the replica's common-mode offset from the string. A preamplifier of gain about 11 ahead of the StrongARM is closed in unity feedback during the reset, so the series capacitors also store its offset and the StrongARM's offset is divided by its gain.
 
