@@ -37,36 +37,39 @@ The technique is the capacitor array. `make ratios` searches the unit counts of 
 
 ## Results
 
-Every block is simulated as its schematic, and the capacitor array as drawn and extracted (Magic, capacitance only), because signoff/fultune.toml gives cap_array its layout. The figures come from a clean-clone run of `.ci/run` on commit 53f7601 with an empty HOME on an otherwise idle 8-core machine, which ran `signoff run` whole on both configurations and printed SIGNOFF PASS cap_array and SIGNOFF OPEN fultune: spec 30 of 31 items, the one open item being the 80 kHz range's noise row, which stands in signoff/pending, and faults 4 of 4, with the lock not applicable in the clone. The 80 kHz range's rows run at tt (its saturation margin at ss), the 20 kHz range's at tt, ss and ff. The datasheet still gives the figures of the run of commit 318baed, before the 80 kHz range. CI reruns every row with `signoff run`.
+Every block is simulated as its schematic, and the capacitor array as drawn and extracted (Magic, capacitance only), because signoff/fultune.toml gives cap_array its layout. The figures come from a clean-clone run of `.ci/run` on commit d5a3ab7 with an empty HOME on an otherwise idle 8-core machine, which ran `signoff run` whole on both configurations and printed SIGNOFF PASS cap_array and SIGNOFF OPEN fultune: spec 31 of 32 items, the one open item being the 80 kHz range's noise row, which stands in signoff/pending, and faults 4 of 4, with the lock not applicable in the clone. The 80 kHz range's rows run at tt (its saturation margin at ss), the 20 kHz range's at tt, ss and ff, and the ipd clamp's row at each of them at 1.62 and 1.98 V and 0 and 70 C. The datasheet still gives the figures of the run of commit 318baed, before the 80 kHz range. CI reruns every row with `signoff run`.
 
 | Row | Limit | 20 kHz tt | ss | ff | 80 kHz tt | Status |
 |---|---|---|---|---|---|---|
-| Cutoff error after the scripted trim (ac), extracted array | 6% | 1.17% | 0.32% | 2.39% | 2.17% | met (stretch 3% met) |
-| Cutoff error, 20 mismatch samples at tt | 6% (own row) | 2.57% worst, 0.98% median | | | not run | met |
-| Cutoff error with the SAR's code (startup) | 6% (own row) | 1.39% | 1.41% | 2.81% | 1.15% (no row) | met |
-| Passband deviation, extracted array | 0.3 dB | 0.030 | 0.030 | 0.030 | 0.033 | met |
+| Cutoff error after the scripted trim (ac), extracted array | 6% | 1.13% | 0.27% | 2.42% | 2.28% | met (stretch 3% met) |
+| Cutoff error, 20 mismatch samples at tt | 6% (own row) | 3.14% worst, 1.04% median | | | not run | met |
+| Cutoff error with the SAR's code (startup) | 6% (own row) | 1.39% | 1.40% | 2.81% | 0.84% (no row) | met |
+| Passband deviation, extracted array | 0.3 dB | 0.029 | 0.029 | 0.029 | 0.032 | met |
 | Passband deviation, 20 mismatch samples at tt | 0.3 dB | 0.038 worst | | | not run | met |
-| Comparator trip point against Vth, 20 ns / 2 ns steps | 1% (own row) | 0.09 / 0.09 | 0.33 / 0.32 | 0.11 / 0.18 | | met |
+| Comparator trip point against Vth, 20 ns / 2 ns steps | 1% (own row) | 0.18 / 0.07 | 0.33 / 0.32 | 0.19 / 0.20 | | met |
 | THD at 1 kHz (4 kHz in the 80 kHz range), 200 mV peak | -34 dB | -48.4 | -50.0 | -38.5 | -49.9 | met |
-| Output noise, half / full scale, to 100 kHz (400 kHz) | 300 uV | 198.5 / 259.6 | | | 194.8 / 391.7 | 20 kHz met, 80 kHz missed (pending) |
-| Active supply current | 65 uA | 45.6 | | | 63.4 | met |
+| Output noise, half / full scale, to 100 kHz (400 kHz) | 300 uV | 198.6 / 259.6 | | | 195.0 / 387.3 | 20 kHz met, 80 kHz missed (pending) |
+| Active supply current, worst of dark, half and full scale | 65 uA | 46.3 | | | 64.1 | met |
 | Power-down current, photodiode at 50 uA | 200 nA | | | 56.4 | | met |
-| Enable to calibrated and settled | 200 us | 96.5 | 98.9 | 119.7 | 72.5 | met |
+| Photocurrent taken by the ipd clamp with en and the bias up, full scale, 1.62 and 1.98 V, 0 and 70 C | 500 nA (own row) | 0.004 | 0.003 | 0.006 | | met |
+| Enable to calibrated and settled | 200 us | 96.5 | 99.6 | 119.3 | 75.3 | met |
 | Change from 80 to 20 kHz while enabled, to calibrated and settled | 200 us (own row) | 96.5 | | | | met |
-| Wake with the retained code (stretch) | 120 us | 91.7 | 97.0 | 86.8 | | met |
-| Transimpedance error against 11.1 kOhm | 25% | 6.2% | 16.6% | 3.3% | 6.5% (no row) | met |
-| Common-mode (ladder nodes and replica) and tuning loop phase margin | 45 deg | 55.5 least | 58.8 least | 51.6 least | 58.2 least | met |
-| Reference start-up | 20 us | 14.2 | 16.4 | 12.8 | | met |
+| Wake with the retained code (stretch) | 120 us | 85.7 | 97.8 | 65.5 | | met |
+| Transimpedance error against 11.1 kOhm | 25% | 6.2% | 16.6% | 3.3% | 8.1% (no row) | met |
+| Common-mode (ladder nodes and replica) and tuning loop phase margin, double injection | 45 deg | 62.6 least | 66.7 least | 57.3 least | 64.7 least | met |
+| Reference start-up | 20 us | 13.8 | 16.0 | 12.4 | | met |
 | Cell saturation margin, +-0.15 V, top code | 0 mV | | 35.5 | | 35.5 (ss) | met |
 | Array response error (signoff/cap_array.toml, extracted) | 1% | 0.34% | 0.84% | 0.58% | 0.39, 0.88, 0.62% (printed) | met |
 | SAR bench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | | | | met |
 | SAR setup / hold slack, slow and fast Liberty, 5% derate | 0 ns | 796.43 / 0.102 | | | | met |
 | SAR route violations | 0 | 0 | | | | met |
-| Model against transistors on calibrated cutoff | 3% | 2.44% | 0.55% | 1.24% | not built | met |
+| Model against transistors on calibrated cutoff | 3% | 2.38% | 0.60% | 1.30% | not built | met |
 
-In the 20 kHz range the trim search found code 27 at tt, 42 at ss and 14 at ff, and the SAR found the same codes. In the 80 kHz range at tt the trim search found code 26 and the SAR code 25, one code apart, so the code of the 80 kHz range lies one to two codes below the 20 kHz range's at tt; the settled-reset comparison that would tell whether the tuning loop's lag in the four-period reset decides it has not been run in that range. The 80 kHz range's node 1 sits -0.28, -0.04 and -0.42 mV from vcm in the dark, at half and at full scale at tt (ac_fast, `cm_*_mv`). At full scale the 80 kHz range's noise splits as 51% bias generator, 35% cells, 11% tuning line, 2% mirror and 1% node 1 feed: the self-biased reference's noise modulates Gd, and the row stands in signoff/pending after three recorded attempts (Design failures, "Noise of the 80 kHz range"). The 20 kHz range's full-scale noise splits as 51% cells, 29% tuning line, 13% rest of the bias generator, 6% mirror and 2% node 1 feed. The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate.
+In the 20 kHz range the trim search found code 27 at tt, 42 at ss and 14 at ff, and the SAR found the same codes. In the 80 kHz range at tt the trim search and the SAR both found code 26, one code below the 20 kHz range's; the settled-reset comparison that would tell whether the tuning loop's lag in the four-period reset decides a code has not been run in that range. The 80 kHz range's node 1 sits -0.28, -0.04 and -0.42 mV from vcm in the dark, at half and at full scale at tt (ac_fast, `cm_*_mv`). At full scale the 80 kHz range's noise splits as 52% bias generator, 34% cells, 12% tuning line, 2% mirror and 1% node 1 feed: the self-biased reference's noise modulates Gd, and the row stands in signoff/pending after three recorded attempts (Design failures, "Noise of the 80 kHz range"). The 20 kHz range's full-scale noise splits as 51% cells, 29% tuning line, 13% rest of the bias generator, 6% mirror and 2% node 1 feed. The noise figures come from `.noise` with the code held after the trim search and the replica in reset; ngspice has no periodic noise analysis, so the clocked parts are left out of that estimate.
 
-Against the CI run of commit 318baed, before the 80 kHz range, the 20 kHz range moved in these figures. The four reference cores that the 80 kHz range's noise asked for lowered the 20 kHz range's noise from 218.6/272.4 to 198.5/259.6 uV and raised the active current from 44.1 to 45.6 uA. The reference start-up at ss went from 7.8 to 10.2 us with the bias generator's added units and to 16.4 us with the four cores, whose gates load vnr. The added devices of the 80 kHz range, switched off, raised the power-down current at ff from 40.4 to 56.4 nA and moved the least common-mode margin at ff from 48.3 to 51.6 degrees. At ff the trim and the SAR now end on code 14 instead of 13, which moved the cutoff error there from 0.65 to 2.39% (ac) and the start-up settling from 97.2 to 119.7 us. The model's agreement at tt went from 0.43 to 2.44%, inside its 3%, and the tuning loop settles to a tenth of a code step in 6.0 us at tt (stability bench), against 5.4 us before and 2.0 us in the 80 kHz range.
+Against the CI run of commit 53f7601, the ipd clamp's detector, the common-mode detectors' lead capacitors and the 80 kHz range's smaller feed branch moved these figures (Design failures, "ipd clamp held at 1.98 V and 0 C", "Common-mode margins read from the voltage probe alone" and "Active current of the 80 kHz range at full scale"). The phase margins are now taken by double injection, which read 46.5, 49.2 and 42.9 degrees at tt, ss and ff before the lead capacitors, where the voltage probe alone had read 55.5, 58.8 and 51.6. The supply rows now take the worst of dark, half and full scale, and full scale is the worst in both ranges: the clamp detector's reference-leg unit adds 0.25 uA, and the 80 kHz range drew 65.6 uA at full scale with the full-size feed branch. The wake with the retained code went from 91.7, 97.0 and 86.8 us to 85.7, 97.8 and 65.5 us, the worst cutoff error of the 20 mismatch samples from 2.57 to 3.14%, and the 80 kHz noise at full scale from 391.7 to 387.3 uV.
+
+Against the CI run of commit 318baed, before the 80 kHz range, the four reference cores lowered the 20 kHz range's noise from 218.6/272.4 to 198.5/259.6 uV, and the reference start-up at ss went from 7.8 to about 16 us with the bias generator's added units and the four cores, whose gates load vnr. The added devices of the 80 kHz range, switched off, raised the power-down current at ff from 40.4 to 56.4 nA. At ff the trim and the SAR end on code 14 instead of 13, which moved the cutoff error there from 0.65 to 2.4% (ac) and the start-up settling from 97.2 to 119.3 us. The tuning loop settles to a tenth of a code step in 6.0 us at tt (stability bench), against 5.4 us before the 80 kHz range and 1.9 us in the 80 kHz range.
 
 The count search covers both ranges with the cell and comparator terms of each (cell and cell_fast, comparator and comparator_fast benches at tt). The cells' transcapacitance is 20.0 fF in the 80 kHz range against 12.4 fF, and the chop edge's error 1.04% against 0.70%, which put the 80 kHz range's calibrated cutoff a percent below the 20 kHz range's; the replica's switched trim caps take that up, and `make ratios` keeps 26/52/28/10, now at 4.90 um, with 0.08% of cutoff error in each range. The array stays as drawn at 4.91 um, and its locked row and the 80 kHz range's figure beside it are in the table.
 
@@ -74,21 +77,22 @@ The crossings of the supply, temperature and passive ranges in doc/crossings.md 
 
 ### CI time
 
-The CI run above took 2184 s: 34 s of tests, about 10 s for cap_array, 1828 s for the fultune spec check and 314 s for its four planted faults. That is over the 30 minutes that CI aims at. The 80 kHz range's devices sit in every cell, switched off in the 20 kHz range, and they made every channel deck slower: the start-up deck went from 10.5 to about 14 minutes a corner and the wake deck from 7.7 to about 10. The 80 kHz rows add about 30 CPU-minutes, most of it the range-change and start-up decks. The run of commit dbe4053, with the 80 kHz rows last in row order and the range-change and 80 kHz start-up decks 40 and 40 us longer, took 2458 s (spec check 2155 s); putting those rows first, so their long decks start early, and shortening the two records gave 2184 s with every figure the same, except the 80 kHz start-up's step-fitted cutoff error, 1.15% against 1.23%. The start-up and wake decks of the 20 kHz range keep CI above 30 minutes. A clean-clone rerun on commit d831d1a, which changes only the SAR bench's structure and a comment, printed the same figures in 2079 s (spec check 1775 s, faults 259 s). Minutes a corner of each bench in the run of commit 53f7601, from its run folders, with up to eight runs side by side:
+The CI run above took 3709 s of wall time and 390 CPU-minutes of user time (bash's `time` around `.ci/run`): 52 s of tests, about 10 s for cap_array, 3125 s for the fultune spec check and 512 s for its four planted faults. That is twice the 30 minutes that CI aims at and nearly twice the 200 CPU-minutes of the budget (Fultune architecture, "CPU budget"), so it would not land within 120 minutes on two cores. The run of commit 53f7601 took 2184 s, and that of commit a1bff4d 213 CPU-minutes (same section). The rows added since cost little: the ipd clamp's 12 operating points take 0.1 to 0.4 minutes each, the double injection adds one .ac a loop, and the supply record is 140 us instead of 100 us. The decks themselves did not slow down: the biasstart deck at tt took 299 s on commit a1bff4d and 302 s on the present circuits, run side by side with a third deck on the same machine, but in this CI run every deck took 1.5 to 1.9 times its minutes of the run of 53f7601. The start-up, wake and range-change decks and the ac deck's 20 mismatch samples remain the levers (Design failures, "CI time with the 80 kHz range"). Minutes a corner of each bench in the CI run above, from its run folders, with up to eight runs side by side:
 
 | Bench | tt | ss | ff | 80 kHz tt |
 |---|---|---|---|---|
-| startup | 14.4 | 13.3 | 14.0 | 6.8 |
-| rangechange | | | | 11.7 |
-| wake | 10.5 | 9.3 | 10.3 | |
-| biasstart | 5.8 | 4.7 | 5.6 | |
-| comparator | 4.2 | 2.3 | 3.5 | |
-| thd | 3.0 | 3.7 | 3.7 | 3.1 |
-| ac (each of its 20 samples at tt: 1.9 to 2.8) | 2.1 | 2.6 | 2.2 | 2.7 |
-| noise | 2.3 | | | 2.6 |
-| stability | 0.9 | 1.4 | 1.7 | 1.6 |
-| supply | 1.9 | | | 0.9 |
-| powerdown | | | 0.4 | |
+| startup | 22.5 | 21.2 | 23.0 | 11.4 |
+| rangechange | | | | 19.2 |
+| wake | 16.3 | 14.6 | 15.2 | |
+| biasstart | 8.3 | 7.0 | 6.8 | |
+| comparator | 7.7 | 3.7 | 7.7 | |
+| thd | 4.4 | 6.0 | 5.3 | 6.6 |
+| ac (each of its 20 samples at tt: 2.7 to 6.2) | 3.7 | 5.2 | 4.3 | 4.5 |
+| noise | 3.2 | | | 4.4 |
+| stability | 2.0 | 6.2 | 4.4 | 3.2 |
+| supply | 2.6 | | | 2.0 |
+| powerdown | | | 0.5 | |
+| clamp (4 points a corner) | 0.2 to 0.4 | 0.2 to 0.4 | 0.1 to 0.3 | |
 | headroom | | 0.0 | | 0.0 (ss) |
 
 ### Release runs
@@ -140,11 +144,12 @@ bash .ci/run                  # installs pytest, numpy, scipy and matplotlib, ru
 - The tuning master's followers take their gates from a second string on the same bias, so the comparator's sampling never reaches the master. The replica's Vref and the comparator's Vth share the first string.
 - Node 1 is fed on each side with half of what the output unit and the reference leg sink, and nodes 1 and 2 carry 0.6 pF to vss on each side for the common-mode loops' margin.
 - The trim search of the ac, thd and noise benches runs its trials at a 20 ns step limit, not 2 ns, which takes a fifth of the time.
-- The tuning loop settles to a tenth of a step in 5.5 us at tt, not 2 us. With each trial's reset held for 20 us instead, the scripted search made the same six decisions and found the same code at tt and ss (Design failures, "Tuning loop lag against the trim decisions").
+- The tuning loop settles to a tenth of a step in 6.0 us at tt (5.5 us when the scripted search was checked against it), not 2 us. With each trial's reset held for 20 us instead, the scripted search made the same six decisions and found the same code at tt and ss (Design failures, "Tuning loop lag against the trim decisions").
 - In the 80 kHz range the added tails and loads of each cell keep their gates on vbn and on a filtered pg in both ranges and are switched at their drains, not at their gates: switching seven cells' tail gates pulled vbn down by 0.22 V at each change of range and started a limit cycle at ss (Design failures, "Fast-range tails switched at their gates"). The bias generator's added units are switched the same way.
 - The 80 kHz range does not keep the cells' transcapacitance: it is 20.0 fF against 12.4 fF at tt, because the input pair runs in moderate inversion at 1 uA. The replica therefore has a 3 um MIM on each plate, switched in for the 80 kHz range only, so that one set of counts serves both ranges within 1% (Design failures, "Fast-range cutoff a percent below the slow range's").
 - The node 1 feed's PMOS diode units each have a series pfet with its gate at vss, which holds the diode's drain at node 1's level, so the four-times feed of the 80 kHz range still balances the legs (Design failures, "Node 1 feed in the fast range").
 - The bias generator draws 4.5 uA more in the 80 kHz range, not 1.5 uA, because the tuning loop's pulls and sinks grow with the DAC current and the master.
+- In the 80 kHz range the node 1 feed's branch is twice the 20 kHz range's (one more copy of the output unit and of the reference leg, four diode units), not four times, against four times the PMOS copies, so the feed draws half of the legs' current. Four times drew 65.6 uA at full scale (Design failures, "Active current of the 80 kHz range at full scale").
 
 ## Departures from the kit
 

@@ -46,7 +46,7 @@ The benches drive en, clk and the code lines through 1 kOhm with 2 ns edges, and
 
 ## Results
 
-The tables below come from the circuits of commit 318baed, before the 80 kHz range was built, and have not been rerun. The README gives both ranges' figures from the CI run of commit 53f7601.
+The tables below come from the circuits of commit 318baed, before the 80 kHz range was built, and have not been rerun. The README gives both ranges' figures from the CI run of commit d5a3ab7, and the paragraph after the table gives the rows that have changed their method or circuit since.
 
 Every analog block is simulated as transistors from its schematic, with junction areas and estimated wire loads, and the capacitor array as drawn and extracted. The columns come from these runs:
 
@@ -85,6 +85,8 @@ The earlier datasheet also had a column with the array's schematic, which carrie
 | SAR bench failures, unknown outputs after reset | 0, 0 | RTL | 0, 0 | | | |
 | Setup / hold slack, slow and fast corners, 5% derate | 0 ns | routed | 797.2 / 0.13 | | | |
 | Route violations | 0 | routed | 0 | | | |
+
+Three rows of the table have changed since, and the CI run of commit d5a3ab7 gives them on the present circuits (schematic, with the extracted array). The phase margins in the table were read from the voltage probe alone, which reads about 9 degrees high at the common-mode crossover, where the sense pairs' gates load the node. By double injection, with a MIM lead across each common-mode detector's degeneration, the least margins are 62.6, 66.7 and 57.3 degrees at tt, ss and ff, and 64.7 degrees in the 80 kHz range at tt. The active current in the table is at half scale, and full scale draws the most: 46.3 uA in the 20 kHz range and 64.1 uA in the 80 kHz range at tt. The ipd clamp lets go once en and the bias are up at full scale over 1.62 to 1.98 V and 0 to 70 C at tt, ss and ff, and then takes at most 0.006 nA of the photocurrent.
 
 The model predicts 19.87 kHz at tt against the transistors' 19.79 kHz, from Vref = 100.36 mV and Vth = 200.72 mV read off the string, Gd = 223.9 nS, Ct = 12.1 fF and A = 72.6; it lands on the transistors' code at tt and ss and one code above at ff. Its half-scale noise is within 2% of the transistors' and its full-scale noise 4 to 5.4% high. The array's response error at ss is 0.88% against 0.31% before the node common-mode sizing: the nodes' MOS capacitance, larger with the 8 by 8 um sense devices, does not follow the MIM corner as the array does. The nodes' common-mode row gives the worst node at each corner from dark to full scale without mismatch (ac bench), against the plan's 1 mV at tt and 1.3 mV at ss; node 1 at ss and full scale is over it and stands in the pending list.
 
