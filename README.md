@@ -77,7 +77,7 @@ The crossings of the supply, temperature and passive ranges in doc/crossings.md 
 
 ### CI time
 
-The CI run above took 3709 s of wall time and 390 CPU-minutes of user time (bash's `time` around `.ci/run`): 52 s of tests, about 10 s for cap_array, 3125 s for the fultune spec check and 512 s for its four planted faults. That is twice the 30 minutes that CI aims at and nearly twice the 200 CPU-minutes of the budget (Fultune architecture, "CPU budget"), so it would not land within 120 minutes on two cores. The run of commit 53f7601 took 2184 s, and that of commit a1bff4d 213 CPU-minutes (same section). The rows added since cost little: the ipd clamp's 12 operating points take 0.1 to 0.4 minutes each, the double injection adds one .ac a loop, and the supply record is 140 us instead of 100 us. The decks themselves did not slow down: the biasstart deck at tt took 299 s on commit a1bff4d and 302 s on the present circuits, run side by side with a third deck on the same machine, but in this CI run every deck took 1.5 to 1.9 times its minutes of the run of 53f7601. The start-up, wake and range-change decks and the ac deck's 20 mismatch samples remain the levers (Design failures, "CI time with the 80 kHz range"). Minutes a corner of each bench in the CI run above, from its run folders, with up to eight runs side by side:
+The CI run above took 3709 s of wall time and 390 CPU-minutes of user time (bash's `time` around `.ci/run`): 52 s of tests, about 10 s for cap_array, 3125 s for the fultune spec check and 512 s for its four planted faults. That is twice the 30 minutes that CI aims at and nearly twice the 200 CPU-minutes of the budget (Fultune architecture, "CPU budget"), so it would not land within 120 minutes on two cores. The run of commit 53f7601 took 2184 s, and that of commit a1bff4d 213 CPU-minutes (same section). The rows added since cost little: the ipd clamp's 12 operating points take 0.1 to 0.4 minutes each, the double injection adds one .ac a loop, and the supply record is 140 us instead of 100 us. The decks themselves did not slow down. Run side by side on the same machine after the CI run, the start-up, wake and biasstart decks at tt took 1469, 1044 and 299 s on commit a1bff4d and 1477, 1072 and 302 s on the present circuits. In this CI run every deck took 1.5 to 1.9 times its minutes of the run of 53f7601, and the start-up deck at tt alone took 24.6 minutes against 14.4 there, so the machine of this run is that much slower. The start-up, wake and range-change decks and the ac deck's 20 mismatch samples remain the levers (Design failures, "CI time with the 80 kHz range"). Minutes a corner of each bench in the CI run above, from its run folders, with up to eight runs side by side:
 
 | Bench | tt | ss | ff | 80 kHz tt |
 |---|---|---|---|---|

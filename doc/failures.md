@@ -249,4 +249,4 @@ The feed's copies need not copy all of the legs' current: a branch with a fracti
 
 Fix: the second. On the tree with the detector leads the 80 kHz range draws 64.14, 62.65 and 61.12 uA at full scale, half scale and dark (46.30, 45.81 and 45.28 uA in the 20 kHz range), node 1 sits -1.03 mV from vcm at ss and full scale as before, the noise is 195.0/387.3 uV, the cutoff error 2.28, 0.37 and 3.43% at tt, ss and ff with passband deviations up to 0.057 dB, the power-down current at ff 56.4 nA, and the 80 kHz start-up at tt found code 26 and settled in 75.3 us (`signoff sim` of each bench).
 
-The clean-clone CI run of commit d5a3ab7 took 3709 s and 390 CPU-minutes of user time, with every deck 1.5 to 1.9 times its minutes of the run of commit 53f7601 and the planted faults 512 s against 314 s. The circuit changes of that commit are not the cause: the biasstart deck at tt took 299 s on commit a1bff4d and 302 s on d5a3ab7, side by side on the same machine. CI is over its 30 minutes and its 200 CPU-minutes, and the long decks are still the lever.
+The clean-clone CI run of commit d5a3ab7 took 3709 s and 390 CPU-minutes of user time, with every deck 1.5 to 1.9 times its minutes of the run of commit 53f7601 and the planted faults 512 s against 314 s. The circuit changes of that commit are not the cause: side by side on the same machine, the start-up, wake and biasstart decks at tt took 1469, 1044 and 299 s on commit a1bff4d and 1477, 1072 and 302 s on d5a3ab7, and the start-up deck alone took 24.6 minutes there against 14.4 in the CI run of 53f7601, so that machine was slower. CI is over its 30 minutes and its 200 CPU-minutes, and the long decks are still the lever.
