@@ -73,9 +73,7 @@ set wr_singlescale
 set wr_vecnames
 
 * COMMON-MODE LOOPS
-* The voltage ratio tv comes from the first run, the current ratio ti from the second,
-* and T = (tv ti - 1)/(tv + ti + 2). Each probe source carries the current that
-* returns into the node's own side.
+* T = (tv ti - 1)/(tv + ti + 2); each probe source carries the current into the node side
 foreach k 1 2 3 r
   alterparam cm{$k}=1
   reset

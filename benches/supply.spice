@@ -30,13 +30,8 @@ let idd_full_ua = full*1e6
 let idd_half_ua = half*1e6
 let idd_dark_ua = dark*1e6
 let iddd_ua = -iddd*1e6
-let idd_ua = idd_full_ua
-if idd_half_ua > idd_ua
-  let idd_ua = idd_half_ua
-end
-if idd_dark_ua > idd_ua
-  let idd_ua = idd_dark_ua
-end
+compose levels values $&idd_full_ua $&idd_half_ua $&idd_dark_ua
+let idd_ua = vecmax(levels)
 echo "idd_full_ua = $&idd_full_ua"
 echo "idd_half_ua = $&idd_half_ua"
 echo "idd_dark_ua = $&idd_dark_ua"

@@ -115,8 +115,8 @@ xref4 n1p vbcf vbn vdda vss mirror_ref
 * node 1, lost 2% against the diode at ss and full scale, and node 1 sat 3 mV low.
 * The fast range switches in twice the diode's branch and four times the copies, so
 * every PMOS unit keeps its slow-range current and headroom while the branch draws
-* half of the legs' current. A branch at the slow range's current saved another 0.75 uA
-* at full scale, but its slower diode node moved the 80 kHz cutoff by -1.2% at ss.
+* half of the legs' current. A smaller branch slows the diode node, whose lag then
+* moves the 80 kHz cutoff.
 xfeed_out  ipd vbc  pd2 vss mirror_out
 xfeed_out2 ipd vbcf pd2 vss mirror_out
 xfeed_ref  pd2 vbc  vbn vdda vss mirror_ref
@@ -139,13 +139,10 @@ cwp pd2 vss 3f  $ wire load estimate
 * IPD CLAMP
 * Sinks the full 50 uA until en is high and the mirror can carry full scale, because
 * without the cascode bias the input units are off and the photodiode would charge ipd
-* towards its junction breakdown. A replica of a degenerated unit, with its gate at
-* vdda, pulls its current through a 1.3 MOhm poly pull-up, and a long lvt pfet across
-* the pull-up turns on against one reference-leg unit once the replica sinks 0.54 to
-* 0.66 uA. The threshold is the pfet's Vsg over the poly, so it does not move with vdda,
-* and only logarithmically with the bias, which is still rising when vbc first turns
-* the replica on. The pfet's Vsg must stay under about 1 V, or the replica runs out of
-* headroom at 1.62 V.
+* towards its junction breakdown. A replica unit with its gate at vdda pulls through a
+* poly pull-up, and the pfet across the pull-up releases once the replica sinks 0.54 to
+* 0.66 uA, a threshold set by the pfet's Vsg over the poly and not by vdda. That Vsg
+* must stay under about 1 V, or the replica runs out of headroom at 1.62 V.
 xrc ready vbc rc vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb rc vdda rs vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrr rs vss vss sky130_fd_pr__res_high_po_0p35 l=430

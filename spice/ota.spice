@@ -129,9 +129,8 @@ xload_n_on load_n_fast slow outn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 
 * it linear over the node's whole swing, so the summed currents follow the common mode
 * alone and common-mode noise stays common mode at full scale.
 * A MIM across each pair's poly (about 0.5 pF, a zero near 0.8 MHz) gives the
-* common-mode loops their phase lead at the crossover, which the mirror's pole on
-* cm_load and the pg pole take away; the node's own capacitance, which the count search
-* holds, is not touched. Without it node 2 kept 42.9 degrees at ff.
+* common-mode loops phase lead at the crossover without touching the nodes'
+* capacitance, which the count search holds.
 xsense_p cm_load senp cs_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 64 um2: 0.68 mV for the four, through 0.5 of each threshold
 xref_p pg vcm cr_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; w/l of 1 leaves the tail below in saturation at ss and -0.15 V
 xcm_res_p cs_p cr_p vss sky130_fd_pr__res_high_po_0p35 l=400  ; 0.4 MOhm, steers fully at about 0.3 V
